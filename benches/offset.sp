@@ -1,0 +1,48 @@
+* slow-ramp input offset, rowsieve_sense_amp loaded by rowsieve_data_io
+
+* Sense enable runs at 4 ns with its first rising edge at 1 ns. The
+* differential input ramps from -125 mV to +125 mV over 250 cycles, 1 mV a
+* decision, about a common mode 150 mV below vdd.
+.param period=4n first=1n cycles=250 span=0.125 common={vdd-0.15}
+.param ramp_end={first+cycles*period}
+
+* supplies and sense enable
+vdd    vdd   0    {vdd}
+vse    sed   0    pulse(0 {vdd} {first} 100p 100p {period/2-100p} {period})
+rse    sed   se   1k
+
+* bitline pair, 1 kOhm sources and a bitline wire estimate of 20 fF each
+* (130 um of metal 2 at 0.15 fF/um)
+vp     pd    0    pwl(0 {common-span/2} {ramp_end} {common+span/2})
+vn     nd    0    pwl(0 {common+span/2} {ramp_end} {common-span/2})
+rp     pd    inp  1k
+rn     nd    inn  1k
+cp     inp   0    20f
+cn     inn   0    20f
+
+* amplifier and its output latch, data inputs held low
+xsa    inp   inn  se  outp  outn  vdd  0  rowsieve_sense_amp
+rlo    lo    0    1k
+rhi    hi    vdd  1k
+xio    lo    lo   lo  hi  lo  hi  outp  outn  wd  wdb  q  vdd  0  rowsieve_data_io
+cq     q     0    20f
+
+.save v(q) v(se) v(vdd)
+.tran 0.1n 1005n
+
+.control
+run
+let half = v(vdd)[0]/2
+set half = "$&half"
+
+* The latch must first be set in a cycle after the second decision. A ramp
+* that never sets it, or one that finds it set from the start, leaves this
+* measure without a value and the run fails.
+meas tran flip_s when v(q)=$half rise=1 from=9n
+
+* offset is the ramp at the rising se edge of the deciding cycle
+let cycle = floor((flip_s - 1e-9)/4e-9)
+let offset_mv = 1000*(-0.125 + 0.25*(1e-9 + cycle*4e-9)/1001e-9)
+print offset_mv
+.endc
+.end

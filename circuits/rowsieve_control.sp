@@ -1,0 +1,206 @@
+**************************************************************************
+* rowsieve_control.sp  clocking, input latches and access timing
+**************************************************************************
+
+* Precharge and every input latch open only from the delayed falling
+* edge (ckd), so the wordline and wen are off before a new address or
+* new data can arrive. se is gated by ck itself, which keeps it low in
+* the low phase whatever the open we latch carries.
+
+.subckt rowsieve_control clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe
++ la0 la1 la2 la3 tsel tsel_b lt lt_b pch_b wl_en wen se dly_in dly_out vdd vss
+
+* ------------------------------------------------------------------------
+* clock buffers
+* ------------------------------------------------------------------------
+xckan  ckn  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ light pin load
+xckap  ckn  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xckbn  ck   ckn  vss  vss  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ five gates and the ckd chain
+xckbp  ck   ckn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+
+* ------------------------------------------------------------------------
+* delayed clock, five inverters to ckdn
+* ------------------------------------------------------------------------
+xd1n   d1   ck   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long devices, ordering margin over the wordline fall
+xd1p   d1   ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd1c   vss  d1   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate load
+xd2n   d2   d1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p   d2   d1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd2c   vss  d2   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3n   d3   d2   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p   d3   d2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3c   vss  d3   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4n   d4   d3   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4p   d4   d3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd4c   vss  d4   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5n   ckdn d4   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd5p   ckdn d4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------
+* open phase, high from the delayed falling edge to the rising edge
+* ------------------------------------------------------------------------
+* nd is high while ck or ckd is high: it rises straight from the clock
+* pin at the rising edge and falls only after ckd has fallen.
+
+xndn1  nd   ckn  ndm  vss  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ series pair, drives three inverters
+xndn2  ndm  ckdn vss  vss  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xndp1  nd   ckn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ closes the latches at the rising edge
+xndp2  nd   ckdn vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* latch clocks
+xltn   lt   nd   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 21 latches and the spine, closes within the 0.5 ns hold
+xltp   lt   nd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbn   lt_b lt   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlbp   lt_b lt   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* precharge
+xpcan  pn   nd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpcap  pn   nd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpcbn  pch_b pn  vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 48 precharge gates, about 60 fF with the spine
+xpcbp  pch_b pn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off before the wordline rises
+
+* ------------------------------------------------------------------------
+* test select
+* ------------------------------------------------------------------------
+xtsan  tsel_b ten  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 21 muxes, static within a test
+xtsap  tsel_b ten  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xtsbn  tsel tsel_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtsbp  tsel tsel_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* ------------------------------------------------------------------------
+* pin/test latches, transparent while lt is high
+* ------------------------------------------------------------------------
+* a0
+x0mpn  a0   tsel_b m0   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, drives one inverter
+x0mpp  a0   tsel   m0   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x0mtn  ta0  tsel   m0   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x0mtp  ta0  tsel_b m0   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x0in   m0_b m0     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x0ip   m0_b m0     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x0gn   m0_b lt     s0   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x0gp   m0_b lt_b   s0   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x0on   la0  s0     vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ one inverter and two NAND gates in the decoder
+x0op   la0  s0     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+x0fp1  f0p  la0    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ clocked feedback, off while transparent
+x0fp2  s0   lt     f0p  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x0fn2  s0   lt_b   f0n  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x0fn1  f0n  la0    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* a1
+x1mpn  a1   tsel_b m1   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1mpp  a1   tsel   m1   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1mtn  ta1  tsel   m1   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1mtp  ta1  tsel_b m1   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1in   m1_b m1     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1ip   m1_b m1     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x1gn   m1_b lt     s1   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1gp   m1_b lt_b   s1   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1on   la1  s1     vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x1op   la1  s1     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+x1fp1  f1p  la1    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1fp2  s1   lt     f1p  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1fn2  s1   lt_b   f1n  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x1fn1  f1n  la1    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* a2
+x2mpn  a2   tsel_b m2   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2mpp  a2   tsel   m2   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2mtn  ta2  tsel   m2   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2mtp  ta2  tsel_b m2   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2in   m2_b m2     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2ip   m2_b m2     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x2gn   m2_b lt     s2   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2gp   m2_b lt_b   s2   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2on   la2  s2     vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x2op   la2  s2     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+x2fp1  f2p  la2    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2fp2  s2   lt     f2p  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2fn2  s2   lt_b   f2n  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2fn1  f2n  la2    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* a3
+x3mpn  a3   tsel_b m3   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3mpp  a3   tsel   m3   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3mtn  ta3  tsel   m3   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3mtp  ta3  tsel_b m3   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3in   m3_b m3     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3ip   m3_b m3     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x3gn   m3_b lt     s3   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3gp   m3_b lt_b   s3   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3on   la3  s3     vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x3op   la3  s3     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+x3fp1  f3p  la3    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3fp2  s3   lt     f3p  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3fn2  s3   lt_b   f3n  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3fn1  f3n  la3    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* we
+x4mpn  we   tsel_b m4   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4mpp  we   tsel   m4   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4mtn  twe  tsel   m4   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4mtp  twe  tsel_b m4   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4in   m4_b m4     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4ip   m4_b m4     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x4gn   m4_b lt     s4   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4gp   m4_b lt_b   s4   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4on   wel  s4     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one NAND gate and one inverter
+x4op   wel  s4     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+x4fp1  f4p  wel    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4fp2  s4   lt     f4p  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4fn2  s4   lt_b   f4n  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4fn1  f4n  wel    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* read select
+xrdn   rd   wel  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrdp   rd   wel  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------
+* sense enable, ck and rd and the delayed wl_en edge
+* ------------------------------------------------------------------------
+xsen1  sen  dly_out sn1  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ latest input nearest the output
+xsen2  sn1  rd   sn2  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xsen3  sn2  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xsep1  sen  dly_out vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsep2  sen  rd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsep3  sen  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* se buffer, three inverters
+xse1n  se1  sen  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xse1p  se1  sen  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xse2n  se2  se1  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse2p  se2  se1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xse3n  se   se2  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 16 sense amplifiers and the spine, about 90 fF
+xse3p  se   se2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fires all amplifiers within the 0.3 ns resolve budget
+
+* ------------------------------------------------------------------------
+* wordline enable, cut by se in a read
+* ------------------------------------------------------------------------
+xwln1  wlen_b ck  wln  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwln2  wln  sen   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwlp1  wlen_b ck  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwlp2  wlen_b sen vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwlin  wl_en wlen_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four NAND3 gates in the decoder
+xwlip  wl_en wlen_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* delay chain start, a copy of the wl_en gate that se does not cut
+xdin1  dlyin_b ck  dim  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdin2  dim  vdd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdip1  dlyin_b ck  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdiin  dly_in dlyin_b vss vss sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiip  dly_in dlyin_b vdd vdd sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------
+* write enable, ck and the we latch
+* ------------------------------------------------------------------------
+xwen1  wenn ck   wem  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwen2  wem  wel  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwep1  wenn ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwep2  wenn wel  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwe1n  we1  wenn vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe1p  we1  wenn vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwe2n  we2  we1  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwe2p  we2  we1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwe3n  wen  we2  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 32 write driver gates and the spine, about 50 fF
+xwe3p  wen  we2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+.ends rowsieve_control

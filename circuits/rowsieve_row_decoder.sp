@@ -1,0 +1,232 @@
+**************************************************************************
+* rowsieve_row_decoder.sp  static NAND row decoder, 16 wordlines
+**************************************************************************
+
+* wl_en enters the a0/a1 predecoder alone, so every wordline stays low
+* while the address latches are open and the a2/a3 outputs move.
+
+.subckt rowsieve_row_decoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+
+* ------------------------------------------------------------------------
+* address complements
+* ------------------------------------------------------------------------
+xi0n   a0_b a0    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, settles in the low phase
+xi0p   a0_b a0    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi1n   a1_b a1    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p   a1_b a1    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi2n   a2_b a2    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p   a2_b a2    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi3n   a3_b a3    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p   a3_b a3    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------
+* a0/a1 predecoder, NAND3 with wl_en nearest the output
+* ------------------------------------------------------------------------
+xa0n1  pa0_b wl_en sa0  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ three in series, each three times the inverter nfet
+xa0n2  sa0  a1_b  ta0  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa0n3  ta0  a0_b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa0p1  pa0_b wl_en vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ wordline fall path, one pfet pulls up
+xa0p2  pa0_b a1_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa0p3  pa0_b a0_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xa1n1  pa1_b wl_en sa1  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa1n2  sa1  a1_b  ta1  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa1n3  ta1  a0    vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa1p1  pa1_b wl_en vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa1p2  pa1_b a1_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa1p3  pa1_b a0    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xa2n1  pa2_b wl_en sa2  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa2n2  sa2  a1    ta2  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa2n3  ta2  a0_b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa2p1  pa2_b wl_en vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa2p2  pa2_b a1    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa2p3  pa2_b a0_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xa3n1  pa3_b wl_en sa3  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa3n2  sa3  a1    ta3  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa3n3  ta3  a0    vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xa3p1  pa3_b wl_en vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa3p2  pa3_b a1    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa3p3  pa3_b a0    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* a0/a1 predecoder outputs
+xpa0n  pa0  pa0_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ four wordline NAND gates
+xpa0p  pa0  pa0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa1n  pa1  pa1_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa1p  pa1  pa1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa2n  pa2  pa2_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa2p  pa2  pa2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa3n  pa3  pa3_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa3p  pa3  pa3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* ------------------------------------------------------------------------
+* a2/a3 predecoder, NAND2
+* ------------------------------------------------------------------------
+xb0n1  pb0_b a3_b  sb0  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ off the critical edge, settles in the low phase
+xb0n2  sb0  a2_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb0p1  pb0_b a3_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb0p2  pb0_b a2_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xb1n1  pb1_b a3_b  sb1  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb1n2  sb1  a2    vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb1p1  pb1_b a3_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb1p2  pb1_b a2    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xb2n1  pb2_b a3    sb2  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb2n2  sb2  a2_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb2p1  pb2_b a3    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb2p2  pb2_b a2_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xb3n1  pb3_b a3    sb3  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb3n2  sb3  a2    vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb3p1  pb3_b a3    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb3p2  pb3_b a2    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* a2/a3 predecoder outputs
+xpb0n  pb0  pb0_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ four wordline NAND gates, not timing critical
+xpb0p  pb0  pb0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb1n  pb1  pb1_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb1p  pb1  pb1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb2n  pb2  pb2_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb2p  pb2  pb2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb3n  pb3  pb3_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb3p  pb3  pb3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------
+* wordline gates and drivers
+* ------------------------------------------------------------------------
+* Each row is a NAND2 of pa (late, nearest the output) and pb, then an
+* inverter into the row's wire estimate: 16 cells of 3.5 um at 0.15 fF/um
+* on metal 1, 8.4 fF. The 32 access gates are in the cells themselves.
+
+xw0n1  wl0_b  pa0  sw0   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair into a 3 um driver
+xw0n2  sw0    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw0p1  wl0_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw0p2  wl0_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd0n   wl0    wl0_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns the row off first at the falling edge
+xd0p   wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 33 fF row to 50% in 0.6 ns from wl_en at ss_hot
+cwl0   wl0    vss   8.4f
+
+xw1n1  wl1_b  pa1  sw1   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw1n2  sw1    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw1p1  wl1_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw1p2  wl1_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd1n   wl1    wl1_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p   wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl1   wl1    vss   8.4f
+
+xw2n1  wl2_b  pa2  sw2   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw2n2  sw2    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw2p1  wl2_b  pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw2p2  wl2_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd2n   wl2    wl2_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p   wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl2   wl2    vss   8.4f
+
+xw3n1  wl3_b  pa3  sw3   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw3n2  sw3    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw3p1  wl3_b  pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw3p2  wl3_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3n   wl3    wl3_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3p   wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl3   wl3    vss   8.4f
+
+xw4n1  wl4_b  pa0  sw4   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw4n2  sw4    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw4p1  wl4_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw4p2  wl4_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd4n   wl4    wl4_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4p   wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl4   wl4    vss   8.4f
+
+xw5n1  wl5_b  pa1  sw5   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw5n2  sw5    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw5p1  wl5_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw5p2  wl5_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd5n   wl5    wl5_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5p   wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl5   wl5    vss   8.4f
+
+xw6n1  wl6_b  pa2  sw6   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw6n2  sw6    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw6p1  wl6_b  pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw6p2  wl6_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd6n   wl6    wl6_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd6p   wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl6   wl6    vss   8.4f
+
+xw7n1  wl7_b  pa3  sw7   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw7n2  sw7    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw7p1  wl7_b  pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw7p2  wl7_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd7n   wl7    wl7_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd7p   wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl7   wl7    vss   8.4f
+
+xw8n1  wl8_b  pa0  sw8   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw8n2  sw8    pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw8p1  wl8_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw8p2  wl8_b  pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd8n   wl8    wl8_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd8p   wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl8   wl8    vss   8.4f
+
+xw9n1  wl9_b  pa1  sw9   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw9n2  sw9    pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw9p1  wl9_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw9p2  wl9_b  pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd9n   wl9    wl9_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd9p   wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl9   wl9    vss   8.4f
+
+xw10n1 wl10_b pa2  sw10  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw10n2 sw10   pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw10p1 wl10_b pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw10p2 wl10_b pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd10n  wl10   wl10_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd10p  wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl10  wl10   vss   8.4f
+
+xw11n1 wl11_b pa3  sw11  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw11n2 sw11   pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw11p1 wl11_b pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw11p2 wl11_b pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd11n  wl11   wl11_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd11p  wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl11  wl11   vss   8.4f
+
+xw12n1 wl12_b pa0  sw12  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw12n2 sw12   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw12p1 wl12_b pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw12p2 wl12_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd12n  wl12   wl12_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd12p  wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl12  wl12   vss   8.4f
+
+xw13n1 wl13_b pa1  sw13  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw13n2 sw13   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw13p1 wl13_b pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw13p2 wl13_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd13n  wl13   wl13_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd13p  wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl13  wl13   vss   8.4f
+
+xw14n1 wl14_b pa2  sw14  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw14n2 sw14   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw14p1 wl14_b pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw14p2 wl14_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd14n  wl14   wl14_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd14p  wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl14  wl14   vss   8.4f
+
+xw15n1 wl15_b pa3  sw15  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw15n2 sw15   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw15p1 wl15_b pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw15p2 wl15_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd15n  wl15   wl15_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd15p  wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwl15  wl15   vss   8.4f
+
+.ends rowsieve_row_decoder

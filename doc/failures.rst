@@ -1,0 +1,84 @@
+===============================
+rowsieve design failure log
+===============================
+
+Each entry gives the block, what failed, its cause and the fix. Figures name
+the run that showed them and say whether they come from the schematic, an
+extracted layout or the model.
+
+1. Write driver too weak under mismatch
+=======================================
+
+rowsieve_write_driver, column scratch bench at fs_hot with the kit's mismatch
+models (schematic, seeds 1 to 10). With stacks of 0.84 um, seed 5 held blb at
+175 mV and the cell never flipped, so 2 of 8 reads were wrong. The cause was
+the 3.4 kOhm stack against a cell pull-up of about 50 uA. The stacks are now
+1.68 um (1.6 kOhm), and all 30 mismatch samples at fs_hot, ss_hot and sf_cold
+read correctly.
+
+2. Delay chain too long
+=======================
+
+rowsieve_delay_chain, macro read bench (schematic). The first chain had six
+stages, about 0.67 ns, and fired se 0.7 to 1 ns after the wordline. By then a
+bitline had discharged fully (1.73 V split at tt), which wastes read energy.
+The cause was the plan's read current of 15 uA, where the cell gives 75 to
+250 uA over the corners and develops 130 mV within 80 ps of the wordline. The
+chain now has two stages, and the split at se is 297 to 538 mV (sim read at
+each corner, earlier sizes).
+
+3. Bench stimulus equal on both ports
+=====================================
+
+benches/make_benches.py. Before the first setup window the generator drove
+the pin and the test port to the same level, so a latch that took the wrong
+port could not be told apart in that window. Its unit test failed, and the
+generator now drives the unselected port to the opposite value from time 0.
+
+4. Multi-cell DC write sweep read high
+======================================
+
+Sizing write bench, 56 cells in one netlist (schematic). A sweep point at
+which one cell flipped could fail to converge, and ngspice's gmin stepping
+then flipped neighbouring cells near their own flip point. The mean margin
+read 544 mV against 491 mV from single-cell runs. The sizing bench now ramps
+bl in a 500 ns transient, which agrees with a single cell within a few mV,
+and the whole sizing was run again with it (the sizing record under runs/sizing, section 4).
+
+5. Offset sized at tt alone
+===========================
+
+Sizing, first run (schematic, 200-sample confirmation). The design chosen by
+that run had an offset sigma of 10.9 mV at tt but 13.5 to 15.3 mV at ff (both
+temperatures), sf at 125 C and fs at 125 C, above the 15 mV limit at ff and
+-40 C. The cause was sizing the offset at tt only. The second run's design
+has at most 11.5 mV at every condition, but the optimizer still sizes the
+offset at tt, so a later sizing should judge it at its worst corner.
+
+6. Trial sense amplifier offset
+===============================
+
+rowsieve_sense_amp trial sizes (schematic, sizing offset bench). The trial
+latch of 0.5 um length was slow, and the amplifier showed about 60 mV of
+offset. The optimizer moved the latch length to 0.15 um.
+
+7. Sign-off decks printed no figure
+===================================
+
+benches/butterfly.sp and write_margin.sp, first cut. Under .save the vector
+v(vdd) was not kept, and a $&vector is empty once the current plot has
+changed, so no figure was printed and signoff saw the run fail. v(vdd) is now
+saved and its value is carried in a shell variable.
+
+8. Mean sense offset from the output latch
+==========================================
+
+rowsieve_data_io with rowsieve_sense_amp, sizing offset bench (schematic).
+Every one of the 400 nominal offsets of the sizing run was positive (4.5 to
+52 mV, median 16.4 mV). The first output latch was a NAND set-reset pair
+driven straight from outp and outn, and a NAND input's capacitance follows
+the data the latch holds, so the amplifier favoured the data it last decided.
+Each amplifier output now drives one equal inverter, and the inverters set
+and reset a NOR latch. The sign-off offset deck at tt then gave a nominal
+offset of 0.12 mV, and 40 mismatch samples a mean of 1.5 mV and a sigma of
+9.8 mV (sim offset tt, schematic), against a mean of about 14 mV before.
