@@ -34,7 +34,9 @@ the kernel, so `make test` runs at most seven jobs at once.
 ===============
 
 The table below lists each bench of the sign-off run with its count and its
-CPU time a run, measured with signoff sim on the schematic.
+CPU time a run, measured with signoff sim on the schematic. Some of the macro
+times were taken with the sizes of the first sizing run, which left the
+netlist's size unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -75,4 +77,10 @@ pattern at ff_cold, about 20 minutes.
 3. Measured CI duration
 =======================
 
-@CI_DURATION@
+The whole of `.ci/run` on a clean clone of this landing, on the 8-core
+machine of this session with an empty HOME, took 1,289 s (21.5 minutes). That
+covers the Debian and Python installs, the rebuild of the generated files, the
+unit tests (52 passed in 53 s) and the sign-off run, whose spec check took
+1,034 s and whose planted fault took 174 s with seven jobs at once. The run was
+not repeated on a 2-core machine. From the CPU figures of section 2 it would
+take about 75 to 85 minutes there, within the 120-minute limit.

@@ -71,7 +71,7 @@ The findings and their coverage are listed below.
      - Mean minus 3 sigma from 30 or 40 samples has a standard error of about 0.4 sigma, so a cell accepted at 3 sigma passes its row half the time.
      - Serious
      - The optimizer accepts a design at mean minus 3.8 sigma, and the chosen cell was confirmed with 200 samples at every process and both temperatures.
-     - runs/sizing/confirmation.csv (`make sizing_confirm`).
+     - runs/sizing/confirmation.csv (`make sizing_confirm`). Its offset figures were made with the earlier output latch, so the offset part is on the pending list until it is run again.
    * - C1
      - A wrong-row decoder or an address-hold failure passes a plain checkerboard, since addresses i and i+8 hold the same word.
      - Serious

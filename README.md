@@ -24,26 +24,29 @@ Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of h
 
 ## 2. Results
 
-Every figure below comes from a transistor-level simulation of the schematic with estimated wire loads. The critical column is not drawn yet, so no figure comes from an extracted layout, and none comes from the model, which is not built yet. Each figure names the run that made it. "sim" runs are `signoff sim signoff/rowsieve.toml BENCH --corner C` on this landing's sources, and "sizing" runs are the recorded runs under runs/sizing/. The CI run of this landing (`make test`) runs every row again and prints its own table.
+Every figure below comes from a transistor-level simulation of the schematic with estimated wire loads. The critical column is not drawn yet, so no figure comes from an extracted layout, and none comes from the model, which is not built yet. The figures of the table below come from the sign-off run of `make test` in this landing's CI run on a clean clone (`signoff run signoff/rowsieve.toml`, which ended SIGNOFF OPEN with every miss on the pending list), and each is the worst over the corners and samples that its row names.
 
 The binding and stretch rows of the specification are listed below with the worst figure over the corners that each row names.
 
-| Row | Figure | Worst | Limit | Source and run |
-|---|---|---|---|---|
-| function_tt | pattern.bits_correct at tt | 512 of 512 | 512 | schematic, sim pattern tt |
-| function | pattern.bits_correct, 5 corners | @FUNCTION@ | 512 | schematic, sim pattern at each corner |
-| access | read.access_ns, 5 corners | @ACCESS@ | at most 5.0 ns | schematic, sim read at each corner |
-| split | read.split_mv, 5 corners | @SPLIT@ | at least 100 mV | schematic, sim read at each corner |
-| read_energy | read.energy_pj at tt | @ENERGY@ | at most 8.0 pJ | schematic, sim read tt |
-| read_snm | butterfly.snm_mv, mean - 3 sigma of 30, 5 processes at -40 and 125 C, 1.62 V | 173.7 mV (sf, 125 C) | at least 80 mV | schematic, sim butterfly, all conditions |
-| write_margin | write_margin.margin_mv, mean - 3 sigma of 30, same conditions | 366.6 mV (fs, 125 C) | at least 200 mV | schematic, sim write_margin, all conditions |
-| sense_offset | offset.offset_mv, sigma of 40 at tt | 9.56 mV | at most 15 mV | schematic, sim offset tt |
-| model_access | model.access_error_pct | not built | at most 10% | model not built yet |
-| access_tt (stretch) | read.access_ns at tt | @ACCESS_TT@ | at most 3.0 ns | schematic, sim read tt |
-| bit_fail (stretch) | failure.bit_fail_probability | not built | at most 1e-6 | model not built yet |
-| standby_leakage (stretch) | leakage.standby_ua at 125 C, 5 corners | @LEAK@ | reported | schematic, sim leakage at each corner |
-| column_area (stretch) | area of the drawn column | not drawn | reported | layout not drawn yet |
-| bist_bench, bist_reset, flow rows | self-test logic | not built | 0 failures, 0 unknowns, 0 violations, slack at least 0 | logic not built yet |
+| Row | Figure | Worst | Where | Limit | Status |
+|---|---|---|---|---|---|
+| function_tt | pattern.bits_correct | 512 of 512 | tt | exactly 512 | met, schematic |
+| function | pattern.bits_correct | 512 of 512 | every corner | exactly 512 | met, schematic |
+| access | read.access_ns | 1.41 ns | ss_hot | at most 5.0 ns | met, schematic |
+| split | read.split_mv | 382 mV | fs_hot | at least 100 mV | met, schematic |
+| read_energy | read.energy_pj | 5.34 pJ | tt | at most 8.0 pJ | met, schematic |
+| read_snm | butterfly.snm_mv, mean - 3 sigma of 30 | 173.7 mV | sf_cold process, 125 C, 1.62 V | at least 80 mV | met, schematic |
+| write_margin | write_margin.margin_mv, mean - 3 sigma of 30 | 366.6 mV | fs_hot process, 125 C, 1.62 V | at least 200 mV | met, schematic |
+| sense_offset | offset.offset_mv, sigma of 40 | 9.80 mV | tt | at most 15 mV | met, schematic |
+| model_access | model.access_error_pct | | | at most 10% | model not built yet |
+| access_tt (stretch) | read.access_ns | 0.98 ns | tt | at most 3.0 ns | met, schematic |
+| bit_fail (stretch) | failure.bit_fail_probability | | 1.62 V, 125 C | at most 1e-6 | model not built yet |
+| standby_leakage (stretch) | leakage.standby_ua | 28.1 uA | ff_cold process at 125 C, 1.98 V | reported | schematic |
+| column_area (stretch) | area of the drawn column | | | reported | layout not drawn yet |
+| bist_bench, bist_reset | sequencer bench and reset test | | | 0 failures, 0 unknown outputs | logic not built yet |
+| flow rows | violations and slack of the sequencer | | slow and fast, 5% derate | 0 violations, slack at least 0 | logic not built yet |
+
+The standby current at 125 C was 3.75 uA at tt, 0.74 uA at ss_hot, 0.96 uA at sf_cold and 9.5 uA at fs_hot. The pattern printed an unselected-wordline peak of 5.8 to 12.8 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles (`signoff sim` of the pattern at each corner, schematic).
 
 The sizing run chose the bitcell and sense amplifier below (runs/sizing/, schematic). It evaluated 400 candidates in 20 generations and ran Monte Carlo 62 times (3,472 samples) where Monte Carlo on every candidate would take 400 runs (22,400 samples), which saves 84.5% of both.
 
