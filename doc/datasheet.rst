@@ -14,7 +14,7 @@ latch and a dout buffer. A static NAND row decoder with inverter wordline
 drivers selects one of 16 rows. A second set of inputs (the test port) is
 selected inside the input latches and serves a March C- self-test sequencer.
 
-This first issue is simulated at transistor level on the schematic with
+This first cut is simulated at transistor level on the schematic with
 estimated wire loads. The critical column is not drawn yet, and the model and
 the self-test logic are not built yet.
 
@@ -77,9 +77,10 @@ the last word read.
 
 At the falling edge the wordline and the write enable fall first.
 Precharge and every input latch reopen only from a delayed copy of the
-falling edge, so no new address or data can reach an open row. In the
-schematic the latches open 634 ps after the last wordline falls below 10% at
-ff_cold.
+falling edge, so no new address or data can reach an open row. The latches
+open 634 ps after the last wordline falls below 10% at ff_cold, in a block
+run of control, delay chain and decoder with gate loads (schematic, a
+scratch deck that is not committed).
 
 4. Characteristics
 ==================
@@ -148,5 +149,6 @@ Its front is shown below (runs/sizing, schematic).
 The chosen cell has a 0.68/0.15 pull-down, a 0.48/0.15 access device and a
 0.42/0.18 pull-up (W/L in um). The sense amplifier has a 3.27/0.25 input
 pair, a 1.24/0.18 tail and a 2.91/0.15 latch. With 200 samples at every
-process and both temperatures at 1.62 V, its read SNM kept mean minus 3.8
-sigma at 150 mV or more and its write margin at 327 mV or more.
+process and both temperatures at 1.62 V (`make sizing_confirm`, schematic,
+runs/sizing/confirmation.csv), its read SNM kept mean minus 3.8 sigma at
+150 mV or more and its write margin at 327 mV or more.

@@ -26,7 +26,7 @@ Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of h
 
 Every figure below comes from a transistor-level simulation of the schematic with estimated wire loads. The critical column is not drawn yet, so no figure comes from an extracted layout, and none comes from the model, which is not built yet. The figures of the table below come from the sign-off run of `make test` in this landing's CI run on a clean clone (`signoff run signoff/rowsieve.toml`, which ended SIGNOFF OPEN with every miss on the pending list), and each is the worst over the corners and samples that its row names.
 
-The binding and stretch rows of the specification are listed below with the worst figure over the corners that each row names.
+The binding and stretch rows of the specification are listed below.
 
 | Row | Figure | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The binding and stretch rows of the specification are listed below with the wors
 | bist_bench, bist_reset | sequencer bench and reset test | | | 0 failures, 0 unknown outputs | logic not built yet |
 | flow rows | violations and slack of the sequencer | | slow and fast, 5% derate | 0 violations, slack at least 0 | logic not built yet |
 
-The standby current at 125 C was 3.75 uA at tt, 0.74 uA at ss_hot, 0.96 uA at sf_cold and 9.5 uA at fs_hot. The pattern printed an unselected-wordline peak of 5.8 to 12.8 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles (`signoff sim` of the pattern at each corner, schematic).
+In the same CI run the standby current at 125 C was 3.75 uA at tt, 0.74 uA at ss_hot, 0.96 uA at sf_cold and 9.5 uA at fs_hot (schematic). The pattern printed an unselected-wordline peak of 5.8 to 12.8 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles (`signoff sim` of the pattern at each corner, schematic).
 
 The sizing run chose the bitcell and sense amplifier below (runs/sizing/, schematic). It evaluated 400 candidates in 20 generations and ran Monte Carlo 62 times (3,472 samples) where Monte Carlo on every candidate would take 400 runs (22,400 samples), which saves 84.5% of both.
 
