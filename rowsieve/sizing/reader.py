@@ -10,6 +10,12 @@ COMPLETION = "sizing bench complete"
 
 VALUE_LINE = re.compile(r"^\s*([a-z_]+)\[(\d+)\]\s*=\s*(.*?)\s*$")
 
+# An aborted transient still runs its control block, which prints every
+# figure from the partial vectors and the completion line. So any of these
+# lines voids the whole output before a value is read.
+FAILURE_LINE = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix|no convergence"
+                          r"|convergence failed|failed to converge", re.IGNORECASE)
+
 
 class SimulatorOutputError(RuntimeError):
     pass
@@ -18,12 +24,16 @@ class SimulatorOutputError(RuntimeError):
 def read_figures(text, figures, count):
     """Exactly count values of each figure, indexed 1 to count.
 
-    Anything else raises: a missing completion line, a value that is not a
-    finite number, a repeated or missing index, or an empty output.
+    Anything else raises: an ngspice error or abort line, a missing
+    completion line, a value that is not a finite number, a repeated or
+    missing index, or an empty output.
     """
     if not text.strip():
         raise SimulatorOutputError("empty simulator output")
     lines = text.splitlines()
+    for line in lines:
+        if FAILURE_LINE.search(line):
+            raise SimulatorOutputError(f"simulator reported a failure: {line.strip()!r}")
     if not any(line.strip() == COMPLETION for line in lines):
         raise SimulatorOutputError("no completion line in the simulator output")
 
