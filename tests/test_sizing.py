@@ -173,6 +173,26 @@ def test_malformed_output_raises(case):
         reader.read_file(CASES / case, ("margin_mv",), 3)
 
 
+def test_aborted_transient_fails_despite_its_values():
+    text = (CASES / "write_aborted.out").read_text()
+    assert "sizing bench complete" in text and "margin_mv[3] = 405" in text
+    with pytest.raises(reader.SimulatorOutputError, match="reported a failure"):
+        reader.read_figures(text, ("margin_mv",), 3)
+
+
+def test_error_line_before_valid_values_fails():
+    with pytest.raises(reader.SimulatorOutputError, match="no such vector"):
+        reader.read_file(CASES / "write_error_line.out", ("margin_mv",), 3)
+
+
+@pytest.mark.parametrize("line", ["tran simulation(s) aborted", "Warning: singular matrix:  check node q",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-9", "ERROR: no convergence"])
+def test_each_failure_line_fails(line):
+    text = f"margin_mv[1] = 412.5\n{line}\nsizing bench complete\n"
+    with pytest.raises(reader.SimulatorOutputError):
+        reader.read_figures(text, ("margin_mv",), 1)
+
+
 def test_reader_refuses_too_many_values():
     with pytest.raises(reader.SimulatorOutputError):
         reader.read_file(CASES / "write_good.out", ("margin_mv",), 2)
@@ -223,6 +243,30 @@ def test_average_distance_between_fronts():
     obtained = np.array([[10, 88.0], [20, 93.0], [30, 97.0], [40, 98.0]])
     assert compare.average_distance(reference, obtained[:3]) == pytest.approx(2.0)
     assert compare.average_distance(obtained[:3], reference) == pytest.approx(-2.0)
+
+
+def line(low, high, offset):
+    areas = np.linspace(low, high, 5)
+    return np.column_stack([areas, areas + offset])
+
+
+def test_fronts_over_different_area_ranges():
+    reference = line(0.0, 2.0, 0.0)
+    obtained = line(0.5, 3.0, -1.0)
+    assert compare.average_distance(reference, obtained) == pytest.approx(1.0)
+    assert compare.average_distance(obtained, reference) == pytest.approx(-1.0)
+
+
+def test_equal_quadratic_fronts_are_at_no_distance():
+    areas = np.linspace(1.0, 4.0, 7)
+    front = np.column_stack([areas, 90 + 3 * areas - 0.4 * areas ** 2])
+    shifted = np.column_stack([areas[1:] + 0.5, 90 + 3 * (areas[1:] + 0.5) - 0.4 * (areas[1:] + 0.5) ** 2])
+    assert compare.average_distance(front, shifted) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fronts_that_share_no_area_fail():
+    with pytest.raises(ValueError):
+        compare.average_distance(line(0.0, 1.0, 0.0), line(2.0, 3.0, 0.0))
 
 
 @pytest.mark.parametrize("order", [1, -1])
