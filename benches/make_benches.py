@@ -207,8 +207,29 @@ def pattern():
 # ------------------------------------------------------------------------
 
 CRITICAL = WORDS - 1
+CRITICAL_BIT = BITS - 1
 OTHER = 0
 WORD = [1 - bit % 2 for bit in range(BITS - 1)] + [1]
+
+
+def split_lines(bl, blb, se, stored):
+    """Worst signed bitline split at each rising se, one read per stored bit.
+
+    A stored 1 holds q high, so blb is the line that falls and the split is
+    bl - blb; a stored 0 gives blb - bl. A read that senses the wrong way,
+    from a read upset or crossed bitlines, comes out negative.
+    """
+    lines = ["", "* signed split at bit 15 when se reaches half supply, in each read"]
+    for number, bit in enumerate(stored, start=1):
+        lines.append(f"meas tran bl{number} find {bl} when {se}=$&half rise={number}")
+        lines.append(f"meas tran blb{number} find {blb} when {se}=$&half rise={number}")
+        sign = "" if bit else "-"
+        lines.append(f"let split{number} = {sign}(bl{number} - blb{number})")
+    lines.append("let worst = split1")
+    for number in range(2, len(stored) + 1):
+        lines.append(f"let worst = (worst + split{number} - abs(worst - split{number}))/2")
+    lines.append("let split_mv = 1000*worst")
+    return lines
 
 
 def read_cycles():
@@ -242,13 +263,8 @@ def read():
     lines.append(f"meas tran access3 trig v(clk) val=$&half rise=4 targ v(q15) val=$&half fall=1 td={edge_time(3):g}n")
     lines.append(f"meas tran access4 trig v(clk) val=$&half rise=5 targ v(q15) val=$&half rise=1 td={edge_time(4):g}n")
     lines.append("let access_ns = 1e9*(access3 + access4 + abs(access3 - access4))/2")
-    lines += ["", "* split at bit 15 when se reaches half supply, in the three reads"]
-    for number in (1, 2, 3):
-        lines.append(f"meas tran bl{number} find v(xm.xcol15.bl) when v(xm.se)=$&half rise={number}")
-        lines.append(f"meas tran blb{number} find v(xm.xcol15.blb) when v(xm.se)=$&half rise={number}")
-        lines.append(f"let split{number} = abs(bl{number} - blb{number})")
-    lines.append("let split12 = (split1 + split2 - abs(split1 - split2))/2")
-    lines.append("let split_mv = 1000*(split12 + split3 - abs(split12 - split3))/2")
+    stored = [cycle.data[CRITICAL_BIT] ^ 1 for cycle in cycles if not cycle.write]
+    lines += split_lines("v(xm.xcol15.bl)", "v(xm.xcol15.blb)", "v(xm.se)", stored)
     lines += ["", "* supply energy over read cycle 3, edge to edge"]
     lines.append(f"meas tran charge integ i(vvdd) from={edge_time(3):g}n to={edge_time(4):g}n")
     lines.append("let energy_pj = -1e12*charge*vsup")

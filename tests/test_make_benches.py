@@ -192,3 +192,76 @@ def test_missing_wordline_fails(tmp_path):
     except RuntimeError:
         return
     assert figures["bits_correct"] < 512
+
+
+# ------------------------------------------------------------------------
+# read check, run by ngspice on ideal stand-in waveforms
+# ------------------------------------------------------------------------
+
+SE_DELAY = 1.0     # ns from the edge
+Q_DELAY = (1.2, 1.3, 1.25)
+
+
+def read_stand_in(falls):
+    """An ideal rowsieve_macro that fires se and lets one bitline of bit 15 fall.
+
+    falls lists, per read, the bitline that falls ("bl" or "blb") and by how
+    many volts. q15 follows the stored bit Q_DELAY after each read's edge.
+    """
+    cycles = benches.read_cycles()
+    reads = [index for index, cycle in enumerate(cycles) if not cycle.write]
+    se = [(0.0, 0.0)]
+    lines = {"bl": [(0.0, VDD)], "blb": [(0.0, VDD)]}
+    q15 = [(0.0, 0.0)]
+    for number, index in enumerate(reads):
+        edge = benches.edge_time(index)
+        fire = edge + SE_DELAY
+        se += [(fire - 0.05, 0.0), (fire + 0.05, VDD), (edge + 9.0, VDD), (edge + 9.1, 0.0)]
+        line, drop = falls[number]
+        lines[line] += [(edge + 0.2, VDD), (fire, VDD - drop), (edge + 9.0, VDD - drop), (edge + 9.5, VDD)]
+        other = "blb" if line == "bl" else "bl"
+        lines[other] += [(edge + 9.5, VDD)]
+        stored = 1 - cycles[index].data[benches.CRITICAL_BIT]
+        q15 += [(edge + Q_DELAY[number] - 0.05, q15[-1][1]), (edge + Q_DELAY[number] + 0.05, stored * VDD)]
+    body = lambda points: "pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
+    ports = ("clk ten a0 a1 a2 a3 we " + " ".join(f"d{i}" for i in range(16)) + " ta0 ta1 ta2 ta3 twe "
+             + " ".join(f"td{i}" for i in range(16)) + " " + " ".join(f"q{i}" for i in range(16)) + " vdd vss")
+    text = [".subckt stand_in_column", f"vbl bl 0 {body(lines['bl'])}", f"vblb blb 0 {body(lines['blb'])}",
+            ".ends stand_in_column", f".subckt rowsieve_macro {ports}", f"vse se vss {body(se)}",
+            "xcol15 stand_in_column", f"vq15 q15 vss {body(q15)}"]
+    text += [f"rq{bit} q{bit} vss 1k" for bit in range(15)]
+    text.append(".ends rowsieve_macro")
+    return "\n".join(text)
+
+
+def run_read(tmp_path, falls):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = benches.read().split("\n")
+    kept = [line for line in deck if not line.startswith((".include", "xq"))]
+    kept.insert(1, f".param vdd={VDD}")
+    kept.insert(2, read_stand_in(falls))
+    path = tmp_path / "read.sp"
+    path.write_text("\n".join(kept))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
+    figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
+    for name in ("split_mv", "access_ns"):
+        if name not in figures:
+            raise RuntimeError(f"no {name} in ngspice output:\n" + result.stdout[-2000:])
+    return {name: float(value) for name, value in figures.items()}
+
+
+def test_read_split_is_the_worst_signed_split(tmp_path):
+    figures = run_read(tmp_path, [("blb", 0.20), ("bl", 0.15), ("blb", 0.25)])
+    assert figures["split_mv"] == pytest.approx(150, abs=2)
+    assert figures["access_ns"] == pytest.approx(max(Q_DELAY[1:]), abs=0.02)
+
+
+def test_read_split_is_negative_when_the_wrong_line_falls(tmp_path):
+    figures = run_read(tmp_path, [("blb", 0.20), ("blb", 0.15), ("blb", 0.25)])
+    assert figures["split_mv"] == pytest.approx(-150, abs=2)
+
+
+def test_read_split_is_negative_with_crossed_bitlines(tmp_path):
+    figures = run_read(tmp_path, [("bl", 0.20), ("blb", 0.15), ("bl", 0.25)])
+    assert figures["split_mv"] == pytest.approx(-250, abs=2)

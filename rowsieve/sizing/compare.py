@@ -30,14 +30,16 @@ def average_distance(reference, obtained):
 
     The yield paper's equation (4): the integral of p1 - p2 over the range
     shared by both fronts, divided by its width. p1 fits the reference front.
+    Each fit is converted to the plain power basis, because fits over
+    different area ranges carry different domains and cannot be combined.
     """
     low = max(reference[:, 0].min(), obtained[:, 0].min())
     high = min(reference[:, 0].max(), obtained[:, 0].max())
     if not high > low:
         raise ValueError("the two fronts share no area range")
     degree = lambda points: min(2, len(points) - 1)
-    p1 = np.polynomial.Polynomial.fit(reference[:, 0], reference[:, 1], degree(reference))
-    p2 = np.polynomial.Polynomial.fit(obtained[:, 0], obtained[:, 1], degree(obtained))
+    p1 = np.polynomial.Polynomial.fit(reference[:, 0], reference[:, 1], degree(reference)).convert()
+    p2 = np.polynomial.Polynomial.fit(obtained[:, 0], obtained[:, 1], degree(obtained)).convert()
     difference = (p1 - p2).integ()
     return float((difference(high) - difference(low)) / (high - low))
 
