@@ -59,7 +59,7 @@ rtselb tselb_s tsel_b  1k
 * ------------------------------------------------------------------------
 * column, data path and dout load
 * ------------------------------------------------------------------------
-xcol   wl0 wl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_b wen se wd wdb outp outn vdd vss  rowsieve_column
+xcol   wl0 wl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl blb pch_b wen se wd wdb outp outn vdd vss  rowsieve_column
 xio    d td tsel tsel_b lt lt_b outp outn wd wdb q vdd vss  rowsieve_data_io
 
 * routing estimate and a flop input
@@ -68,7 +68,7 @@ xldn   qload  q  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.1
 xldp   qload  q  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
 * x0 holds 0 and x1 holds 1, the other cells alternate the same way
-.ic v(xcol.bl)={vdd} v(xcol.blb)={vdd}
+.ic v(bl)={vdd} v(blb)={vdd}
 + v(xcol.x0.q)=0       v(xcol.x0.qb)={vdd}    v(xcol.x1.q)={vdd}    v(xcol.x1.qb)=0
 + v(xcol.x2.q)=0       v(xcol.x2.qb)={vdd}    v(xcol.x3.q)={vdd}    v(xcol.x3.qb)=0
 + v(xcol.x4.q)=0       v(xcol.x4.qb)={vdd}    v(xcol.x5.q)={vdd}    v(xcol.x5.qb)=0
@@ -79,7 +79,7 @@ xldp   qload  q  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.64 l=0.15 ad=0.19 as=0.1
 + v(xcol.x14.q)=0      v(xcol.x14.qb)={vdd}   v(xcol.x15.q)={vdd}   v(xcol.x15.qb)=0
 
 .save v(vdd) v(wl0) v(wl1) v(se) v(pch_b) v(wen) v(outp) v(outn) v(q)
-+ v(lt) v(wd) v(xcol.bl) v(xcol.blb) v(xcol.x0.q) v(xcol.x0.qb) v(xcol.x1.q) v(xcol.x1.qb)
++ v(lt) v(wd) v(bl) v(blb) v(xcol.x0.q) v(xcol.x0.qb) v(xcol.x1.q) v(xcol.x1.qb)
 .tran 0.1n 180n
 
 .control
@@ -89,7 +89,7 @@ let half   = supply/2
 let low    = supply/10
 let high   = supply*0.9
 let near   = supply-0.05
-let split  = v(xcol.bl)-v(xcol.blb)
+let split  = v(bl)-v(blb)
 let cell0  = v(xcol.x0.q)-v(xcol.x0.qb)
 let cell1  = v(xcol.x1.q)-v(xcol.x1.qb)
 
@@ -112,15 +112,15 @@ meas tran q_fall_s       trig v(q) val=$&high fall=1 td=80n  targ v(q) val=$&low
 meas tran din_open_s   trig v(lt) val=$&half rise=1 td=70n  targ v(wd) val=$&half rise=1 td=70n
 
 * writes, wen or wordline at 50% to the bitline at 0.1 V and the cell flip
-meas tran write_bl_s     trig v(wen) val=$&half rise=1  targ v(xcol.bl)  val=0.1 fall=1 td=60n
-meas tran write_blb_s    trig v(wen) val=$&half rise=2  targ v(xcol.blb) val=0.1 fall=1 td=100n
+meas tran write_bl_s     trig v(wen) val=$&half rise=1  targ v(bl)  val=0.1 fall=1 td=60n
+meas tran write_blb_s    trig v(wen) val=$&half rise=2  targ v(blb) val=0.1 fall=1 td=100n
 meas tran flip0_s        trig v(wl1) val=$&half rise=2  targ cell1 val=0 fall=1 td=60n
 meas tran flip1_s        trig v(wl0) val=$&half rise=2  targ cell0 val=0 rise=1 td=100n
 
 * precharge after each write, pch_b at 50% to within 50 mV of vdd and 10 mV of each other
-meas tran restore_bl_s   trig v(pch_b) val=$&half fall=1 td=70.2n   targ v(xcol.bl)  val=$&near rise=1 td=70.2n
+meas tran restore_bl_s   trig v(pch_b) val=$&half fall=1 td=70.2n   targ v(bl)  val=$&near rise=1 td=70.2n
 meas tran equal_bl_s     trig v(pch_b) val=$&half fall=1 td=70.2n   targ split val=-0.01 rise=1 td=70.2n
-meas tran restore_blb_s  trig v(pch_b) val=$&half fall=1 td=110.2n  targ v(xcol.blb) val=$&near rise=1 td=110.2n
+meas tran restore_blb_s  trig v(pch_b) val=$&half fall=1 td=110.2n  targ v(blb) val=$&near rise=1 td=110.2n
 meas tran equal_blb_s    trig v(pch_b) val=$&half fall=1 td=110.2n  targ split val=0.01 fall=1 td=110.2n
 
 * q at the end of each cycle against the expected word, held through the writes

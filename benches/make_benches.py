@@ -232,6 +232,20 @@ def split_lines(bl, blb, se, stored):
     return lines
 
 
+def far_end_lines(wl_en, far, cycles):
+    """Latest rise of the far end of a wordline from wl_en, both at half supply."""
+    lines = ["", "* far-end wordline rise at bit 15 from wl_en, in each read of the far row"]
+    for number, index in enumerate(cycles, start=1):
+        start = edge_time(index) - 2.0
+        lines.append(f"meas tran far{number} trig {wl_en} val=$&half rise=1 td={start:g}n "
+                     f"targ {far} val=$&half rise=1 td={start:g}n")
+    lines.append("let latest = far1")
+    for number in range(2, len(cycles) + 1):
+        lines.append(f"let latest = (latest + far{number} + abs(latest - far{number}))/2")
+    lines.append("let wl_far_ns = 1e9*latest")
+    return lines
+
+
 def read_cycles():
     """Word at the far row with bit 15 high, its complement at row 0, then reads.
 
@@ -250,11 +264,12 @@ def read_cycles():
 def read():
     cycles = read_cycles()
     stop = edge_time(len(cycles)) + 2.0
-    lines = header("* rowsieve_macro read access, split, energy and dout hold, bit 15")
+    lines = header("* rowsieve_macro read access, split, far-end wordline, energy and dout hold, bit 15")
     lines += generated()
     lines += stimulus(cycles)
     lines += ruled("analysis")
-    lines += [".save v(vdd) v(clk) v(xm.se) v(xm.xcol15.bl) v(xm.xcol15.blb) i(vvdd)",
+    far = f"v(xm.wl{CRITICAL}_{CRITICAL_BIT})"
+    lines += [f".save v(vdd) v(clk) v(xm.se) v(xm.bl15) v(xm.blb15) v(xm.wl_en) {far} i(vvdd)",
               ".save " + " ".join(f"v(q{b})" for b in range(BITS))]
     lines += [f".tran {READ_STEP} {stop:g}n", "", ".control", "run", "",
               "meas tran vsup find v(vdd) at=2n",
@@ -264,7 +279,9 @@ def read():
     lines.append(f"meas tran access4 trig v(clk) val=$&half rise=5 targ v(q15) val=$&half rise=1 td={edge_time(4):g}n")
     lines.append("let access_ns = 1e9*(access3 + access4 + abs(access3 - access4))/2")
     stored = [cycle.data[CRITICAL_BIT] ^ 1 for cycle in cycles if not cycle.write]
-    lines += split_lines("v(xm.xcol15.bl)", "v(xm.xcol15.blb)", "v(xm.se)", stored)
+    lines += split_lines("v(xm.bl15)", "v(xm.blb15)", "v(xm.se)", stored)
+    reads = [index for index, cycle in enumerate(cycles) if not cycle.write and cycle.address == CRITICAL]
+    lines += far_end_lines("v(xm.wl_en)", far, reads)
     lines += ["", "* supply energy over read cycle 3, edge to edge"]
     lines.append(f"meas tran charge integ i(vvdd) from={edge_time(3):g}n to={edge_time(4):g}n")
     lines.append("let energy_pj = -1e12*charge*vsup")
@@ -278,7 +295,7 @@ def read():
         lines.append(f"let early = (early + move{bit} - abs(early - move{bit}))/2")
     lines.append(f"meas tran edge4 when v(clk)=$&half rise=5")
     lines.append("let dout_hold_ns = 1e9*(early - edge4)")
-    lines += ["", "print access_ns", "print split_mv", "print energy_pj", "print dout_hold_ns",
+    lines += ["", "print access_ns", "print split_mv", "print wl_far_ns", "print energy_pj", "print dout_hold_ns",
               ".endc", "", ".end", ""]
     return "\n".join(lines)
 

@@ -1,8 +1,12 @@
-* slow-ramp input offset, rowsieve_sense_amp loaded by rowsieve_data_io
+* slow-ramp input offset of the sense amplifier inside rowsieve_column, loaded by rowsieve_data_io
+.include ../circuits/rowsieve_column.sp
+.include ../circuits/rowsieve_data_io.sp
 
 * Sense enable runs at 4 ns with its first rising edge at 1 ns. The
 * differential input ramps from -125 mV to +125 mV over 250 cycles, 1 mV a
-* decision, about a common mode 150 mV below vdd.
+* decision, about a common mode 150 mV below vdd. The column is idle:
+* every wordline low, precharge and write driver off, so the amplifier sees
+* its own drawn bitlines and the sixteen cells' access drains.
 .param period=4n first=1n cycles=250 span=0.125 common={vdd-0.15}
 .param ramp_end={first+cycles*period}
 
@@ -11,19 +15,19 @@ vdd    vdd   0    {vdd}
 vse    sed   0    pulse(0 {vdd} {first} 100p 100p {period/2-100p} {period})
 rse    sed   se   1k
 
-* bitline pair, 1 kOhm sources and a bitline wire estimate of 20 fF each
-* (130 um of metal 2 at 0.15 fF/um)
-vp     pd    0    pwl(0 {common-span/2} {ramp_end} {common+span/2})
-vn     nd    0    pwl(0 {common+span/2} {ramp_end} {common-span/2})
-rp     pd    inp  1k
-rn     nd    inn  1k
-cp     inp   0    20f
-cn     inn   0    20f
-
-* amplifier and its output latch, data inputs held low
-xsa    inp   inn  se  outp  outn  vdd  0  rowsieve_sense_amp
+* static levels
 rlo    lo    0    1k
 rhi    hi    vdd  1k
+
+* bitline pair through 1 kOhm sources
+vp     pd    0    pwl(0 {common-span/2} {ramp_end} {common+span/2})
+vn     nd    0    pwl(0 {common+span/2} {ramp_end} {common-span/2})
+rp     pd    bl   1k
+rn     nd    blb  1k
+
+* column and its output latch, data inputs held low
+xcol   lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++      bl blb hi lo se wd wdb outp outn vdd 0 rowsieve_column
 xio    lo    lo   lo  hi  lo  hi  outp  outn  wd  wdb  q  vdd  0  rowsieve_data_io
 cq     q     0    20f
 

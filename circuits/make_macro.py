@@ -3,22 +3,39 @@
 # make_macro.py  writes rowsieve_macro.sp, the 16 x 16 macro level
 # ------------------------------------------------------------------------
 
+import importlib.util
 from pathlib import Path
 
 WORDS = 16
 BITS = 16
+HERE = Path(__file__).parent
+LAYOUT = HERE.parent / "layout" / "rowsieve_column.py"
 
-# wire estimates at 0.15 fF/um: 16 columns of 3.5 um plus 10 um to the control
-SPINE_FF = 10
-SPINES = ("pch_b", "se", "wen", "lt", "lt_b", "tsel", "tsel_b")
+# Wire estimates at 0.15 fF/um. pch_b, se and wen cross the columns, whose
+# extraction carries that part, so only the 10 um to the control is left.
+# lt, lt_b, tsel and tsel_b run along the data path, 66 um.
+SPINES = {"pch_b": 1.5, "se": 1.5, "wen": 1.5, "lt": 10, "lt_b": 10, "tsel": 10, "tsel_b": 10}
 
 
 def names(prefix, count):
     return " ".join(f"{prefix}{i}" for i in range(count))
 
 
+def wordline_ohms():
+    """One column's wordline strap resistance from the drawn geometry.
+
+    The highest sheet resistance at 125 C stands for every corner, since the
+    netlist carries one value.
+    """
+    spec = importlib.util.spec_from_file_location("rowsieve_column_layout", LAYOUT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.wordline_ohms("high", 125.0)
+
+
 def macro():
     wordlines = names("wl", WORDS)
+    ohms = wordline_ohms()
     lines = [
         "*" * 74,
         "* rowsieve_macro.sp  16-word by 16-bit SRAM macro level",
@@ -45,19 +62,27 @@ def macro():
         "xdly   dly_in dly_out vdd vss rowsieve_delay_chain",
         f"xdec   la0 la1 la2 la3 wl_en {wordlines} vdd vss rowsieve_row_decoder",
         "",
-        "* columns, bit 15 farthest from the decoder",
+        "* columns, bit 15 farthest from the decoder; column k sits on wl<j>_<k>",
     ]
     for bit in range(BITS):
-        lines.append(f"xcol{bit:<3d}{wordlines} pch_b wen se wd{bit} wdb{bit} outp{bit} outn{bit} vdd vss rowsieve_column")
+        lines.append(f"xcol{bit:<3d}" + " ".join(f"wl{j}_{bit}" for j in range(WORDS)))
+        lines.append(f"+      bl{bit} blb{bit} pch_b wen se wd{bit} wdb{bit} outp{bit} outn{bit} vdd vss rowsieve_column")
     lines += ["", "* data in and out"]
     for bit in range(BITS):
         lines.append(f"xio{bit:<4d}d{bit} td{bit} tsel tsel_b lt lt_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} vdd vss rowsieve_data_io")
-    lines += ["", f"* spine wire estimates, 66 um at 0.15 fF/um on metal 2 (lt and lt_b are the clock spine)"]
-    for net in SPINES:
-        lines.append(f"cw_{net:<8s}{net:<8s}vss  {SPINE_FF}f")
+    lines += ["", f"* Wordline straps, {ohms:.1f} Ohm a column, from the drawn geometry",
+              "* (layout/rowsieve_column.py). The extraction is capacitance only, so the",
+              "* strap's resistance is placed here, half a column to the first centre."]
+    for j in range(WORDS):
+        lines.append(f"rwl{j}_0{'':<4s}wl{j:<6d}wl{j}_0{'':<4s}{ohms / 2:.2f}")
+        for bit in range(1, BITS):
+            lines.append(f"rwl{j}_{bit:<5d}wl{j}_{bit - 1:<4d}wl{j}_{bit:<4d}{ohms:.2f}")
+    lines += ["", "* spine wire estimates on metal 2 (lt and lt_b are the clock spine)"]
+    for net, femtofarads in SPINES.items():
+        lines.append(f"cw_{net:<8s}{net:<8s}vss  {femtofarads:g}f")
     lines += ["", ".ends rowsieve_macro", ""]
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    Path(__file__).with_name("rowsieve_macro.sp").write_text(macro())
+    (HERE / "rowsieve_macro.sp").write_text(macro())

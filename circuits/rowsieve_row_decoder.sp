@@ -98,8 +98,9 @@ xpb3p  pb3  pb3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.
 * wordline gates and drivers
 * ------------------------------------------------------------------------
 * Each row is a NAND2 of pa (late, nearest the output) and pb, then an
-* inverter into the row's wire estimate: 16 cells of 3.5 um at 0.15 fF/um
-* on metal 1, 8.4 fF. The 32 access gates are in the cells themselves.
+* inverter into the row. The wire across the columns comes from their
+* extraction, so the estimate keeps only 5 um of metal 1 to the first
+* column at 0.15 fF/um.
 
 xw0n1  wl0_b  pa0  sw0   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair into a 3 um driver
 xw0n2  sw0    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,7 +108,7 @@ xw0p1  wl0_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw0p2  wl0_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd0n   wl0    wl0_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns the row off first at the falling edge
 xd0p   wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 33 fF row to 50% in 0.6 ns from wl_en at ss_hot
-cwl0   wl0    vss   8.4f
+cwl0   wl0    vss   0.8f
 
 xw1n1  wl1_b  pa1  sw1   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw1n2  sw1    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,7 +116,7 @@ xw1p1  wl1_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw1p2  wl1_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd1n   wl1    wl1_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1p   wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl1   wl1    vss   8.4f
+cwl1   wl1    vss   0.8f
 
 xw2n1  wl2_b  pa2  sw2   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw2n2  sw2    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -123,7 +124,7 @@ xw2p1  wl2_b  pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw2p2  wl2_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd2n   wl2    wl2_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2p   wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl2   wl2    vss   8.4f
+cwl2   wl2    vss   0.8f
 
 xw3n1  wl3_b  pa3  sw3   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw3n2  sw3    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -131,7 +132,7 @@ xw3p1  wl3_b  pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw3p2  wl3_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd3n   wl3    wl3_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3p   wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl3   wl3    vss   8.4f
+cwl3   wl3    vss   0.8f
 
 xw4n1  wl4_b  pa0  sw4   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw4n2  sw4    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -139,7 +140,7 @@ xw4p1  wl4_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw4p2  wl4_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd4n   wl4    wl4_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4p   wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl4   wl4    vss   8.4f
+cwl4   wl4    vss   0.8f
 
 xw5n1  wl5_b  pa1  sw5   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw5n2  sw5    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -147,7 +148,7 @@ xw5p1  wl5_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw5p2  wl5_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd5n   wl5    wl5_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd5p   wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl5   wl5    vss   8.4f
+cwl5   wl5    vss   0.8f
 
 xw6n1  wl6_b  pa2  sw6   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw6n2  sw6    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -155,7 +156,7 @@ xw6p1  wl6_b  pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw6p2  wl6_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd6n   wl6    wl6_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd6p   wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl6   wl6    vss   8.4f
+cwl6   wl6    vss   0.8f
 
 xw7n1  wl7_b  pa3  sw7   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw7n2  sw7    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -163,7 +164,7 @@ xw7p1  wl7_b  pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw7p2  wl7_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd7n   wl7    wl7_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd7p   wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl7   wl7    vss   8.4f
+cwl7   wl7    vss   0.8f
 
 xw8n1  wl8_b  pa0  sw8   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw8n2  sw8    pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -171,7 +172,7 @@ xw8p1  wl8_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw8p2  wl8_b  pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd8n   wl8    wl8_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd8p   wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl8   wl8    vss   8.4f
+cwl8   wl8    vss   0.8f
 
 xw9n1  wl9_b  pa1  sw9   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw9n2  sw9    pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -179,7 +180,7 @@ xw9p1  wl9_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw9p2  wl9_b  pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd9n   wl9    wl9_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd9p   wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl9   wl9    vss   8.4f
+cwl9   wl9    vss   0.8f
 
 xw10n1 wl10_b pa2  sw10  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw10n2 sw10   pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -187,7 +188,7 @@ xw10p1 wl10_b pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw10p2 wl10_b pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd10n  wl10   wl10_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd10p  wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl10  wl10   vss   8.4f
+cwl10  wl10   vss   0.8f
 
 xw11n1 wl11_b pa3  sw11  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw11n2 sw11   pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -195,7 +196,7 @@ xw11p1 wl11_b pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw11p2 wl11_b pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd11n  wl11   wl11_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd11p  wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl11  wl11   vss   8.4f
+cwl11  wl11   vss   0.8f
 
 xw12n1 wl12_b pa0  sw12  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw12n2 sw12   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -203,7 +204,7 @@ xw12p1 wl12_b pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw12p2 wl12_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd12n  wl12   wl12_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd12p  wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl12  wl12   vss   8.4f
+cwl12  wl12   vss   0.8f
 
 xw13n1 wl13_b pa1  sw13  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw13n2 sw13   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -211,7 +212,7 @@ xw13p1 wl13_b pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw13p2 wl13_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd13n  wl13   wl13_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd13p  wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl13  wl13   vss   8.4f
+cwl13  wl13   vss   0.8f
 
 xw14n1 wl14_b pa2  sw14  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw14n2 sw14   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -219,7 +220,7 @@ xw14p1 wl14_b pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw14p2 wl14_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd14n  wl14   wl14_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd14p  wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl14  wl14   vss   8.4f
+cwl14  wl14   vss   0.8f
 
 xw15n1 wl15_b pa3  sw15  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw15n2 sw15   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -227,6 +228,6 @@ xw15p1 wl15_b pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xw15p2 wl15_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd15n  wl15   wl15_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd15p  wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl15  wl15   vss   8.4f
+cwl15  wl15   vss   0.8f
 
 .ends rowsieve_row_decoder

@@ -200,9 +200,11 @@ def test_missing_wordline_fails(tmp_path):
 
 SE_DELAY = 1.0     # ns from the edge
 Q_DELAY = (1.2, 1.3, 1.25)
+WL_EN_DELAY = 0.4
+FAR_DELAY = {2: 0.35, 4: 0.55}
 
 
-def read_stand_in(falls):
+def read_stand_in(falls, far_delay=FAR_DELAY):
     """An ideal rowsieve_macro that fires se and lets one bitline of bit 15 fall.
 
     falls lists, per read, the bitline that falls ("bl" or "blb") and by how
@@ -213,6 +215,14 @@ def read_stand_in(falls):
     se = [(0.0, 0.0)]
     lines = {"bl": [(0.0, VDD)], "blb": [(0.0, VDD)]}
     q15 = [(0.0, 0.0)]
+    wl_en = [(0.0, 0.0)]
+    far = [(0.0, 0.0)]
+    for index in range(len(cycles)):
+        rise = benches.edge_time(index) + WL_EN_DELAY
+        wl_en += [(rise - 0.05, 0.0), (rise + 0.05, VDD), (rise + 9.0, VDD), (rise + 9.1, 0.0)]
+        if index in far_delay:
+            arrive = rise + far_delay[index]
+            far += [(arrive - 0.05, 0.0), (arrive + 0.05, VDD), (arrive + 8.0, VDD), (arrive + 8.1, 0.0)]
     for number, index in enumerate(reads):
         edge = benches.edge_time(index)
         fire = edge + SE_DELAY
@@ -226,26 +236,26 @@ def read_stand_in(falls):
     body = lambda points: "pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
     ports = ("clk ten a0 a1 a2 a3 we " + " ".join(f"d{i}" for i in range(16)) + " ta0 ta1 ta2 ta3 twe "
              + " ".join(f"td{i}" for i in range(16)) + " " + " ".join(f"q{i}" for i in range(16)) + " vdd vss")
-    text = [".subckt stand_in_column", f"vbl bl 0 {body(lines['bl'])}", f"vblb blb 0 {body(lines['blb'])}",
-            ".ends stand_in_column", f".subckt rowsieve_macro {ports}", f"vse se vss {body(se)}",
-            "xcol15 stand_in_column", f"vq15 q15 vss {body(q15)}"]
+    text = [f".subckt rowsieve_macro {ports}", f"vse se vss {body(se)}",
+            f"vbl bl15 vss {body(lines['bl'])}", f"vblb blb15 vss {body(lines['blb'])}",
+            f"vwlen wl_en vss {body(wl_en)}", f"vfar wl15_15 vss {body(far)}", f"vq15 q15 vss {body(q15)}"]
     text += [f"rq{bit} q{bit} vss 1k" for bit in range(15)]
     text.append(".ends rowsieve_macro")
     return "\n".join(text)
 
 
-def run_read(tmp_path, falls):
+def run_read(tmp_path, falls, far_delay=FAR_DELAY):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     deck = benches.read().split("\n")
     kept = [line for line in deck if not line.startswith((".include", "xq"))]
     kept.insert(1, f".param vdd={VDD}")
-    kept.insert(2, read_stand_in(falls))
+    kept.insert(2, read_stand_in(falls, far_delay))
     path = tmp_path / "read.sp"
     path.write_text("\n".join(kept))
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
     figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
-    for name in ("split_mv", "access_ns"):
+    for name in ("split_mv", "access_ns", "wl_far_ns"):
         if name not in figures:
             raise RuntimeError(f"no {name} in ngspice output:\n" + result.stdout[-2000:])
     return {name: float(value) for name, value in figures.items()}
@@ -255,6 +265,12 @@ def test_read_split_is_the_worst_signed_split(tmp_path):
     figures = run_read(tmp_path, [("blb", 0.20), ("bl", 0.15), ("blb", 0.25)])
     assert figures["split_mv"] == pytest.approx(150, abs=2)
     assert figures["access_ns"] == pytest.approx(max(Q_DELAY[1:]), abs=0.02)
+    assert figures["wl_far_ns"] == pytest.approx(max(FAR_DELAY.values()), abs=0.01)
+
+
+def test_far_end_rise_is_the_latest_in_either_order(tmp_path):
+    figures = run_read(tmp_path, [("blb", 0.20), ("bl", 0.15), ("blb", 0.25)], far_delay={2: 0.62, 4: 0.31})
+    assert figures["wl_far_ns"] == pytest.approx(0.62, abs=0.01)
 
 
 def test_read_split_is_negative_when_the_wrong_line_falls(tmp_path):
