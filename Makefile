@@ -10,18 +10,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # so at most 7 run at once to stay within 24 GB.
 JOBS    ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
 
-.PHONY: all pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean
+.PHONY: all layout layout_png pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset
 
-# pattern at the typical corner
-all: pattern
+# drawn column, then the pattern at the typical corner
+all: layout pattern
 
-pattern:
+pattern: layout
 	$(SIGNOFF) sim signoff/rowsieve.toml pattern --corner tt --out build/sim_pattern
 
-# generated sources rebuilt and compared, unit tests, then every configuration
+# generated sources rebuilt and compared, the column drawn, unit tests, then
+# every configuration
 test: build unit signoff
 
-build: netlists
+build: netlists layout
 	git diff --exit-code --stat -- circuits benches
 
 unit:
@@ -42,8 +43,18 @@ netlists:
 	$(PYTHON) circuits/make_macro.py
 	$(PYTHON) benches/make_benches.py
 
+# ------------------------------------------------------------------------
+# drawn critical column, GDS in build/gds
+# ------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/rowsieve_column.py
+
+# picture of the drawn column, committed as doc/column_layout.png
+layout_png:
+	$(PYTHON) layout/rowsieve_column.py --png
+
 # column characterisation at the typical corner
-column:
+column: layout
 	$(SIGNOFF) sim signoff/rowsieve.toml column --corner tt --out build/sim_column
 
 # ------------------------------------------------------------------------
@@ -72,3 +83,28 @@ sizing_compare:
 
 clean:
 	rm -rf build
+
+# shortest bench of every block at each crossing corner, logs into runs/crossings
+crossings:
+	@mkdir -p build/crossings/logs runs/crossings/logs
+	@status=0; \
+	for bench in butterfly write_margin offset column read; do \
+	    for corner in ss_cold ff_hot_low ff_hot_rc_high ss_cold_rc_low; do \
+	        name=$${bench}_$$corner; \
+	        $(SIGNOFF) sim runs/crossings/crossings.toml $$bench --corner $$corner -j 1 \
+	            --out build/crossings/$$bench/$$corner > build/crossings/logs/$$name.log 2>&1 || status=1; \
+	        cat build/crossings/logs/$$name.log; \
+	        cp build/crossings/logs/$$name.log runs/crossings/logs/; \
+	        values=build/crossings/$$bench/$$corner/spec/values.csv; \
+	        rm -f runs/crossings/logs/$$name.csv; \
+	        if [ -n "$$(tail -n +2 $$values 2>/dev/null)" ]; then cp $$values runs/crossings/logs/$$name.csv; fi; \
+	        simulation=build/crossings/$$bench/$$corner/spec/$$bench/$$corner/run.log; \
+	        rm -f runs/crossings/logs/$$name.run.log; \
+	        if [ -f $$simulation ]; then cp $$simulation runs/crossings/logs/$$name.run.log; fi; \
+	    done; \
+	done; \
+	exit $$status
+
+# offset part of the 200-sample confirmation, on the present output latch
+sizing_confirm_offset:
+	$(PYTHON) -m rowsieve.sizing.confirm --figures offset_mv --workers 2 --out runs/sizing/confirmation_offset.csv

@@ -8,7 +8,9 @@ rowsieve design review record
 The plan of the macro was reviewed before any design work by reviewers who
 had no part in it. They worked concrete cases through it by hand and reported
 only faults that they could show. A second reading of the plan and the
-specification added four cases (C1 to C4). The table in section 2 records each
+specification added four cases (C1 to C4). After the first cut landed, a
+second review of its clean-clone run and of the parts not yet built added
+R10 to R17. The table in section 2 records each
 serious finding, its severity, the fix now in the design, and the test or run
 that covers it. Where nothing covers a finding yet, the table says so and
 names the part that will.
@@ -92,11 +94,53 @@ The findings and their coverage are listed below.
      - Serious
      - The test select must fall at the edge where bist_done rises, so the pins are sampled from the next rising edge. This rule is in section 3 of this record.
      - Not covered yet. The sequencer and its cocotb bench are not built, and a test that accesses the memory with bist_start still high is on the pending list.
+   * - R10
+     - An ngspice transient that aborts ("Timestep too small", "simulation(s) aborted") still runs its control block and prints every figure and the completion line, so the sizing reader took numbers from a failed run. An "Error" line was ignored when the values were there.
+     - Serious
+     - The reader fails on any error, abort, time-step, singular-matrix or convergence line before it reads a value.
+     - Unit tests on the output of a forced abort (tests/cases/sizing/write_aborted.sp and its output), on an error line followed by valid values, and on each failure line alone (tests/test_sizing.py).
+   * - R11
+     - The front comparison fitted each front over its own area range and combined the fits, which raises "Domains differ" for any two real fronts, so `make sizing_compare` failed after its simulations.
+     - Serious
+     - Both fits are converted to the power basis and integrated over the overlap of the two area ranges. Fronts that share no area fail.
+     - Unit tests: yield = area on 0 to 2 against yield = area - 1 on 0.5 to 3 gives 1.0, and -1.0 exchanged. Equal quadratics give 0, and disjoint fronts raise. The recorded comparison run (runs/sizing/comparison.csv).
+   * - R12
+     - The read bench's split was abs(bl - blb), so a read that senses the wrong way (a read upset, crossed bitlines) still passed the split row.
+     - Serious
+     - The split is signed by the stored bit, positive when the bitline that should fall is the lower one, and the worst signed value is printed.
+     - Stand-in runs of the read deck in ngspice (tests/test_make_benches.py). A good read gives the known smallest split, a read with the wrong line falling gives -150 mV, and crossed bitlines give -250 mV.
+   * - R13
+     - The model's access time put the decoder in series with the delay chain, 21 to 43% above the transistors.
+     - Serious
+     - access = t(clk to chain input) + t_chain + t_se_buffer + t_sense(split) + t_output. The wordline path enters only through the split, whose window is (t_chain + t_se_buffer) - t_wordline. The rule is in section 3.
+     - Not covered yet. The model is not built, and its agreement row model_access is on the pending list.
+   * - R14
+     - The CI budget did not close once the unbuilt parts were priced at measured costs (220 to 255 CPU-min).
+     - Serious
+     - Every new fault aims at a short bench. The layout fault aims at the column configuration's offset row, not at a macro row.
+     - doc/ci_budget.rst, repriced from this landing's CI run.
+   * - R15
+     - The test select was ANDed with the bist_start pin, a path with no slack left under the macro's 1.5 ns setup.
+     - Serious
+     - ten comes straight from a flip-flop of the sequencer. The rule is in section 3.
+     - Not covered yet. The sequencer and its flow are on the pending list.
+   * - R16
+     - No row could catch a layout slip cheaply. Under a layout fault signoff names inner nets only from top-cell labels, and an asymmetric amplifier wire shifts the mean offset while its sigma stays near 10 mV.
+     - Serious
+     - Every port and every probed inner net is labelled on metal in the column's top cell, and the bitlines are ports of the column. The kind-analog configuration holds the column's offset to 3 sigma about the mean, within -45 and +45 mV, on 40 samples at tt.
+     - The column_offset row of signoff/rowsieve_column.toml and its planted layout fault (tests/faults/).
+   * - R17
+     - Wordline resistance entered no simulation, so bit 15 was simulated like bit 0 and a missing strap would pass every row.
+     - Serious
+     - The layout script computes one column's metal-1 strap resistance from the drawn geometry and the kit's sheet resistance, and make_macro.py places it as a ladder between the columns, at the high sheet value and 125 C. The read bench prints the far-end rise at bit 15.
+     - The project's own row wordline_far_end (at most 0.6 ns from wl_en) at every corner.
 
 3. Rules carried to parts not yet built
 =======================================
 
-The sequencer must lower the test select (ten) at the rising edge where it raises bist_done, and hold it low until bist_start falls and rises again. The pins then own the macro from the next rising edge while bist_done and bist_fail stay readable. Its cocotb bench must write and read a word through the pins with bist_start still high after bist_done.
+The sequencer's test select (ten) comes straight from one of its flip-flops, with no gate after it, and bist_start is sampled at the rising edge with its low level as the synchronous reset. ten falls at the rising edge where the sequencer raises bist_done and at any edge that samples bist_start low, and stays low until bist_start falls and rises again. The pins then own the macro from the next rising edge while bist_done and bist_fail stay readable. Its cocotb bench must write and read a word through the pins with bist_start still high after bist_done, and drop bist_start in the middle of a test.
+
+The model's access time is t(clk to chain input) + t_chain + t_se_buffer + t_sense(split) + t_output, each from its own block run. The wordline path enters only through the split, I_cell ((t_chain + t_se_buffer) - t_wordline) / C_BL, with C_BL read from the extracted column.
 
 4. Not a fault
 ==============
