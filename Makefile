@@ -84,23 +84,27 @@ sizing_compare:
 clean:
 	rm -rf build
 
+CROSSINGS_CORES ?= 1
+
 # shortest bench of every block at each crossing corner, logs into runs/crossings
-crossings:
+crossings: layout
 	@mkdir -p build/crossings/logs runs/crossings/logs
+# signoff cuts the column's printed line short, so its ngspice log is kept too
 	@status=0; \
 	for bench in butterfly write_margin offset column read; do \
 	    for corner in ss_cold ff_hot_low ff_hot_rc_high ss_cold_rc_low; do \
 	        name=$${bench}_$$corner; \
-	        $(SIGNOFF) sim runs/crossings/crossings.toml $$bench --corner $$corner -j 1 \
+	        $(SIGNOFF) sim runs/crossings/crossings.toml $$bench --corner $$corner -j $(CROSSINGS_CORES) \
 	            --out build/crossings/$$bench/$$corner > build/crossings/logs/$$name.log 2>&1 || status=1; \
 	        cat build/crossings/logs/$$name.log; \
 	        cp build/crossings/logs/$$name.log runs/crossings/logs/; \
 	        values=build/crossings/$$bench/$$corner/spec/values.csv; \
 	        rm -f runs/crossings/logs/$$name.csv; \
 	        if [ -n "$$(tail -n +2 $$values 2>/dev/null)" ]; then cp $$values runs/crossings/logs/$$name.csv; fi; \
-	        simulation=build/crossings/$$bench/$$corner/spec/$$bench/$$corner/run.log; \
 	        rm -f runs/crossings/logs/$$name.run.log; \
-	        if [ -f $$simulation ]; then cp $$simulation runs/crossings/logs/$$name.run.log; fi; \
+	        if [ $$bench = column ]; then \
+	            cp build/crossings/$$bench/$$corner/spec/$$bench/$$corner/run.log runs/crossings/logs/$$name.run.log; \
+	        fi; \
 	    done; \
 	done; \
 	exit $$status

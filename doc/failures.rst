@@ -82,3 +82,20 @@ Each amplifier output now drives one equal inverter, and the inverters set
 and reset a NOR latch. The sign-off offset deck at tt then gave a nominal
 offset of 0.12 mV, and 40 mismatch samples a mean of 1.5 mV and a sigma of
 9.8 mV (sim offset tt, schematic), against a mean of about 14 mV before.
+
+9. Periphery well and implant against the array's edge
+======================================================
+
+layout/rowsieve_column.py, first join of the periphery below the array. The
+periphery was first drawn alone, with its precharge nwell top at y = -0.40
+um and its p+ implant up to y = 0. The array's bottom cell reaches below
+y = 0 with its bitline contacts, n+ implant to -0.27 um and n diffusion to
+-0.145 um, and its nwell starts at y = 0. Joined as drawn, the two implants
+would overlap and the two nwells would stand 0.40 um apart, where the rule
+asks 1.27 um or a merge. The edge table of the array showed this before the
+join was checked. The precharge nwell and p+ implant now start at -0.50 um,
+0.355 um from the array's n diffusion (rule 0.34 um), and an nwell bridge
+over the array's well width joins the two wells. The whole column then
+passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS
+matched its schematic (signoff/rowsieve_column.toml, run with --only
+drc,lvs,pex).

@@ -114,11 +114,51 @@ With these sizes in circuits/rowsieve_sizes.sp, `signoff sim signoff/rowsieve.to
 | write_margin | mean - 3 sigma of 30 | fs_hot process, 125 C, 1.62 V | 366.6 mV | at least 200 mV |
 | sense_offset | sigma of 40 | tt, 27 C, 1.80 V | 9.56 mV | at most 15 mV |
 
+### 3.6 Offset on the present output latch
+
+The offset part of the confirmation was repeated on the present circuits, in which each amplifier output drives one equal inverter of the output latch, by
+
+    make sizing_confirm_offset        (python3 -m rowsieve.sizing.confirm --figures offset_mv --workers 2 --out runs/sizing/confirmation_offset.csv)
+
+The run used the sizing offset bench with 200 samples at every process and at -40 and 125 C, all at 1.62 V, with seeds from 101 (confirmation_offset.csv, 150 ngspice runs, 2722 s of CPU, schematic). The amplifier's devices are drawn unfolded, so the bench's widths are the drawn finger widths. Its figures are listed below.
+
+| Process | Temp (C) | Mean (mV) | Sigma (mV) |
+|---|---|---|---|
+| tt | -40 | 2.15 | 10.03 |
+| tt | 125 | 0.40 | 11.06 |
+| ss | -40 | 1.99 | 9.61 |
+| ss | 125 | 1.87 | 10.04 |
+| ff | -40 | 2.31 | 10.09 |
+| ff | 125 | 1.59 | 11.21 |
+| sf | -40 | 1.97 | 8.19 |
+| sf | 125 | 1.83 | 11.51 |
+| fs | -40 | 2.05 | 9.52 |
+| fs | 125 | 1.87 | 9.32 |
+
+The largest sigma is 11.51 mV at sf and 125 C, within the 12 mV design target and the specification's 15 mV. The sigmas are close to those of the earlier latch in section 3.4 (9.19 to 11.50 mV). The mean now stays between 0.4 and 2.3 mV, where the same sizes with the earlier latch gave 13.79 mV at tt and 27 C (section 3.3).
+
+### 3.7 Clustered front against full Monte Carlo
+
+The first generation's population of 20 candidates was simulated again with full Monte Carlo, 500 samples of each figure for each of its 19 feasible candidates at the same conditions and with seeds from 501, by
+
+    make sizing_compare        (python3 -m rowsieve.sizing.compare --workers 4)
+
+which wrote comparison.csv (schematic, 13,208 s of simulator CPU). The front of these full yields is compared with the front of the yields that the clustered run gave the same candidates, by the average distance between the two fronts' second-order fits over their shared area range (equation 4 of the yield paper, full minus clustered). The figures are listed below.
+
+| Quantity | Clustered | Full Monte Carlo |
+|---|---|---|
+| Monte Carlo runs | 6 | 19 |
+| Samples | 336 | 9,500 |
+| Saving of the clustered run | 68.4% of the runs | 96.5% of the samples |
+| Average distance between the fronts | 0.043 percentage points of yield | |
+
+The clustered front lies within 0.05 percentage points of yield of the full one, while this generation, the first with feasible candidates and so the one with the most clusters, needed a third of the Monte Carlo runs. Over the whole recorded run the saving is 84.5% of the runs (section 3.1).
+
 ## 4. Special cases
 
 The optimizer's offset ramp spans +-100 mV in 4 mV decisions with sense enable at 4 ns. A sample that never sets the output latch reports +100 mV, and one that is set from the start reports about -100 mV. The step adds about 1.2 mV rms to the sigma. The sign-off deck benches/offset.sp ramps +-125 mV in 1 mV decisions and fails the run instead.
 
-Every nominal offset in the run was positive (4.5 to 52 mV, median 16.4 mV). The output latch of rowsieve_data_io loads outp and outn unequally depending on the data it holds, so an amplifier whose latch last held a 0 needs a larger input to decide a 1. With the output latch replaced by equal 5 fF loads, the nominal offset of an amplifier with a 2.0/0.15 latch fell from 18 mV to 2 to 3 mV. The sense_offset row judges only the sigma and does not see this mean. After this run the output latch was changed so that each amplifier output drives one equal inverter. The offset figures of this folder were made with the earlier latch, and the sign-off offset deck with the new one gives a mean of 1.5 mV and a sigma of 9.8 mV over 40 samples at tt (schematic).
+Every nominal offset in the run was positive (4.5 to 52 mV, median 16.4 mV). The output latch of rowsieve_data_io loads outp and outn unequally depending on the data it holds, so an amplifier whose latch last held a 0 needs a larger input to decide a 1. With the output latch replaced by equal 5 fF loads, the nominal offset of an amplifier with a 2.0/0.15 latch fell from 18 mV to 2 to 3 mV. The sense_offset row judges only the sigma and does not see this mean. After this run the output latch was changed so that each amplifier output drives one equal inverter. The offset figures of sections 3.2 to 3.4 were made with the earlier latch, and those of section 3.6 with the new one. The sign-off offset deck with the new latch gives a mean of 1.5 mV and a sigma of 9.8 mV over 40 samples at tt (schematic).
 
 The write benches drive bl through 1 kOhm down to -0.8 V. A cell that still holds at bl = 0 reports the bl voltage at which it flips below ground, or the last bl voltage of the sweep (about -0.6 V, where the access device's drain junction clamps it).
 
@@ -135,4 +175,6 @@ The files of this folder are listed below.
 | front.csv, front.png | Final front |
 | chosen.csv, chosen_figures.csv | Chosen design and its figures |
 | confirmation.csv | 200-sample confirmation at 5 processes and 2 temperatures |
+| confirmation_offset.csv | Offset part of the confirmation, repeated on the present output latch |
+| comparison.csv | Clustered front against full 500-sample Monte Carlo on the first generation |
 | summary.csv | Counts, saving, CPU and the conditions used |
