@@ -21,21 +21,20 @@ def names(prefix, count):
     return " ".join(f"{prefix}{i}" for i in range(count))
 
 
-def wordline_ohms():
-    """One column's wordline strap resistance from the drawn geometry.
-
-    The highest sheet resistance at 125 C stands for every corner, since the
-    netlist carries one value.
-    """
+def strap():
+    """Drawn width and length of one column's metal-1 wordline strap, and its
+    resistance at the typical sheet value and 27 C."""
     spec = importlib.util.spec_from_file_location("rowsieve_column_layout", LAYOUT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.wordline_ohms("high", 125.0)
+    width = round(module.STRAP_TOP - module.STRAP_BOTTOM, 3)
+    return width, module.PITCH, module.wordline_ohms()
 
 
 def macro():
     wordlines = names("wl", WORDS)
-    ohms = wordline_ohms()
+    width, length, ohms = strap()
+    model = f"sky130_fd_pr__res_generic_m1 w={width:g}"
     lines = [
         "*" * 74,
         "* rowsieve_macro.sp  16-word by 16-bit SRAM macro level",
@@ -70,13 +69,15 @@ def macro():
     lines += ["", "* data in and out"]
     for bit in range(BITS):
         lines.append(f"xio{bit:<4d}d{bit} td{bit} tsel tsel_b lt lt_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} vdd vss rowsieve_data_io")
-    lines += ["", f"* Wordline straps, {ohms:.1f} Ohm a column, from the drawn geometry",
-              "* (layout/rowsieve_column.py). The extraction is capacitance only, so the",
-              "* strap's resistance is placed here, half a column to the first centre."]
+    lines += ["", f"* Wordline straps as drawn in layout/rowsieve_column.py, {width:g} um of metal 1",
+              f"* across each {length:g} um column ({ohms:.2f} Ohm typical at 27 C). The extraction is",
+              "* capacitance only, so the strap is placed here on the kit's metal-1 model,",
+              "* which follows the corner's sheet resistance and the temperature. The first",
+              "* piece runs half a column, from the decoder to the first column's centre."]
     for j in range(WORDS):
-        lines.append(f"rwl{j}_0{'':<4s}wl{j:<6d}wl{j}_0{'':<4s}{ohms / 2:.2f}")
+        lines.append(f"rwl{j}_0{'':<4s}wl{j:<6d}wl{j}_0{'':<4s}{model} l={length / 2:g}")
         for bit in range(1, BITS):
-            lines.append(f"rwl{j}_{bit:<5d}wl{j}_{bit - 1:<4d}wl{j}_{bit:<4d}{ohms:.2f}")
+            lines.append(f"rwl{j}_{bit:<5d}wl{j}_{bit - 1:<4d}wl{j}_{bit:<4d}{model} l={length:g}")
     lines += ["", "* spine wire estimates on metal 2 (lt and lt_b are the clock spine)"]
     for net, femtofarads in SPINES.items():
         lines.append(f"cw_{net:<8s}{net:<8s}vss  {femtofarads:g}f")

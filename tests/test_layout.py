@@ -34,14 +34,13 @@ def test_strap_resistance_rises_with_temperature_and_corner():
     assert cold < layout.wordline_ohms("typical", 27.0) < hot
 
 
-def test_macro_ladder_takes_the_worst_strap():
+def test_macro_ladder_is_the_drawn_strap_on_the_kit_model():
     macro = load(ROOT / "circuits" / "make_macro.py", "make_macro")
     text = macro.macro()
-    hot = layout.wordline_ohms("high", 125.0)
     rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("rwl")}
-    assert rows["rwl15_15"] == ["wl15_14", "wl15_15", f"{hot:.2f}"]
-    assert rows["rwl0_0"] == ["wl0", "wl0_0", f"{hot / 2:.2f}"]
-    assert text.count("\nrwl") == 16 * 16
+    assert len(rows) == 16 * 16
+    assert rows["rwl15_15"] == ["wl15_14", "wl15_15", "sky130_fd_pr__res_generic_m1", "w=0.28", "l=4.6"]
+    assert rows["rwl0_0"] == ["wl0", "wl0_0", "sky130_fd_pr__res_generic_m1", "w=0.28", "l=2.3"]
 
 
 def test_sizes_are_read_from_the_param_lines(tmp_path):
