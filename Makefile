@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # so at most 7 run at once to stay within 24 GB.
 JOBS    ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
 
-.PHONY: all layout layout_png pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset
+.PHONY: all layout layout_png pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap
 
 # drawn column, then the pattern at the typical corner
 all: layout pattern
@@ -109,6 +109,83 @@ crossings: layout
 	done; \
 	exit $$status
 
+# read and column benches with the column's wire capacitance scaled to the
+# corner's cap, two lanes of one core, logs into runs/crossings/wirecap
+WIRECAP_RUNS := ff_hot_rc_high:high ss_cold:high ss_hot:high ss_cold_rc_low:low ff_hot_low:low ff_cold:low
+
+wirecap: layout
+	@mkdir -p build/wirecap/logs runs/crossings/wirecap/logs
+	$(SIGNOFF) extract runs/crossings/crossings.toml rowsieve_column --to build/wirecap/extracted --out build/wirecap/extract_log
+	$(PYTHON) layout/scale_extraction.py
+	@for cap in high low; do \
+	    ( for run in $(WIRECAP_RUNS); do \
+	        corner=$${run%%:*}; [ $${run##*:} = $$cap ] || continue; \
+	        for bench in column read; do \
+	            $(SIGNOFF) sim runs/crossings/wirecap.toml $$bench --corner $$corner -D wirecap=$$cap -j 1 \
+	                --out build/wirecap/sim/$$bench/$$corner > build/wirecap/logs/$${bench}_$$corner.log 2>&1; \
+	            echo $$? > build/wirecap/logs/$${bench}_$$corner.status; \
+	        done; \
+	      done ) & \
+	done; wait
+	@status=0; out=runs/crossings/wirecap/wirecap.csv; \
+	printf 'crossing,wirecap,bench,figure,value,unit\n' > $$out; \
+	for run in $(WIRECAP_RUNS); do \
+	    c=$${run%%:*}; w=$${run##*:}; logs=build/wirecap/logs; \
+	    for bench in column read; do \
+	        cat $$logs/$${bench}_$$c.log; cp $$logs/$${bench}_$$c.log runs/crossings/wirecap/logs/; \
+	        [ "$$(cat $$logs/$${bench}_$$c.status)" = 0 ] || status=1; \
+	    done; \
+	    cp build/wirecap/sim/read/$$c/spec/values.csv runs/crossings/wirecap/logs/read_$$c.csv || status=1; \
+	    cp build/wirecap/sim/column/$$c/spec/column/$$c/run.log runs/crossings/wirecap/logs/column_$$c.run.log || status=1; \
+	    tail -n +2 runs/crossings/wirecap/logs/read_$$c.csv | awk -F, -v c=$$c -v w=$$w '{print c "," w ",read," $$1 "," $$3 "," $$4}' >> $$out; \
+	    grep -E '^[a-z0-9_]+ = ' runs/crossings/wirecap/logs/column_$$c.run.log | awk -v c=$$c -v w=$$w \
+	        '{u=""; if ($$1 ~ /_ps$$/) u="ps"; if ($$1 ~ /_mv$$/) u="mV"; print c "," w ",column," $$1 "," $$3 "," u}' >> $$out; \
+	done; \
+	exit $$status
+
 # offset part of the 200-sample confirmation, on the present output latch
 sizing_confirm_offset:
 	$(PYTHON) -m rowsieve.sizing.confirm --figures offset_mv --workers 2 --out runs/sizing/confirmation_offset.csv
+
+# ------------------------------------------------------------------------
+# the model's read SNM tail against counted Monte Carlo failures, where they
+# can be counted (tt, 0.28 V, 125 C), written to runs/failure/
+# ------------------------------------------------------------------------
+failure_tail:
+	@mkdir -p runs/failure
+	$(PYTHON) -m rowsieve.model tailcheck --process tt --vdd 0.28 --temp 125 --samples 2000 --seed 301 --workers 3
+
+# ------------------------------------------------------------------------
+# self-test sequencer: cocotb bench, reset test and stock ORFS flow
+# ------------------------------------------------------------------------
+bist:
+	$(PYTHON) benches/bist/run_bist.py
+
+reset:
+	$(PYTHON) benches/reset/run_reset.py
+
+flow:
+	sh flow/run_flow.sh
+
+# ------------------------------------------------------------------------
+# mixed-signal March C-, sequencer in Icarus through d_cosim into the
+# transistor macro at ss_hot and ff_cold, logs into runs/bist_cosim
+# ------------------------------------------------------------------------
+bist_cosim: layout
+	@mkdir -p build/bist_cosim runs/bist_cosim/logs
+	iverilog -g2012 -o build/bist_cosim/rowsieve_bist_cosim.vvp \
+	    rtl/rowsieve_bist.sv benches/bist_cosim/rowsieve_bist_cosim.sv
+	@status=0; \
+	for corner in ss_hot ff_cold; do \
+	    ( $(SIGNOFF) sim runs/bist_cosim/bist_cosim.toml bist_cosim --corner $$corner -j 1 \
+	        --out build/bist_cosim/$$corner > build/bist_cosim/$$corner.log 2>&1; \
+	      echo $$? > build/bist_cosim/$$corner.status ) & \
+	done; \
+	wait; \
+	for corner in ss_hot ff_cold; do \
+	    cat build/bist_cosim/$$corner.log; \
+	    cp build/bist_cosim/$$corner.log runs/bist_cosim/logs/; \
+	    cp build/bist_cosim/$$corner/spec/bist_cosim/$$corner/run.log runs/bist_cosim/logs/$$corner.run.log || status=1; \
+	    [ "$$(cat build/bist_cosim/$$corner.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status

@@ -12,8 +12,7 @@ specification added four cases (C1 to C4). After the first cut landed, a
 second review of its clean-clone run and of the parts not yet built added
 R10 to R17. The table in section 2 records each
 serious finding, its severity, the fix now in the design, and the test or run
-that covers it. Where nothing covers a finding yet, the table says so and
-names the part that will.
+that covers it. Every finding is now covered by a test or a recorded run.
 
 2. Findings
 ===========
@@ -38,7 +37,7 @@ The findings and their coverage are listed below.
      - The pin/test mux stood outside every transistor run, and the interface budget was measured nowhere.
      - Serious
      - The mux sits in the macro's own input latches. Every bench drives inputs 1.5 ns before the edge and changes them 0.5 ns after it.
-     - Pattern and read benches at every corner. The pattern writes and reads the inverse checkerboard through the test port (case C2). The mixed-signal March C- run waits for the sequencer and is on the pending list.
+     - Pattern and read benches at every corner. The pattern writes and reads the inverse checkerboard through the test port (case C2). The mixed-signal March C- run (`make bist_cosim`, runs/bist_cosim/) drives the transistor macro with the extracted column from the sequencer in Icarus at ss_hot and ff_cold, with its outputs changing 0.5 ns after the clock.
    * - R3
      - The yield product could not represent the offset row, which limits a sigma.
      - Serious
@@ -73,7 +72,7 @@ The findings and their coverage are listed below.
      - Mean minus 3 sigma from 30 or 40 samples has a standard error of about 0.4 sigma, so a cell accepted at 3 sigma passes its row half the time.
      - Serious
      - The optimizer accepts a design at mean minus 3.8 sigma, and the chosen cell was confirmed with 200 samples at every process and both temperatures.
-     - runs/sizing/confirmation.csv (`make sizing_confirm`). Its offset figures were made with the earlier output latch, so the offset part is on the pending list until it is run again.
+     - runs/sizing/confirmation.csv (`make sizing_confirm`), and its offset part again on the present output latch, runs/sizing/confirmation_offset.csv (`make sizing_confirm_offset`, sigma at most 11.51 mV).
    * - C1
      - A wrong-row decoder or an address-hold failure passes a plain checkerboard, since addresses i and i+8 hold the same word.
      - Serious
@@ -93,7 +92,7 @@ The findings and their coverage are listed below.
      - It was not defined who owns the macro after bist_done while bist_start stays high, so a write through the pins could be lost.
      - Serious
      - The test select must fall at the edge where bist_done rises, so the pins are sampled from the next rising edge. This rule is in section 3 of this record.
-     - Not covered yet. The sequencer and its cocotb bench are not built, and a test that accesses the memory with bist_start still high is on the pending list.
+     - The bist bench (row bist_bench): test_pins_after_done writes and reads words through the pins with bist_start still high after bist_done and checks that bist_done and bist_fail stay readable, and test_start_dropped_mid_test checks that ten falls at the edge that samples bist_start low.
    * - R10
      - An ngspice transient that aborts ("Timestep too small", "simulation(s) aborted") still runs its control block and prints every figure and the completion line, so the sizing reader took numbers from a failed run. An "Error" line was ignored when the values were there.
      - Serious
@@ -113,17 +112,17 @@ The findings and their coverage are listed below.
      - The model's access time put the decoder in series with the delay chain, 21 to 43% above the transistors.
      - Serious
      - access = t(clk to chain input) + t_chain + t_se_buffer + t_sense(split) + t_output. The wordline path enters only through the split, whose window is (t_chain + t_se_buffer) - t_wordline. The rule is in section 3.
-     - Not covered yet. The model is not built, and its agreement row model_access is on the pending list.
+     - The model bench's row model_access at every corner, against a two-cycle transistor read of the macro with the extracted column, and the equation tests of tests/test_model.py (access sum, split window, known answers).
    * - R14
      - The CI budget did not close once the unbuilt parts were priced at measured costs (220 to 255 CPU-min).
      - Serious
      - Every new fault aims at a short bench. The layout fault aims at the column configuration's offset row, not at a macro row.
-     - doc/ci_budget.rst, repriced from this landing's CI run.
+     - doc/ci_budget.rst, repriced from the clean-clone CI run. The circuit fault that moves the model aims at sense_offset and at the model's own offset row at tt, and the logic fault at bist_bench.
    * - R15
      - The test select was ANDed with the bist_start pin, a path with no slack left under the macro's 1.5 ns setup.
      - Serious
      - ten comes straight from a flip-flop of the sequencer. The rule is in section 3.
-     - Not covered yet. The sequencer and its flow are on the pending list.
+     - The flow bench's slack rows at ss_100C_1v60 and ff_n40C_1v95 with every port constrained (an unconstrained endpoint fails the bench), the bist bench's test_start_dropped_mid_test, and the reset test (row bist_reset).
    * - R16
      - No row could catch a layout slip cheaply. Under a layout fault signoff names inner nets only from top-cell labels, and an asymmetric amplifier wire shifts the mean offset while its sigma stays near 10 mV.
      - Serious
@@ -135,10 +134,10 @@ The findings and their coverage are listed below.
      - The layout script computes one column's metal-1 strap resistance from the drawn geometry and the kit's sheet resistance, and make_macro.py places it as a ladder between the columns, at the high sheet value and 125 C. The read bench prints the far-end rise at bit 15.
      - The project's own row wordline_far_end (at most 0.6 ns from wl_en) at every corner.
 
-3. Rules carried to parts not yet built
+3. Rules of the sequencer and the model
 =======================================
 
-The sequencer's test select (ten) comes straight from one of its flip-flops, with no gate after it, and bist_start is sampled at the rising edge with its low level as the synchronous reset. ten falls at the rising edge where the sequencer raises bist_done and at any edge that samples bist_start low, and stays low until bist_start falls and rises again. The pins then own the macro from the next rising edge while bist_done and bist_fail stay readable. Its cocotb bench must write and read a word through the pins with bist_start still high after bist_done, and drop bist_start in the middle of a test.
+The sequencer's test select (ten) comes straight from one of its flip-flops, with no gate after it, and bist_start is sampled at the rising edge with its low level as the synchronous reset. ten falls at the rising edge where the sequencer raises bist_done and at any edge that samples bist_start low, and stays low until bist_start falls and rises again. The pins then own the macro from the next rising edge while bist_done and bist_fail stay readable. Its cocotb bench writes and reads words through the pins with bist_start still high after bist_done, and drops bist_start in the middle of a test.
 
 The model's access time is t(clk to chain input) + t_chain + t_se_buffer + t_sense(split) + t_output, each from its own block run. The wordline path enters only through the split, I_cell ((t_chain + t_se_buffer) - t_wordline) / C_BL, with C_BL read from the extracted column.
 
