@@ -16,11 +16,11 @@ SAMPLE = 10.0          # ns after the edge, where q is read
 
 # The long runs print at 1 ns, which lets the truncation error set the
 # step in the quiet low phase. The read prints at 0.1 ns for its energy
-# integral and holds every step to 20 ps, because at 0.1 ns steps the split
-# at tt read 30% high and the access 3% long.
+# integral and tightens the truncation-error tolerance to 1, because at the
+# default its split at tt read 30% high and its access 3% long.
 LONG_STEP = "1n"
 READ_STEP = "0.1n"
-READ_MAX_STEP = "20p"
+READ_TOLERANCE = ".options trtol=1"
 
 # KLU gives the same figures as the sparse solver on the macro and takes
 # about half its time (pattern at ff_cold 903 against 1,832 CPU s).
@@ -280,7 +280,7 @@ def read():
     far = f"v(xm.wl{CRITICAL}_{CRITICAL_BIT})"
     lines += [f".save v(vdd) v(clk) v(xm.se) v(xm.bl15) v(xm.blb15) v(xm.wl_en) {far} i(vvdd)",
               ".save " + " ".join(f"v(q{b})" for b in range(BITS))]
-    lines += [f".tran {READ_STEP} {stop:g}n 0 {READ_MAX_STEP}", "", ".control", "run", "",
+    lines += [READ_TOLERANCE, f".tran {READ_STEP} {stop:g}n", "", ".control", "run", "",
               "meas tran vsup find v(vdd) at=2n",
               "let half = vsup/2"]
     lines += ["", "* access from the clock pin, q15 falling in cycle 3 and rising in cycle 4"]

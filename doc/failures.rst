@@ -100,18 +100,19 @@ passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS
 matched its schematic (signoff/rowsieve_column.toml, run with --only
 drc,lvs,pex).
 
-10. Read bench split read high at a 0.1 ns step
-===============================================
+10. Read bench split read high at its default time step
+========================================================
 
 benches/read.sp, macro read at tt with the extracted column. The model's own
 two-cycle read at a 20 ps step gave a split 30% below the read bench's, and
-the read bench was rerun with its step capped at 20 ps to find the cause. At
-a 0.1 ns step the worst signed split was 555 mV and the access 1.076 ns, at
-20 ps they were 424 mV and 1.049 ns (scratch runs of the read deck through
-`signoff sim` at tt, extracted column). The print step of .tran also caps
-the time step, and at 0.1 ns the truncation error missed most of the short
-wordline pulse that se cuts off. The read deck now caps its step at 20 ps
-and prints at 0.1 ns. Its transient takes about three times longer, which
-the KLU solver (`.options klu` in the generated macro decks) more than pays
-back: the pattern at ff_cold took 903 CPU s with KLU against 1,832 s with
-the sparse solver, with the same 512 correct bits.
+the read deck was rerun to find the cause (scratch runs through `signoff
+sim` at tt, extracted column). At its 0.1 ns print step and the default
+truncation-error tolerance the worst signed split was 555 mV and the access
+1.076 ns. With every step capped at 20 ps they were 424 mV and 1.049 ns, and
+with the tolerance trtol tightened from 7 to 1 at the 0.1 ns print step they
+were 419 mV and 1.044 ns. The truncation error let the solver step over most
+of the short wordline pulse that se cuts off. The read deck now sets trtol=1,
+which costs 103 CPU s at tt against 240 s for the 20 ps cap and 80 s before.
+The generated macro decks also solve with KLU (`.options klu`), which gives
+the same figures as the sparse solver in about half the time: the pattern at
+ff_cold took 903 CPU s against 1,832 s, with the same 512 correct bits.

@@ -86,8 +86,9 @@ def plot():
     axis.set_xlim(-0.6, len(SUPPLIES) - 0.4)
     axis.set_ylim(-0.6, len(TEMPERATURES) - 0.4)
     axis.set_xlabel("supply (V)")
-    axis.set_title("Read shmoo at tt: cells from the model (access and worst split, green meets the read limits),\n"
-                   "black squares the 512-bit pattern on transistors with the extracted column", fontsize=8)
+    axis.set_title("Read shmoo at tt: cells from the model (access and worst split, green meets the read limits,\n"
+                   "grey gave no read), black squares the 512-bit pattern on transistors with the extracted column",
+                   fontsize=8)
     figure.tight_layout()
     figure.savefig(OUTPUT, dpi=90)
 
