@@ -34,10 +34,12 @@ the kernel, so `make test` runs at most seven jobs at once.
 ===============
 
 The table below lists each run of `make test` with its count and its time,
-from the clean-clone CI run of commit 7798efc, in which every column of the
-macro and the offset bench simulate the drawn column's extraction. Each
-figure is the time from the run's deck to its log as signoff wrote them, one
-ngspice thread a run, seven at once on 8 cores.
+from the clean-clone CI run of commit 8c7c324, in which every column of the
+macro, the model's runs and the offset bench simulate the drawn column's
+extraction. Each figure is the time from the run's deck to its log as
+signoff wrote them, one ngspice thread a run, seven at once on 8 cores, so
+it stands for the run's CPU time. The generated macro decks solve with KLU,
+and the read deck sets trtol=1 (doc/failures.rst, entry 10).
 
 .. list-table::
    :header-rows: 1
@@ -48,54 +50,73 @@ ngspice thread a run, seven at once on 8 cores.
      - CPU in all
    * - pattern (64 cycles)
      - 5
-     - 859 to 1,832 s
-     - about 98 min
+     - 439 to 957 s
+     - about 50 min
    * - read (5 cycles)
      - 5, and 5 more for the se fault
-     - 140 to 224 s
+     - 104 to 232 s
      - about 26 min
    * - leakage (125 C)
      - 5
-     - 209 to 227 s
-     - about 18 min
+     - 108 to 118 s
+     - about 9 min
+   * - model (block runs and a two-cycle macro read)
+     - 5, and 1 more for the model fault at tt
+     - 130 to 156 s
+     - about 14 min
+   * - failure (block runs and the bitcell's sensitivities)
+     - 5
+     - 64 to 74 s
+     - about 6 min
    * - butterfly and write_margin
      - 300 each
      - under 1 s
      - about 3 min
-   * - offset inside the extracted column, macro configuration
-     - 40
-     - about 12 s
-     - about 8 min
+   * - offset inside the extracted column, macro configuration and its sizes fault
+     - 40 and 40
+     - 11 to 40 s
+     - about 25 min
    * - offset inside the extracted column, column configuration and its layout fault
      - 40 and 40
      - about 12 s
-     - about 17 min
+     - about 16 min
+   * - flow of the sequencer (two cores)
+     - 1
+     - 83 s
+     - about 2 min
+   * - bist bench, reset test and the logic fault
+     - 3
+     - a few seconds
+     - under 1 min
    * - DRC, LVS and extraction of the column
      - 1, and 1 for the layout fault
      - under 10 s
      - under 1 min
    * - unit tests, with two short sizing runs in ngspice
      - 1
-     - 40 s
+     - 58 s
      - about 1 min
 
-The whole run is about 170 CPU minutes, within the 200 CPU minutes that keep
-CI under 120 minutes on a 2-core machine. The drawn column made every macro
-run slower, since its extraction adds coupling capacitors to every column:
-the pattern went from about 71 to 98 CPU minutes. The longest single run is
-the pattern at ff_cold, 1,832 s, and it sets the run's wall time on 8 cores.
-Every macro bench already saves only the nodes that it measures, and no run
-was shortened, because each one is judged by a row.
+The whole run is about 155 CPU minutes, within the 200 CPU minutes that keep
+CI under 120 minutes on a 2-core machine. The offset runs of the sizes fault
+overlapped the se fault's reads and ran up to three times slower than alone,
+which the table's times include. KLU halved the pattern, which had taken
+about 98 CPU minutes with the sparse solver in the previous landing, and the
+model, failure, sequencer and new fault runs added about 35 CPU minutes. The
+longest single run is the pattern at ff_cold, 957 s. The faults run one
+after another, 536 s in all.
 
 3. Measured CI duration
 =======================
 
-The whole of `.ci/run` on a clean clone of commit 7798efc, on the 8-core
-machine of this session with an empty HOME, took 2,288 s (38 minutes), above
+The whole of `.ci/run` on a clean clone of commit 8c7c324, on the 8-core
+machine of this session with an empty HOME, took 1,745 s (29 minutes), above
 the 25 minutes aimed at. That covers the Debian and Python installs, the
-rebuild of the generated files and the column's GDS, the unit tests (70
-passed in 40 s) and both sign-off runs. In signoff/rowsieve.toml the spec
-check took 1,834 s and the se fault 242 s, and signoff/rowsieve_column.toml
-took about 160 s with its layout fault. The run was not repeated on a 2-core
-machine. From the CPU figures of section 2 it would take about 90 minutes
-there, within the 120-minute limit.
+rebuild of the generated files and the column's GDS, the unit tests (162
+passed in 58 s) and both sign-off runs. In signoff/rowsieve.toml the spec
+check took 959 s and the four faults 536 s, and signoff/rowsieve_column.toml
+took about 170 s with its layout fault. An earlier run of the same checks,
+on commit c524aba with the read deck's step capped at 20 ps, took 2,349 s,
+1,145 s of it in the faults. The run was not repeated on a 2-core machine.
+From the CPU figures of section 2 it would take about 80 minutes there,
+within the 120-minute limit.

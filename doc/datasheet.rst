@@ -96,7 +96,7 @@ and the design's budgets. The measured figures are named in section 5.
    * - Read access, rising edge to dout
      - at most 5 ns
    * - dout hold after the next rising edge
-     - earliest change printed by the read bench at each corner
+     - at least 0.5 ns (0.66 ns measured at ff_cold, section 5)
    * - bist_start sampled low to pin ownership
      - one cycle: the pins own the macro from the edge after the one that samples bist_start low, also after power-up
    * - bist_start sampled high to bist_done
@@ -127,8 +127,8 @@ scratch deck that is not committed).
 The read of bit 15 at tt is shown below, from benches/read_waveform.sp, the
 read bench with its waveforms written out (doc/plots/read_waveform.py,
 extracted column, transistors). Rows 15, 0 and 15 are read in turn. After se
-rises, the amplifier's input pair pulls both floating bitlines down by 0.4
-to 0.7 V as its tail node falls (kickback). The wordline is already off by
+rises, the amplifier's input pair pulls both floating bitlines down, by about
+0.4 and 0.75 V, as its tail node falls (kickback). The wordline is already off by
 then, so no cell sees it, and precharge restores both lines in the low phase.
 
 .. image:: read_waveform.png
@@ -138,7 +138,7 @@ then, so no cell sees it, and precharge restores both lines in the low phase.
 
 The figures below are the worst over the five sign-off corners (tt 1.80 V
 27 C, ss_hot 1.62 V 125 C, ff_cold 1.98 V -40 C, sf_cold 1.62 V -40 C, fs_hot
-1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit c524aba.
+1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit 8c7c324.
 Every column of the macro is the drawn column's extraction, and the other
 blocks are schematics with estimated wire loads. The bitcell rows come from
 the bitcell's schematic, and the model rows from the model.
@@ -162,7 +162,7 @@ the bitcell's schematic, and the model rows from the model.
      - 5.0 ns
      - extracted column
    * - Read access, typical
-     - 1.05 ns
+     - 1.04 ns
      - tt
      - 3.0 ns (stretch)
      - extracted column
@@ -172,7 +172,7 @@ the bitcell's schematic, and the model rows from the model.
      - 100 mV
      - extracted column
    * - Wordline rise at bit 15 from wl_en
-     - 0.355 ns
+     - 0.356 ns
      - ss_hot
      - 0.6 ns (own row)
      - extracted column
@@ -244,44 +244,44 @@ is the earliest change of any dout bit after the edge that ends a read.
      - Energy (pJ)
      - Standby at 125 C (uA)
    * - tt
-     - 1.049
      - 1.044
-     - 424
+     - 1.044
+     - 419
      - 0.256
      - 0.936
      - 6.04
      - 3.91
    * - ss_hot
-     - 1.518
+     - 1.521
      - 1.519
-     - 338
-     - 0.355
-     - 1.368
+     - 341
+     - 0.356
+     - 1.369
      - 5.10
      - 0.66
    * - ff_cold
-     - 0.750
+     - 0.743
      - 0.741
-     - 504
-     - 0.197
-     - 0.668
+     - 485
+     - 0.196
+     - 0.662
      - 7.11
      - 30.6
    * - sf_cold
-     - 1.365
+     - 1.360
      - 1.359
-     - 320
-     - 0.354
-     - 1.200
-     - 4.52
+     - 315
+     - 0.355
+     - 1.196
+     - 4.50
      - 0.95
    * - fs_hot
      - 1.301
      - 1.300
      - 289
-     - 0.300
-     - 1.175
-     - 5.50
+     - 0.301
+     - 1.178
+     - 5.52
      - 9.66
 
 The read energy row is set at tt. At ff_cold one read takes 7.11 pJ. The
@@ -408,7 +408,8 @@ the StrongARM's loop gain exceeds one once it resolves.
 
 The bench also runs a two-cycle read of the whole macro on transistors with
 the extracted column and prints the error of the model's access time
-against it. The figures at each corner are listed below.
+against it. The figures at each corner are listed below, from the sign-off
+run of section 5 (model, with the extracted column in every block run).
 
 .. list-table::
    :header-rows: 1
@@ -531,7 +532,7 @@ The bit-failure probability at 1.62 V and 125 C (bench `failure`, model)
 adds the tails of each read SNM lobe, of the write margin on each side and
 of the sense margin, which sets the split against the offset and the noise
 estimate. Each tail is Gaussian, with its sigma from the sensitivities of
-the six bitcell devices. The figures are listed below.
+the six bitcell devices. The figures are listed below, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -648,6 +649,7 @@ figures are not alike. The strap resistance uses the kit's metal-1 sheet
 resistance and its temperature coefficients. The macro places each column's strap on
 the kit's metal-1 resistor model between the columns, because the extraction
 carries no resistance.
+
 9. Bitcell and sense amplifier
 ==============================
 
@@ -712,6 +714,7 @@ for each of the 19 feasible candidates. The table below gives the result.
 
 On that population the clustered run saved 68.4% of the Monte Carlo runs
 and 96.5% of the samples, and over the whole sizing run 84.5% of the runs.
+
 10. Crossings
 =============
 

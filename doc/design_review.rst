@@ -32,7 +32,7 @@ The findings and their coverage are listed below.
      - Two reads of complementary words in a row: the address latch reopened on the edge that ended wl_en, so at ff_cold the next row's wordline could pulse while a bitline sat at 0 V and copy one word into the next.
      - Serious
      - Precharge and every input latch open only from a delayed falling edge, and wl_en enters the NAND3 predecoder group alone. lt opens 634 ps after the wordline falls below 10% at ff_cold (requirement 150 ps), in a block run of control, delay chain and decoder on the schematic.
-     - Pattern bench at every corner, with its printed peak of the unselected wordlines (about 5 to 12 mV in the sim runs).
+     - Pattern bench at every corner, with its printed peak of the unselected wordlines (24 to 56 mV with the extracted column in the clean-clone CI run, against the 810 mV half supply at 1.62 V).
    * - R2
      - The pin/test mux stood outside every transistor run, and the interface budget was measured nowhere.
      - Serious

@@ -35,7 +35,7 @@ Every figure of this folder was made by `make wirecap`, which extracts the colum
     python3 layout/scale_extraction.py
     signoff sim runs/crossings/wirecap.toml BENCH --corner CROSSING -D wirecap=CAP -j 1 --out build/wirecap/sim/BENCH/CROSSING
 
-The read deck caps its time step at 20 ps (doc/failures.rst, entry 10) and solves with KLU. wirecap.csv collects every figure of the logs.
+These runs used the read deck with every step capped at 20 ps, the first form of the fix of entry 10 of doc/failures.rst, which the committed deck replaced by a tighter truncation tolerance (trtol=1). At tt the two forms gave splits of 424 and 419 mV and accesses of 1.049 and 1.044 ns. The macro decks solve with KLU. wirecap.csv collects every figure of the logs.
 
 ## 4. Results
 
