@@ -10,14 +10,19 @@ from pathlib import Path
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
-def library_path():
+def combined_path(*parts):
+    """A file or folder of the kit's combined ngspice models, which must exist."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
-    path = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    path = Path(root, "sky130A", "libs.tech", "combined", *parts)
     if not path.exists():
-        raise RuntimeError(f"no model library at {path}")
+        raise RuntimeError(f"no {path} in the kit")
     return path
+
+
+def library_path():
+    return combined_path("sky130.lib.spice")
 
 
 def section_lines(path, name):

@@ -3,21 +3,16 @@
 # ------------------------------------------------------------------------
 
 import math
-import os
 import re
 from pathlib import Path
+
+from rowsieve import kit
 
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    folder = Path(root, "sky130A", "libs.tech", "combined", "continuous")
-    if not folder.is_dir():
-        raise RuntimeError(f"no continuous model folder at {folder}")
-    return folder
+    return kit.combined_path("continuous")
 
 
 def matching_constants(text):
