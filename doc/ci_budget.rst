@@ -104,18 +104,20 @@ which the table's times include. KLU halved the pattern, which had taken
 about 98 CPU minutes with the sparse solver in the previous landing, and the
 model, failure, sequencer and new fault runs added about 35 CPU minutes. The
 longest single run is the pattern at ff_cold, 957 s. The faults run one
-after another, 536 s in all.
+after another, 536 s in all in the timed run of section 2.
 
 3. Measured CI duration
 =======================
 
-The whole of `.ci/run` on a clean clone of commit 8c7c324, on the 8-core
-machine of this session with an empty HOME, took 1,745 s (29 minutes), above
+The whole of `.ci/run` on a clean clone of commit f91beac, on the 8-core
+machine of this session with an empty HOME, took 1,679 s (28 minutes), above
 the 25 minutes aimed at. That covers the Debian and Python installs, the
 rebuild of the generated files and the column's GDS, the unit tests (162
-passed in 58 s) and both sign-off runs. In signoff/rowsieve.toml the spec
-check took 959 s and the four faults 536 s, and signoff/rowsieve_column.toml
-took about 170 s with its layout fault. An earlier run of the same checks,
+passed in 48 s) and both sign-off runs. In signoff/rowsieve.toml the spec
+check took 957 s and the four faults 494 s, and signoff/rowsieve_column.toml
+took about 155 s with its layout fault. The run before it, on commit
+8c7c324, differed only in a shared path helper of the Python code and gave
+the same figures in 1,745 s. An earlier run of the same checks,
 on commit c524aba with the read deck's step capped at 20 ps, took 2,349 s,
 1,145 s of it in the faults. The run was not repeated on a 2-core machine.
 From the CPU figures of section 2 it would take about 80 minutes there,

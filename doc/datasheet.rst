@@ -138,7 +138,7 @@ then, so no cell sees it, and precharge restores both lines in the low phase.
 
 The figures below are the worst over the five sign-off corners (tt 1.80 V
 27 C, ss_hot 1.62 V 125 C, ff_cold 1.98 V -40 C, sf_cold 1.62 V -40 C, fs_hot
-1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit 8c7c324.
+1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit f91beac.
 Every column of the macro is the drawn column's extraction, and the other
 blocks are schematics with estimated wire loads. The bitcell rows come from
 the bitcell's schematic, and the model rows from the model.

@@ -28,7 +28,7 @@ Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of h
 
 ## 2. Results
 
-The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit 8c7c324, which ended SIGNOFF PASS for both signoff/rowsieve.toml and signoff/rowsieve_column.toml. Each is the worst over the corners and samples that its row names. The critical column is drawn and every one of the 16 columns of the macro simulates its capacitance-only extraction. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the column are schematics; the run's cells.spice holds the column as its Magic extraction.
+The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit f91beac, which ended SIGNOFF PASS for both signoff/rowsieve.toml and signoff/rowsieve_column.toml. Each is the worst over the corners and samples that its row names. The critical column is drawn and every one of the 16 columns of the macro simulates its capacitance-only extraction. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the column are schematics; the run's cells.spice holds the column as its Magic extraction.
 
 | Row | Figure | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
