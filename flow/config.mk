@@ -24,11 +24,13 @@ export ABC_CLOCK_PERIOD_IN_PS = 20000
 # ------------------------------------------------------------------------
 
 # The kit's logic libraries stop at 100 C and 1.95 V, so ss_100C_1v60 stands
-# in for 125 C and ff_n40C_1v95 for 1.98 V.
+# in for 125 C and ff_n40C_1v95 for 1.98 V. ss_n40C_1v60 is repaired and timed
+# too, because its rising delays are the slower ones.
 LIB_DIR                       = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export CORNERS                = slow fast
-export SLOW_LIB_FILES         = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export CORNERS                = slow_hot slow_cold fast
+export SLOW_HOT_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES    = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES         = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ------------------------------------------------------------------------

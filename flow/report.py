@@ -13,8 +13,15 @@ ROUTE_LOG = Path("logs") / STAGE / "5_2_route.log"
 DRC_REPORT = Path("reports") / STAGE / "5_route_drc.rpt"
 
 CORNERS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "slow_hot":  "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "slow_cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "fast":      "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+
+# each row takes the worst of its corners
+ROWS = {
+    "slow": ["slow_hot", "slow_cold"],
+    "fast": ["fast"],
 }
 CHECKS = {
     "setup": ("max", "max_delay/setup"),
@@ -175,13 +182,19 @@ def figures(work):
 
     attempt(check_flow, work)
     results["violations"] = attempt(routing_violations, work)
-    for corner in CORNERS:
-        slacks = attempt(corner_slacks, work, corner)
-        for check in CHECKS:
-            results[f"{corner}_{check}_slack_ns"] = slacks[check] if slacks else None
+    corners = {corner: attempt(corner_slacks, work, corner) for corner in CORNERS}
 
     if errors:
         raise ReportError("\n".join(errors))
+
+    for row, names in ROWS.items():
+        for check in CHECKS:
+            results[f"{row}_{check}_slack_ns"] = min(corners[name][check] for name in names)
+    for row, names in ROWS.items():
+        if len(names) > 1:
+            for name in names:
+                for check in CHECKS:
+                    results[f"{name}_{check}_slack_ns"] = corners[name][check]
     return results
 
 

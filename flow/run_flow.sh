@@ -37,7 +37,7 @@ fi
 # ------------------------------------------------------------------------
 
 if [ "$status" -eq 0 ]; then
-    for corner in slow fast; do
+    for corner in slow_hot slow_cold fast; do
         variable=$(echo "$corner" | tr '[:lower:]' '[:upper:]')_LIB_FILES
         liberty=$(flow_make -s "$@" "print-$variable" | sed -n "s/^$variable: //p")
         ROWSIEVE_CORNER=$corner \

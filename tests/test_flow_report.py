@@ -69,20 +69,31 @@ def set_route_counts(work, counts, listed):
 # known answers
 # ------------------------------------------------------------------------
 
+CORNERS = ("slow_hot", "slow_cold", "fast")
+
+# setup is worst cold and hold hot in both cases
 CLEAN = """\
 violations = 0
-slow_setup_slack_ns = 0.2121
+slow_setup_slack_ns = 0.1480
 slow_hold_slack_ns = 0.8065
 fast_setup_slack_ns = 1.0856
 fast_hold_slack_ns = 0.1700
+slow_hot_setup_slack_ns = 0.2121
+slow_hot_hold_slack_ns = 0.8065
+slow_cold_setup_slack_ns = 0.1480
+slow_cold_hold_slack_ns = 0.9213
 """
 
 VIOLATIONS = """\
 violations = 5
-slow_setup_slack_ns = -0.3120
+slow_setup_slack_ns = -0.4410
 slow_hold_slack_ns = 0.0450
 fast_setup_slack_ns = 2.5010
 fast_hold_slack_ns = -0.0870
+slow_hot_setup_slack_ns = -0.3120
+slow_hot_hold_slack_ns = 0.0450
+slow_cold_setup_slack_ns = -0.4410
+slow_cold_hold_slack_ns = 0.0610
 """
 
 
@@ -108,11 +119,36 @@ def test_violations_and_negative_slack():
                          ids=["reversed", "rotated"])
 def test_worst_endpoint_in_any_order(tmp_path, case, expected, order):
     work = copy_case(case, tmp_path)
-    for corner in ("slow", "fast"):
+    for corner in CORNERS:
         reorder_endpoints(work / f"timing_{corner}.rpt", order)
     result = report(work)
     assert result.returncode == 0, result.stderr
     assert result.stdout == expected
+
+
+@pytest.mark.parametrize("case", ["clean", "violations"])
+def test_slow_rows_take_the_worse_corner_either_way(tmp_path, case):
+    # the two slow reports trade their paths, so each worst moves corner
+    work = copy_case(case, tmp_path)
+    hot, cold = work / "timing_slow_hot.rpt", work / "timing_slow_cold.rpt"
+    hot_text, cold_text = hot.read_text(), cold.read_text()
+    hot_head, hot_paths = hot_text.split("[check_setup]", 1)
+    cold_head, cold_paths = cold_text.split("[check_setup]", 1)
+    hot.write_text(hot_head + "[check_setup]" + cold_paths)
+    cold.write_text(cold_head + "[check_setup]" + hot_paths)
+
+    expected = {"clean": CLEAN, "violations": VIOLATIONS}[case]
+    figures = dict(line.split(" = ") for line in expected.splitlines())
+    swapped = dict(figures)
+    for check in ("setup", "hold"):
+        swapped[f"slow_hot_{check}_slack_ns"] = figures[f"slow_cold_{check}_slack_ns"]
+        swapped[f"slow_cold_{check}_slack_ns"] = figures[f"slow_hot_{check}_slack_ns"]
+
+    result = report(work)
+    assert result.returncode == 0, result.stderr
+    assert dict(line.split(" = ") for line in result.stdout.splitlines()) == swapped
+    assert swapped["slow_setup_slack_ns"] == figures["slow_setup_slack_ns"]
+    assert swapped["slow_hold_slack_ns"] == figures["slow_hold_slack_ns"]
 
 
 @pytest.mark.parametrize("counts, final", [((9, 4, 2), 2), ((2, 4, 9), 9)])
@@ -139,6 +175,19 @@ FAULTS = {
     "no_route_log":     (lambda work: remove(work / ROUTE_LOG), "5_2_route.log is missing"),
     "no_drc_report":    (lambda work: remove(work / DRC_REPORT), "5_route_drc.rpt is missing"),
     "no_fast_timing":   (lambda work: remove(work / "timing_fast.rpt"), "timing_fast.rpt is missing"),
+    "no_hot_timing":    (lambda work: remove(work / "timing_slow_hot.rpt"), "timing_slow_hot.rpt is missing"),
+    "no_cold_timing":   (lambda work: remove(work / "timing_slow_cold.rpt"), "timing_slow_cold.rpt is missing"),
+    "cold_cut_short":   (lambda work: edit(work / "timing_slow_cold.rpt", "[end]", ""), "cut short"),
+    "cold_garbled":     (lambda work: edit(work / "timing_slow_cold.rpt", "0.9213 (MET)", "0.92l3 (MET)"),
+                         "unreadable endpoint"),
+    "cold_empty":       (lambda work: (work / "timing_slow_cold.rpt").write_text(""), "cut short"),
+    "cold_no_setup":    (lambda work: edit(work / "timing_slow_cold.rpt", "[setup]", "[setpu]"), "no [setup]"),
+    "cold_hot_library": (lambda work: edit(work / "timing_slow_cold.rpt", "ss_n40C_1v60", "ss_100C_1v60"),
+                         "not sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+    "hot_cold_library": (lambda work: edit(work / "timing_slow_hot.rpt", "ss_100C_1v60", "ss_n40C_1v60"),
+                         "not sky130_fd_sc_hd__ss_100C_1v60.lib"),
+    "slow_copied":      (lambda work: (work / "timing_slow_cold.rpt").write_text((work / "timing_slow_hot.rpt").read_text()),
+                         "written for corner 'slow_hot'"),
     "routing_unfinished": (lambda work: edit(work / ROUTE_LOG, "[INFO DRT-0198] Complete detail routing.", ""),
                            "did not complete"),
     "no_router_count":  (lambda work: edit(work / ROUTE_LOG, "Number of violations", "Violations", 4),
@@ -146,14 +195,14 @@ FAULTS = {
     "no_antenna_check": (lambda work: edit(work / ROUTE_LOG, "[INFO ANT-0002]", "[INFO ANT-0099]", 2),
                          "no antenna check"),
     "drc_report_differs": (lambda work: set_route_counts(work, (5, 0), 1), "lists 1 violations"),
-    "no_hold_section":  (lambda work: edit(work / "timing_slow.rpt", "[hold]", "hold"), "no [hold]"),
+    "no_hold_section":  (lambda work: edit(work / "timing_slow_hot.rpt", "[hold]", "hold"), "no [hold]"),
     "no_check_setup":   (lambda work: edit(work / "timing_fast.rpt", "[check_setup]\n", ""), "no [check_setup]"),
-    "cut_short":        (lambda work: edit(work / "timing_slow.rpt", "[end]", ""), "cut short"),
+    "cut_short":        (lambda work: edit(work / "timing_slow_hot.rpt", "[end]", ""), "cut short"),
     "garbled_slack":    (lambda work: edit(work / "timing_fast.rpt", "0.1700 (MET)", "0.17O0 (MET)"),
                          "unreadable endpoint"),
-    "garbled_worst":    (lambda work: edit(work / "timing_slow.rpt", "worst slack max 0.2121", "worst slack max 0.2l21"),
+    "garbled_worst":    (lambda work: edit(work / "timing_slow_hot.rpt", "worst slack max 0.2121", "worst slack max 0.2l21"),
                          "is not a number"),
-    "worst_disagrees":  (lambda work: edit(work / "timing_slow.rpt", "worst slack min 0.8065", "worst slack min 0.7065"),
+    "worst_disagrees":  (lambda work: edit(work / "timing_slow_hot.rpt", "worst slack min 0.8065", "worst slack min 0.7065"),
                          "differs from the stated"),
     "no_paths":         (lambda work: (work / "timing_fast.rpt").write_text(
                             "corner = fast\nliberty = /x/sky130_fd_sc_hd__ff_n40C_1v95.lib\nunconstrained_endpoints = 0\n"
@@ -161,23 +210,23 @@ FAULTS = {
                             "[setup]\nworst slack max INF\nNo paths found.\n"
                             "[hold]\nworst slack min INF\nNo paths found.\n[end]\n"),
                          "holds no max_delay/setup paths"),
-    "infinite_slack":   (lambda work: edit(work / "timing_slow.rpt", "worst slack max 0.2121", "worst slack max inf"),
+    "infinite_slack":   (lambda work: edit(work / "timing_slow_hot.rpt", "worst slack max 0.2121", "worst slack max inf"),
                          "is no timed slack"),
-    "unconstrained":    (lambda work: edit(work / "timing_slow.rpt", "[check_setup]\n",
+    "unconstrained":    (lambda work: edit(work / "timing_slow_hot.rpt", "[check_setup]\n",
                                            "[check_setup]\nWarning: There are 2 unconstrained endpoints.\n"
                                            "  bist_done\n  bist_fail\n"),
                          "unconstrained endpoints"),
     "no_count":         (lambda work: edit(work / "timing_fast.rpt", "unconstrained_endpoints = 0\n", ""),
                          "no count of unconstrained endpoints"),
-    "counted":          (lambda work: edit(work / "timing_slow.rpt", "unconstrained_endpoints = 0", "unconstrained_endpoints = 2"),
+    "counted":          (lambda work: edit(work / "timing_slow_hot.rpt", "unconstrained_endpoints = 0", "unconstrained_endpoints = 2"),
                          "2 unconstrained endpoints"),
     "no_input_delay":   (lambda work: edit(work / "timing_fast.rpt", "[check_setup]\n",
                                            "[check_setup]\nWarning: There is 1 input port missing set_input_delay.\n"
                                            "  bist_start\n"),
                          "constraint problems"),
-    "swapped_corners":  (lambda work: (work / "timing_slow.rpt").write_text((work / "timing_fast.rpt").read_text()),
+    "swapped_corners":  (lambda work: (work / "timing_slow_hot.rpt").write_text((work / "timing_fast.rpt").read_text()),
                          "written for corner 'fast'"),
-    "wrong_liberty":    (lambda work: edit(work / "timing_slow.rpt", "ss_100C_1v60", "tt_025C_1v80"),
+    "wrong_liberty":    (lambda work: edit(work / "timing_slow_hot.rpt", "ss_100C_1v60", "tt_025C_1v80"),
                          "not sky130_fd_sc_hd__ss_100C_1v60.lib"),
     "swapped_checks":   (lambda work: edit(work / "timing_fast.rpt", "max_delay/setup group", "min_delay/hold group"),
                          "holds no max_delay/setup paths"),

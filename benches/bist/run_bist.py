@@ -34,11 +34,7 @@ def expected_tests(fault_names):
 
 
 def read_results(path, expected):
-    """failures, detected and tried from a cocotb results file.
-
-    Every expected test must appear exactly once. A fault test that passes
-    is a detected fault.
-    """
+    """Pass or fail of every expected test, from a cocotb results file."""
     try:
         root = ElementTree.parse(path).getroot()
     except (OSError, ElementTree.ParseError) as error:
@@ -58,11 +54,73 @@ def read_results(path, expected):
     unknown = [name for name in outcomes if name not in expected]
     if missing or unknown:
         raise ResultsError(f"{path}: missing {missing}, unexpected {unknown}")
+    return outcomes
 
-    failures = sum(1 for passed in outcomes.values() if not passed)
-    fault_tests = [name for name in expected if name.startswith(FAULT_TEST + "/")]
-    detected = sum(1 for name in fault_tests if outcomes[name])
-    return failures, detected, len(fault_tests)
+
+def read_detections(path, fault_names):
+    """detected or missed for every fault, one line each from the fault tests."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ResultsError(f"{path}: {error}") from error
+
+    detections = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 2 or fields[1] not in ("detected", "missed"):
+            raise ResultsError(f"{path}: garbled line {line!r}")
+        name, outcome = fields
+        if name in detections:
+            raise ResultsError(f"{path}: {name} recorded twice")
+        detections[name] = outcome == "detected"
+
+    missing = [name for name in fault_names if name not in detections]
+    unknown = [name for name in detections if name not in fault_names]
+    if missing or unknown:
+        raise ResultsError(f"{path}: missing {missing}, unexpected {unknown}")
+    return detections
+
+
+# ------------------------------------------------------------------------
+# coverage
+# ------------------------------------------------------------------------
+
+def coverage(faults, classes, outcomes, detections):
+    """Rows of (class, injected, detected, guaranteed, missed names).
+
+    A fault test passes exactly when its fault was detected or theory does
+    not guarantee it, so any other combination means a broken bench.
+    """
+    for name, injected in faults.items():
+        passed = outcomes[f"{FAULT_TEST}/fault={name}"]
+        if passed != (detections[name] or not injected.guaranteed):
+            raise ResultsError(f"{name}: test {'passed' if passed else 'failed'} "
+                               f"but fault {'detected' if detections[name] else 'missed'}")
+
+    unknown = {injected.kind for injected in faults.values()} - set(classes)
+    if unknown:
+        raise ResultsError(f"faults of no listed class: {sorted(unknown)}")
+
+    rows = []
+    for kind in classes:
+        names = [name for name, injected in faults.items() if injected.kind == kind]
+        if not names:
+            raise ResultsError(f"no fault injected of class {kind!r}")
+        rows.append((kind, len(names),
+                     sum(detections[name] for name in names),
+                     sum(faults[name].guaranteed for name in names),
+                     [name for name in names if not detections[name]]))
+    return rows
+
+
+def coverage_table(rows):
+    header = ("Class", "Injected", "Detected", "Guaranteed", "Missed")
+    width = max(len(header[0]), *(len(row[0]) for row in rows))
+    lines = [f"{header[0]:<{width}}  {header[1]:>8}  {header[2]:>8}  {header[3]:>10}  {header[4]}"]
+    for kind, injected, detected, guaranteed, missed in rows:
+        lines.append(f"{kind:<{width}}  {injected:>8}  {detected:>8}  {guaranteed:>10}  "
+                     + (", ".join(missed) if missed else "none"))
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------
@@ -82,8 +140,10 @@ def simulate(folder):
 
     build = folder / "sim_build"
     results = folder / "results.xml"
-    if results.exists():
-        results.unlink()
+    detections = folder / "detections.txt"
+    for old in (results, detections):
+        if old.exists():
+            old.unlink()
 
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel=TOPLEVEL, build_dir=build,
@@ -91,8 +151,9 @@ def simulate(folder):
                  log_file=folder / "build.log")
     runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=build,
                 test_dir=folder, results_xml=str(results), seed=SEED,
+                extra_env={"ROWSIEVE_DETECTIONS": str(detections)},
                 log_file=folder / "sim.log")
-    return results
+    return results, detections
 
 
 def main():
@@ -100,21 +161,25 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        results = simulate(folder)
+        results, detections = simulate(folder)
     except (Exception, SystemExit) as error:
         print(f"bist bench did not run: {error!r} (logs in {folder})", file=sys.stderr)
         return 2
 
-    from faults import FAULTS
+    from faults import CLASSES, FAULTS
     try:
-        failures, detected, tried = read_results(results, expected_tests(FAULTS))
+        outcomes = read_results(results, expected_tests(FAULTS))
+        detected = read_detections(detections, list(FAULTS))
+        rows = coverage(FAULTS, CLASSES, outcomes, detected)
     except ResultsError as error:
         print(f"bist bench results unusable: {error}", file=sys.stderr)
         return 2
 
-    print(f"failures = {failures}")
-    print(f"detected = {detected}")
-    print(f"tried = {tried}")
+    print(coverage_table(rows))
+    print(f"failures = {sum(1 for passed in outcomes.values() if not passed)}")
+    print(f"detected = {sum(detected.values())}")
+    print(f"tried = {len(FAULTS)}")
+    print(f"listed_misses = {sum(1 for name in FAULTS if not detected[name] and not FAULTS[name].guaranteed)}")
     return 0
 
 

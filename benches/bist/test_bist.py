@@ -2,6 +2,8 @@
 # test_bist.py  cocotb tests of rowsieve_bist around the macro model
 # ------------------------------------------------------------------------
 
+import os
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
@@ -10,10 +12,13 @@ from cocotb.types import LogicArray
 from faults import FAULTS
 from rowsieve.model.behaviour import ACCESS_PS, BITS, WORDS, Macro, StuckAt
 
-PERIOD_NS      = 20
-INPUT_DELAY_NS = 1
-TIMEOUT_CYCLES = 400
-ALL_ONES       = (1 << BITS) - 1
+PERIOD_NS       = 20
+INPUT_DELAY_NS  = 1
+ALL_ONES        = (1 << BITS) - 1
+
+BACKGROUND_WORDS = [0x0000, 0x5555, 0x3333, 0x0F0F, 0x00FF]
+MARCH_CYCLES     = 160
+TIMEOUT_MARGIN   = 40
 
 ELEMENTS = [
     ("up",   ["w0"]),
@@ -25,17 +30,24 @@ ELEMENTS = [
 ]
 
 
-def march_c_minus():
+def march_c_minus(backgrounds):
     """(address, write, word) of every access in order, word 0 for reads."""
     order = []
-    for direction, operations in ELEMENTS:
-        addresses = range(WORDS) if direction == "up" else reversed(range(WORDS))
-        for address in addresses:
-            for operation in operations:
-                write = operation[0] == "w"
-                word = ALL_ONES if write and operation[1] == "1" else 0
-                order.append((address, write, word))
+    for background in BACKGROUND_WORDS[:backgrounds]:
+        for direction, operations in ELEMENTS:
+            addresses = range(WORDS) if direction == "up" else reversed(range(WORDS))
+            for address in addresses:
+                for operation in operations:
+                    write = operation[0] == "w"
+                    word = background ^ (ALL_ONES if operation[1] == "1" else 0)
+                    order.append((address, write, word if write else 0))
     return order
+
+
+def record_detection(fault, outcome):
+    """One line for the runner's coverage table."""
+    with open(os.environ["ROWSIEVE_DETECTIONS"], "a") as detections:
+        detections.write(f"{fault} {outcome}\n")
 
 
 # ------------------------------------------------------------------------
@@ -46,6 +58,8 @@ class Bench:
     def __init__(self, dut, faults=()):
         self.dut = dut
         self.macro = Macro(faults)
+        self.backgrounds = int(dut.bist.BACKGROUNDS.value)
+        self.test_cycles = MARCH_CYCLES * self.backgrounds + 1
 
     async def reset(self):
         dut = self.dut
@@ -83,7 +97,8 @@ class Bench:
         await self.cycle()
         assert self.status() == ("1", "0", "0"), f"after start: ten, done, fail = {self.status()}"
 
-        for _ in range(TIMEOUT_CYCLES):
+        timeout = self.test_cycles + TIMEOUT_MARGIN
+        for cycles in range(1, timeout + 1):
             await self.cycle()
             ten, done, fail = self.status()
             if done == "1":
@@ -91,16 +106,17 @@ class Bench:
                 break
             assert (ten, fail) == ("1", "0"), f"during the test: ten, fail = {ten}, {fail}"
         else:
-            raise AssertionError(f"bist_done not raised within {TIMEOUT_CYCLES} cycles")
+            raise AssertionError(f"bist_done not raised within {timeout} cycles")
 
         if check_order:
+            assert cycles == self.test_cycles, f"bist_done after {cycles} cycles, expected {self.test_cycles}"
             self.check_order(first)
         return int(self.dut.bist_fail.value)
 
     def check_order(self, first):
         taken = [(access.address, access.write, access.word)
                  for access in self.macro.accesses[first:] if access.test_port]
-        expected = march_c_minus()
+        expected = march_c_minus(self.backgrounds)
 
         for index, (got, wanted) in enumerate(zip(taken, expected)):
             assert got == wanted, f"access {index}: (address, write, word) {got}, expected {wanted}"
@@ -152,12 +168,20 @@ async def test_clean_memory(dut):
 @cocotb.test()
 @cocotb.parametrize(fault=[cocotb.Param(value=name, name=name) for name in FAULTS])
 async def test_fault(dut, fault):
-    bench = Bench(dut, [FAULTS[fault]])
+    injected = FAULTS[fault]
+    bench = Bench(dut, [injected.fault])
     await bench.reset()
 
     # The order is held by the clean-memory test, so a miss here is a
-    # detection miss alone.
-    assert await bench.run_test(check_order=False) == 1, f"{fault} not detected"
+    # detection miss alone. A fault that March theory does not guarantee
+    # passes when missed, and the runner lists it.
+    outcome = "missed"
+    try:
+        if await bench.run_test(check_order=False) == 1:
+            outcome = "detected"
+    finally:
+        record_detection(fault, outcome)
+    assert outcome == "detected" or not injected.guaranteed, f"{fault} not detected"
 
 
 @cocotb.test()

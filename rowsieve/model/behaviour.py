@@ -16,7 +16,7 @@ ACCESS_PS = 5000
 
 
 # ------------------------------------------------------------------------
-# memory faults
+# cell faults
 # ------------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -33,6 +33,33 @@ class Transition:
     bit: int
     rising: bool
 
+
+@dataclass(frozen=True)
+class StuckOpen:
+    """A cell that its access devices never reach.
+
+    Writes leave it alone, and a read of it gives the bit's output latch,
+    which still holds the last word read.
+    """
+    word: int
+    bit: int
+
+
+@dataclass(frozen=True)
+class DestructiveRead:
+    """A read of the cell while it holds value flips it.
+
+    A deceptive read still returns value, a plain one the flipped cell.
+    """
+    word: int
+    bit: int
+    value: int
+    deceptive: bool
+
+
+# ------------------------------------------------------------------------
+# coupling between words, one bit
+# ------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class IdempotentCoupling:
@@ -53,6 +80,47 @@ class InversionCoupling:
     rising: bool
 
 
+# ------------------------------------------------------------------------
+# faults between bits of one word
+# ------------------------------------------------------------------------
+
+# Both bits are written by the same access. The aggressor's transition acts
+# after the write, so the victim ends forced (or inverted) whatever was
+# written to it.
+
+@dataclass(frozen=True)
+class IntraWordIdempotentCoupling:
+    """A rise (or fall) of the aggressor bit forces the victim bit to value."""
+    word: int
+    aggressor: int
+    victim: int
+    rising: bool
+    value: int
+
+
+@dataclass(frozen=True)
+class IntraWordInversionCoupling:
+    """A rise (or fall) of the aggressor bit inverts the victim bit."""
+    word: int
+    aggressor: int
+    victim: int
+    rising: bool
+
+
+@dataclass(frozen=True)
+class Bridge:
+    """Two cells of one word shorted. Both settle to the AND (or OR) of the
+    values written."""
+    word: int
+    first: int
+    second: int
+    wired_and: bool
+
+
+# ------------------------------------------------------------------------
+# address faults
+# ------------------------------------------------------------------------
+
 @dataclass(frozen=True)
 class DecoderAlias:
     """Address selects the row of another address, and its own row is lost."""
@@ -60,63 +128,143 @@ class DecoderAlias:
     row: int
 
 
+@dataclass(frozen=True)
+class NoWord:
+    """Address opens no row. Writes are lost and reads give the output
+    latches."""
+    address: int
+
+
+@dataclass(frozen=True)
+class TwoWords:
+    """Address opens its own row and another. Writes reach both, and reads
+    give the wired AND (or OR) of the two."""
+    address: int
+    other: int
+    wired_and: bool
+
+
 # ------------------------------------------------------------------------
 # array
 # ------------------------------------------------------------------------
 
+def wired(values, wired_and):
+    if any(value is None for value in values):
+        return None
+    return int(all(values)) if wired_and else int(any(values))
+
+
 class Array:
-    """16 words of 16 cells. A cell holds 0, 1 or None (never written)."""
+    """16 words of 16 cells. A cell holds 0, 1 or None (never written).
+
+    sensed holds the output latches, which keep the last word read.
+    """
 
     def __init__(self, faults=()):
         self.faults = list(faults)
         self.cells = [[None] * BITS for _ in range(WORDS)]
+        self.sensed = [None] * BITS
         for fault in self.faults:
             if isinstance(fault, StuckAt):
                 self.cells[fault.word][fault.bit] = fault.value
 
-    def row(self, address):
-        for fault in self.faults:
-            if isinstance(fault, DecoderAlias) and fault.address == address:
-                return fault.row
-        return address
+    def of(self, kind):
+        return [fault for fault in self.faults if isinstance(fault, kind)]
+
+    def rows(self, address):
+        for fault in self.of(NoWord):
+            if fault.address == address:
+                return []
+        for fault in self.of(DecoderAlias):
+            if fault.address == address:
+                return [fault.row]
+        for fault in self.of(TwoWords):
+            if fault.address == address:
+                return [address, fault.other]
+        return [address]
+
+    def stuck_open(self, row, bit):
+        return any((fault.word, fault.bit) == (row, bit) for fault in self.of(StuckOpen))
+
+    # read
 
     def read(self, address):
-        return list(self.cells[self.row(address)])
+        rows = self.rows(address)
+        wired_and = all(fault.wired_and for fault in self.of(TwoWords) if fault.address == address)
+
+        word = []
+        for bit in range(BITS):
+            values = [self.read_cell(row, bit) for row in rows]
+            word.append(wired(values, wired_and) if values else self.sensed[bit])
+        self.sensed = list(word)
+        return word
+
+    def read_cell(self, row, bit):
+        if self.stuck_open(row, bit):
+            return self.sensed[bit]
+
+        value = self.cells[row][bit]
+        for fault in self.of(DestructiveRead):
+            if (fault.word, fault.bit, fault.value) == (row, bit, value):
+                self.cells[row][bit] = 1 - value
+                return value if fault.deceptive else 1 - value
+        return value
+
+    # write
 
     def write(self, address, word):
-        row = self.row(address)
-        for bit in range(BITS):
-            self.set_cell(row, bit, (word >> bit) & 1)
+        for row in self.rows(address):
+            changed = []
+            for bit in range(BITS):
+                if self.stuck_open(row, bit):
+                    continue
+                old = self.cells[row][bit]
+                new = self.set_cell(row, bit, (word >> bit) & 1)
+                if old is not None and old != new:
+                    changed.append((bit, new))
+
+            for bit, new in changed:
+                self.couple(row, bit, new == 1)
+            self.bridge(row)
 
     def set_cell(self, row, bit, value):
         old = self.cells[row][bit]
         new = value
-
-        # faulty cell
-        for fault in self.faults:
-            if isinstance(fault, StuckAt) and (fault.word, fault.bit) == (row, bit):
+        for fault in self.of(StuckAt):
+            if (fault.word, fault.bit) == (row, bit):
                 new = fault.value
-            if isinstance(fault, Transition) and (fault.word, fault.bit) == (row, bit):
+        for fault in self.of(Transition):
+            if (fault.word, fault.bit) == (row, bit):
                 if fault.rising and old != 1 and new == 1:
                     new = old
                 if not fault.rising and old != 0 and new == 0:
                     new = old
         self.cells[row][bit] = new
+        return new
 
-        # coupled victims
-        if old is None or old == new:
-            return
-        rose = new == 1
-        for fault in self.faults:
-            if not isinstance(fault, (IdempotentCoupling, InversionCoupling)):
-                continue
-            if (fault.aggressor, fault.bit) != (row, bit) or fault.rising != rose:
-                continue
-            victim = self.cells[fault.victim][fault.bit]
-            if isinstance(fault, IdempotentCoupling):
-                self.cells[fault.victim][fault.bit] = fault.value
+    def couple(self, row, bit, rose):
+        victims = []
+        for fault in self.of(IdempotentCoupling) + self.of(InversionCoupling):
+            if (fault.aggressor, fault.bit, fault.rising) == (row, bit, rose):
+                victims.append((fault.victim, fault.bit, fault))
+        for fault in self.of(IntraWordIdempotentCoupling) + self.of(IntraWordInversionCoupling):
+            if (fault.word, fault.aggressor, fault.rising) == (row, bit, rose):
+                victims.append((row, fault.victim, fault))
+
+        for victim_row, victim_bit, fault in victims:
+            victim = self.cells[victim_row][victim_bit]
+            if isinstance(fault, (IdempotentCoupling, IntraWordIdempotentCoupling)):
+                self.cells[victim_row][victim_bit] = fault.value
             elif victim is not None:
-                self.cells[fault.victim][fault.bit] = 1 - victim
+                self.cells[victim_row][victim_bit] = 1 - victim
+
+    def bridge(self, row):
+        for fault in self.of(Bridge):
+            if fault.word != row:
+                continue
+            cells = self.cells[row]
+            value = wired([cells[fault.first], cells[fault.second]], fault.wired_and)
+            cells[fault.first] = cells[fault.second] = value
 
 
 # ------------------------------------------------------------------------
