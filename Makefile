@@ -169,20 +169,20 @@ flow:
 
 # ------------------------------------------------------------------------
 # mixed-signal March C-, sequencer in Icarus through d_cosim into the
-# transistor macro at ss_hot and ff_cold, logs into runs/bist_cosim
+# transistor macro at ss_cold and ff_cold, logs into runs/bist_cosim
 # ------------------------------------------------------------------------
 bist_cosim: layout
 	@mkdir -p build/bist_cosim runs/bist_cosim/logs
 	iverilog -g2012 -o build/bist_cosim/rowsieve_bist_cosim.vvp \
 	    rtl/rowsieve_bist.sv benches/bist_cosim/rowsieve_bist_cosim.sv
 	@status=0; \
-	for corner in ss_hot ff_cold; do \
+	for corner in ss_cold ff_cold; do \
 	    ( $(SIGNOFF) sim runs/bist_cosim/bist_cosim.toml bist_cosim --corner $$corner -j 1 \
 	        --out build/bist_cosim/$$corner > build/bist_cosim/$$corner.log 2>&1; \
 	      echo $$? > build/bist_cosim/$$corner.status ) & \
 	done; \
 	wait; \
-	for corner in ss_hot ff_cold; do \
+	for corner in ss_cold ff_cold; do \
 	    cat build/bist_cosim/$$corner.log; \
 	    cp build/bist_cosim/$$corner.log runs/bist_cosim/logs/; \
 	    cp build/bist_cosim/$$corner/spec/bist_cosim/$$corner/run.log runs/bist_cosim/logs/$$corner.run.log || status=1; \

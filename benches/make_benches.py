@@ -170,6 +170,7 @@ def pattern():
     lines = header("* rowsieve_macro checkerboard and inverse at 50 MHz, pins then test port")
     lines += generated()
     lines += stimulus(cycles)
+    lines += initial_lines(initial_cells(cycles, COMPLEMENT))
     lines += ruled("analysis")
     lines.append(SOLVER)
     lines += [".save v(vdd) " + " ".join(wordlines), ".save " + " ".join(outputs)]
@@ -211,100 +212,275 @@ def pattern():
 
 
 # ------------------------------------------------------------------------
+# initial state
+# ------------------------------------------------------------------------
+
+def cell_nodes(row, bit):
+    """Storage nodes of one cell inside the drawn column's extraction."""
+    return f"xm.xcol{bit}.x{row}_q", f"xm.xcol{bit}.x{row}_qb"
+
+
+def initial_cells(cycles, rest):
+    """Every written cell starts opposite to the first word written into it,
+    and every other row holds rest, so each write flips its cells."""
+    state = {}
+    for cycle in cycles:
+        if cycle.write and cycle.address not in state:
+            state[cycle.address] = [1 - bit for bit in cycle.data]
+    return {row: state.get(row, rest) for row in range(WORDS)}
+
+
+def initial_lines(cells, outputs=None):
+    lines = ruled("initial state, opposite to the data that will be written")
+    for row, bits in cells.items():
+        values = []
+        for bit, value in enumerate(bits):
+            q, qb = cell_nodes(row, bit)
+            values += [f"v({q})={level(value)}", f"v({qb})={level(1 - value)}"]
+        lines.append(".ic " + " ".join(values[:16]))
+        lines += ["+ " + " ".join(values[i:i + 16]) for i in range(16, len(values), 16)]
+    if outputs is not None:
+        values = []
+        for bit, value in enumerate(outputs):
+            values += [f"v(xm.xio{bit}.data)={level(value)}", f"v(xm.xio{bit}.data_b)={level(1 - value)}"]
+        lines.append(".ic " + " ".join(values[:16]))
+        lines += ["+ " + " ".join(values[i:i + 16]) for i in range(16, len(values), 16)]
+    return lines
+
+
+def extreme(names, result, largest):
+    """Control lines that set result to the largest or smallest of names.
+
+    Every step has a name of its own, so a measure that failed leaves every
+    later step, and result, undefined, and the run gives no figure.
+    """
+    sign = "+" if largest else "-"
+    lines = [f"let {result}_1 = {names[0]}"]
+    for step, name in enumerate(names[1:], start=2):
+        last = f"{result}_{step - 1}"
+        lines.append(f"let {result}_{step} = ({last} + {name} {sign} abs({last} - {name}))/2")
+    lines.append(f"let {result} = {result}_{len(names)}")
+    return lines
+
+
+# ------------------------------------------------------------------------
 # read
 # ------------------------------------------------------------------------
 
-CRITICAL = WORDS - 1
+# Rows 15 and 0 end the array and 8 and 7 are the inner mirrored pair,
+# which splits 13 to 15% less. Rows 15 and 8 hold WORD and rows 0 and 7
+# its complement, and the reads alternate, so every bit of q moves in
+# every read. Bit 15 is the column farthest from the decoder.
 CRITICAL_BIT = BITS - 1
-OTHER = 0
 WORD = [1 - bit % 2 for bit in range(BITS - 1)] + [1]
+COMPLEMENT = [1 - bit for bit in WORD]
+READ_ROWS = (15, 0, 8, 7)
+KICK_MV = 20
 
 
-def split_lines(bl, blb, se, stored):
-    """Worst signed bitline split at each rising se, one read per stored bit.
+def stored_word(row):
+    return WORD if row in (15, 8) else COMPLEMENT
+
+
+def read_cycles():
+    writes = [Access(row, True, stored_word(row), False) for row in READ_ROWS]
+    reads = [Access(row, False, [1 - bit for bit in stored_word(row)], False) for row in READ_ROWS]
+    return writes + reads
+
+
+def flip_lines(cycles):
+    """One crossing of every written cell at bit and row, in its write cycle."""
+    lines = ["", "* every write flips its cells, which start opposite"]
+    names = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.write:
+            continue
+        for bit in range(BITS):
+            q, _ = cell_nodes(cycle.address, bit)
+            direction = "rise" if cycle.data[bit] else "fall"
+            name = f"flip{index}_{bit}"
+            lines.append(f"meas tran {name} when v({q})=$&half {direction}=1 td={edge_time(index):g}n")
+            names.append(name)
+    lines.append("let flips = " + " + ".join(f"0*{name}" for name in names))
+    return lines
+
+
+def access_lines(cycles):
+    """Latest q change from the clock pin, every bit of every read.
+
+    A read that leaves a bit of q where it was fails its measure.
+    """
+    lines = ["", "* access from the clock pin, every bit of every read"]
+    names = []
+    for index, cycle in enumerate(cycles):
+        if cycle.write:
+            continue
+        stored = stored_word(cycle.address)
+        for bit in range(BITS):
+            direction = "rise" if stored[bit] else "fall"
+            name = f"access{index}_{bit}"
+            lines.append(f"meas tran {name} trig v(clk) val=$&half rise={index + 1} "
+                         f"targ v(q{bit}) val=$&half {direction}=1 td={edge_time(index):g}n")
+            names.append(name)
+    lines += extreme(names, "latest_access", largest=True)
+    lines.append("let access_ns = 1e9*latest_access + flips")
+    return lines
+
+
+def split_lines(cycles):
+    """Worst signed bitline split at se, every column of every read.
 
     A stored 1 holds q high, so blb is the line that falls and the split is
     bl - blb; a stored 0 gives blb - bl. A read that senses the wrong way,
     from a read upset or crossed bitlines, comes out negative.
     """
-    lines = ["", "* signed split at bit 15 when se reaches half supply, in each read"]
-    for number, bit in enumerate(stored, start=1):
-        lines.append(f"meas tran bl{number} find {bl} when {se}=$&half rise={number}")
-        lines.append(f"meas tran blb{number} find {blb} when {se}=$&half rise={number}")
-        sign = "" if bit else "-"
-        lines.append(f"let split{number} = {sign}(bl{number} - blb{number})")
-    lines.append("let worst = split1")
-    for number in range(2, len(stored) + 1):
-        lines.append(f"let worst = (worst + split{number} - abs(worst - split{number}))/2")
-    lines.append("let split_mv = 1000*worst")
+    lines = ["", "* signed split of every column when se reaches half supply"]
+    names = []
+    reads = [cycle for cycle in cycles if not cycle.write]
+    for number, cycle in enumerate(reads, start=1):
+        stored = stored_word(cycle.address)
+        for bit in range(BITS):
+            lines.append(f"meas tran bl{number}_{bit} find v(xm.bl{bit}) when v(xm.se)=$&half rise={number}")
+            lines.append(f"meas tran blb{number}_{bit} find v(xm.blb{bit}) when v(xm.se)=$&half rise={number}")
+            sign = "" if stored[bit] else "-"
+            lines.append(f"let split{number}_{bit} = {sign}(bl{number}_{bit} - blb{number}_{bit})")
+            names.append(f"split{number}_{bit}")
+    lines += extreme(names, "worst_split", largest=False)
+    lines.append("let split_mv = 1000*worst_split")
     return lines
 
 
-def far_end_lines(wl_en, far, cycles):
-    """Latest rise of the far end of a wordline from wl_en, both at half supply."""
-    lines = ["", "* far-end wordline rise at bit 15 from wl_en, in each read of the far row"]
-    for number, index in enumerate(cycles, start=1):
-        start = edge_time(index) - 2.0
-        lines.append(f"meas tran far{number} trig {wl_en} val=$&half rise=1 td={start:g}n "
-                     f"targ {far} val=$&half rise=1 td={start:g}n")
-    lines.append("let latest = far1")
-    for number in range(2, len(cycles) + 1):
-        lines.append(f"let latest = (latest + far{number} + abs(latest - far{number}))/2")
-    lines.append("let wl_far_ns = 1e9*latest")
-    return lines
+def kick_lines(cycles):
+    """Wordline voltage of every column when its high bitline has fallen
+    KICK_MV after se, as a percentage of the supply.
 
-
-def read_cycles():
-    """Word at the far row with bit 15 high, its complement at row 0, then reads.
-
-    The reads alternate rows, so every bit of q toggles in the last two.
+    The time defaults to the falling clock edge, where every wordline is
+    low: a failed meas keeps the value set before it, so a high bitline
+    that never falls KICK_MV leaves that default.
     """
-    complement = [1 - bit for bit in WORD]
-    return [
-        Access(CRITICAL, True, WORD, False),
-        Access(OTHER, True, complement, False),
-        Access(CRITICAL, False, complement, False),
-        Access(OTHER, False, WORD, False),
-        Access(CRITICAL, False, complement, False),
-    ]
+    lines = ["", f"* wordline at the amplifier's kickback, {KICK_MV} mV down on the high bitline after se"]
+    names = []
+    reads = [(index, cycle) for index, cycle in enumerate(cycles) if not cycle.write]
+    for number, (index, cycle) in enumerate(reads, start=1):
+        stored = stored_word(cycle.address)
+        fall = edge_time(index) + PERIOD / 2
+        lines.append(f"meas tran se{number} when v(xm.se)=$&half rise={number}")
+        for bit in range(BITS):
+            high = f"v(xm.bl{bit})" if stored[bit] else f"v(xm.blb{bit})"
+            tag = f"{number}_{bit}"
+            lines.append(f"meas tran high{tag} find {high} at=$&se{number}")
+            lines.append(f"let mark{tag} = high{tag} - {KICK_MV / 1000:g}")
+            lines.append(f"let kick{tag} = {fall:g}e-9")
+            lines.append(f"meas tran kick{tag} when {high}=$&mark{tag} fall=1 td=$&se{number}")
+            lines.append(f"meas tran line{tag} find v(xm.wl{cycle.address}_{bit}) at=$&kick{tag}")
+            names.append(f"line{tag}")
+    lines += extreme(names, "kick_line", largest=True)
+    lines.append("let wl_kick_pct = 100*kick_line/vsup")
+    return lines
+
+
+def far_end_lines(cycles):
+    """Latest rise of the far end of a read row from wl_en, both at half supply."""
+    lines = ["", "* far-end wordline rise at bit 15 from wl_en, in every read"]
+    names = []
+    for index, cycle in enumerate(cycles):
+        if cycle.write:
+            continue
+        start = edge_time(index) - 2.0
+        far = f"v(xm.wl{cycle.address}_{CRITICAL_BIT})"
+        lines.append(f"meas tran far{index} trig v(xm.wl_en) val=$&half rise=1 td={start:g}n "
+                     f"targ {far} val=$&half rise=1 td={start:g}n")
+        names.append(f"far{index}")
+    lines += extreme(names, "latest_far", largest=True)
+    lines.append("let wl_far_ns = 1e9*latest_far")
+    return lines
+
+
+def write_enable_lines(cycles):
+    """wen at half supply after pch_b at 90% of the supply, every write."""
+    lines = ["", "* write drivers on only after precharge is off", "let p90 = 0.9*vsup"]
+    names = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.write:
+            continue
+        start = edge_time(index) - 2.0
+        lines.append(f"meas tran pch{index} when v(xm.pch_b)=$&p90 rise=1 td={start:g}n")
+        lines.append(f"meas tran wen{index} when v(xm.wen)=$&half rise=1 td={start:g}n")
+        lines.append(f"let gap{index} = wen{index} - pch{index}")
+        names.append(f"gap{index}")
+    lines += extreme(names, "least_gap", largest=False)
+    lines.append("let wen_margin_ps = 1e12*least_gap")
+    return lines
+
+
+def energy_lines(cycles):
+    """Supply energy of the costliest read cycle, edge to edge."""
+    lines = ["", "* supply energy of each read cycle, edge to edge"]
+    names = []
+    for index, cycle in enumerate(cycles):
+        if cycle.write:
+            continue
+        lines.append(f"meas tran charge{index} integ i(vvdd) from={edge_time(index):g}n to={edge_time(index + 1):g}n")
+        lines.append(f"let energy{index} = -charge{index}*vsup")
+        names.append(f"energy{index}")
+    lines += extreme(names, "read_energy", largest=True)
+    lines.append("let energy_pj = 1e12*read_energy")
+    return lines
+
+
+def hold_lines(cycles):
+    """Earliest q change after the edge that ends a read followed by a read."""
+    lines = ["", "* earliest q change after the edge that ends each read"]
+    names = []
+    for index, cycle in enumerate(cycles[:-1]):
+        following = cycles[index + 1]
+        if cycle.write or following.write:
+            continue
+        now, after = stored_word(cycle.address), stored_word(following.address)
+        edge = edge_time(index + 1)
+        for bit in range(BITS):
+            if now[bit] == after[bit]:
+                continue
+            falling = now[bit] == 1
+            lines.append(f"let mark = {'0.9' if falling else '0.1'}*vsup")
+            lines.append(f"meas tran move{index}_{bit} when v(q{bit})=$&mark {'fall' if falling else 'rise'}=1 td={edge:g}n")
+            lines.append(f"let hold{index}_{bit} = move{index}_{bit} - {edge:g}e-9")
+            names.append(f"hold{index}_{bit}")
+    lines += extreme(names, "earliest_move", largest=False)
+    lines.append("let dout_hold_ns = 1e9*earliest_move")
+    return lines
 
 
 def read():
     cycles = read_cycles()
     stop = edge_time(len(cycles)) + 2.0
-    lines = header("* rowsieve_macro read access, split, far-end wordline, energy and dout hold, bit 15")
+    lines = header("* rowsieve_macro read access, split, kickback, far-end wordline, write enable and energy")
     lines += generated()
     lines += stimulus(cycles)
+    lines += initial_lines(initial_cells(cycles, COMPLEMENT), outputs=COMPLEMENT)
     lines += ruled("analysis")
     lines.append(SOLVER)
-    far = f"v(xm.wl{CRITICAL}_{CRITICAL_BIT})"
-    lines += [f".save v(vdd) v(clk) v(xm.se) v(xm.bl15) v(xm.blb15) v(xm.wl_en) {far} i(vvdd)",
-              ".save " + " ".join(f"v(q{b})" for b in range(BITS))]
+    wordlines = [f"v(xm.wl{row}_{bit})" for row in READ_ROWS for bit in range(BITS)]
+    cells = [f"v({cell_nodes(row, bit)[0]})" for row in READ_ROWS for bit in range(BITS)]
+    bitlines = [f"v(xm.bl{bit}) v(xm.blb{bit})" for bit in range(BITS)]
+    lines += [".save v(vdd) v(clk) v(xm.se) v(xm.wl_en) v(xm.pch_b) v(xm.wen) i(vvdd)",
+              ".save " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+              ".save " + " ".join(bitlines)]
+    lines += [".save " + " ".join(wordlines[i:i + 16]) for i in range(0, len(wordlines), 16)]
+    lines += [".save " + " ".join(cells[i:i + 16]) for i in range(0, len(cells), 16)]
     lines += [READ_TOLERANCE, f".tran {READ_STEP} {stop:g}n", "", ".control", "run", "",
               "meas tran vsup find v(vdd) at=2n",
               "let half = vsup/2"]
-    lines += ["", "* access from the clock pin, q15 falling in cycle 3 and rising in cycle 4"]
-    lines.append(f"meas tran access3 trig v(clk) val=$&half rise=4 targ v(q15) val=$&half fall=1 td={edge_time(3):g}n")
-    lines.append(f"meas tran access4 trig v(clk) val=$&half rise=5 targ v(q15) val=$&half rise=1 td={edge_time(4):g}n")
-    lines.append("let access_ns = 1e9*(access3 + access4 + abs(access3 - access4))/2")
-    stored = [cycle.data[CRITICAL_BIT] ^ 1 for cycle in cycles if not cycle.write]
-    lines += split_lines("v(xm.bl15)", "v(xm.blb15)", "v(xm.se)", stored)
-    reads = [index for index, cycle in enumerate(cycles) if not cycle.write and cycle.address == CRITICAL]
-    lines += far_end_lines("v(xm.wl_en)", far, reads)
-    lines += ["", "* supply energy over read cycle 3, edge to edge"]
-    lines.append(f"meas tran charge integ i(vvdd) from={edge_time(3):g}n to={edge_time(4):g}n")
-    lines.append("let energy_pj = -1e12*charge*vsup")
-    lines += ["", "* earliest q change after the edge that ends read cycle 3"]
-    lines.append("let early = 1")
-    for bit in range(BITS):
-        falling = WORD[bit] == 0
-        threshold = "0.9*vsup" if falling else "0.1*vsup"
-        lines.append(f"let mark = {threshold}")
-        lines.append(f"meas tran move{bit} when v(q{bit})=$&mark {'fall' if falling else 'rise'}=1 td={edge_time(4):g}n")
-        lines.append(f"let early = (early + move{bit} - abs(early - move{bit}))/2")
-    lines.append(f"meas tran edge4 when v(clk)=$&half rise=5")
-    lines.append("let dout_hold_ns = 1e9*(early - edge4)")
-    lines += ["", "print access_ns", "print split_mv", "print wl_far_ns", "print energy_pj", "print dout_hold_ns",
+    lines += flip_lines(cycles)
+    lines += access_lines(cycles)
+    lines += split_lines(cycles)
+    lines += kick_lines(cycles)
+    lines += far_end_lines(cycles)
+    lines += write_enable_lines(cycles)
+    lines += energy_lines(cycles)
+    lines += hold_lines(cycles)
+    lines += ["", "print access_ns", "print split_mv", "print wl_kick_pct", "print wl_far_ns",
+              "print wen_margin_ps", "print energy_pj", "print dout_hold_ns",
               ".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -312,9 +488,9 @@ def read():
 def read_waveform():
     """The read deck with its waveforms written out for the datasheet's plot."""
     text = read().replace(
-        "* rowsieve_macro read access, split, far-end wordline, energy and dout hold, bit 15",
+        "* rowsieve_macro read access, split, kickback, far-end wordline, write enable and energy",
         "* rowsieve_macro read waveforms at bit 15 for the datasheet", 1)
-    far = f"v(xm.wl{CRITICAL}_{CRITICAL_BIT})"
+    far = f"v(xm.wl{READ_ROWS[0]}_{CRITICAL_BIT})"
     saved = f"wrdata read_waveform.txt v(clk) {far} v(xm.bl15) v(xm.blb15) v(xm.se) v(q15)"
     return text.replace("\nrun\n", f"\nrun\n{saved}\n", 1)
 
@@ -334,6 +510,7 @@ def leakage():
     lines = header("* rowsieve_macro standby supply current, clock stopped low after a checkerboard")
     lines += generated()
     lines += stimulus(cycles)
+    lines += initial_lines(initial_cells(cycles, COMPLEMENT))
     lines += ruled("analysis")
     lines.append(SOLVER)
     lines += [".save i(vvdd)", f".tran {LONG_STEP} {stop:g}n", "", ".control", "run", "",

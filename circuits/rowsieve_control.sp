@@ -6,6 +6,13 @@
 * edge (ckd), so the wordline and wen are off before a new address or
 * new data can arrive. se is gated by ck itself, which keeps it low in
 * the low phase whatever the open we latch carries.
+*
+* In a read the delay chain ends the wordline, and se fires only once a
+* copy of the wordline's fall path has fallen, so the amplifier's kickback
+* (0.35 to 0.73 V on the bitlines) never reaches a cell whose row is open.
+* Isolating the amplifier instead would put two devices' charge injection
+* and mismatch on its inputs and redraw the column; ending the row first
+* keeps the amplifier as sized and costs only access time.
 
 .subckt rowsieve_control clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe
 + la0 la1 la2 la3 tsel tsel_b lt lt_b pch_b wl_en wen se dly_in dly_out vdd vss
@@ -155,30 +162,77 @@ xrdn   rd   wel  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.1
 xrdp   rd   wel  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------
-* sense enable, ck and rd and the delayed wl_en edge
+* wordline cut, ck and rd and the delayed wl_en edge
 * ------------------------------------------------------------------------
-xsen1  sen  dly_out sn1  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ latest input nearest the output
-xsen2  sn1  rd   sn2  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xsen3  sn2  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xsep1  sen  dly_out vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsep2  sen  rd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsep3  sen  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* se buffer, three inverters
-xse1n  se1  sen  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xse1p  se1  sen  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xse2n  se2  se1  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xse2p  se2  se1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xse3n  se   se2  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 16 sense amplifiers and the spine, about 90 fF
-xse3p  se   se2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fires all amplifiers within the 0.3 ns resolve budget
+xcut1  cut_b dly_out cm1 vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ latest input nearest the output
+xcut2  cm1  rd   cm2  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xcut3  cm2  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xcutp1 cut_b dly_out vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcutp2 cut_b rd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcutp3 cut_b ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------
-* wordline enable, cut by se in a read
+* copy of the wordline fall path, from the cut to a dummy row
+* ------------------------------------------------------------------------
+* Each stage copies a gate of the real path with its load, so the dummy
+* row falls with the slowest wordline at every corner. It moves only at
+* the cut and at the falling edge, never at the rising edge.
+
+* wlen_b gate
+xr1n1  r1   cut_b rm1  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr1n2  rm1  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr1p   r1   cut_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wl_en inverter with four NAND3 inputs
+xr2n   r2   r1   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2p   r2   r1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2cn  vss  r2   vss  vss  sky130_fd_pr__nfet_01v8  w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+xr2cp  vdd  r2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+
+* predecoder NAND3
+xr3n1  r3   r2   rm3  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xr3n2  rm3  vdd  rm4  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xr3n3  rm4  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xr3p   r3   r2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* predecoder output with four row NAND2 inputs
+xr4n   r4   r3   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr4p   r4   r3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xr4cn  vss  r4   vss  vss  sky130_fd_pr__nfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr4cp  vdd  r4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+
+* row NAND2
+xr5n1  r5   r4   rm5  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr5n2  rm5  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr5p   r5   r4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* row driver into a dummy row of about 33 fF
+xr6n   rwl  r5   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr6p   rwl  r5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr6c   vss  rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=1.0  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gate area of 32 access devices and the strap
+
+* ------------------------------------------------------------------------
+* sense enable, ck and the fallen dummy row
+* ------------------------------------------------------------------------
+xdetn  rwl_b rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong nfet, switches only below about a third of vdd
+xdetp  rwl_b rwl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xsen1  sen  rwl_b sn1  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the se inverter directly
+xsen2  sn1  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsep1  sen  rwl_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsep2  sen  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* se driver
+xse3n  se   sen  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 16 sense amplifiers and the spine, about 90 fF
+xse3p  se   sen  vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fires all amplifiers within the 0.3 ns resolve budget
+
+* ------------------------------------------------------------------------
+* wordline enable, ended by the cut in a read
 * ------------------------------------------------------------------------
 xwln1  wlen_b ck  wln  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwln2  wln  sen   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwln2  wln  cut_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwlp1  wlen_b ck  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwlp2  wlen_b sen vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwlp2  wlen_b cut_b vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwlin  wl_en wlen_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four NAND3 gates in the decoder
 xwlip  wl_en wlen_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -190,12 +244,16 @@ xdiin  dly_in dlyin_b vss vss sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=
 xdiip  dly_in dlyin_b vdd vdd sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------
-* write enable, ck and the we latch
+* write enable, ck and the we latch, once precharge is off
 * ------------------------------------------------------------------------
-xwen1  wenn ck   wem  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwen2  wem  wel  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwep1  wenn ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwep2  wenn wel  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* pch_b enters the NAND so that the drivers never fight the precharge and
+* equalizer, which pch_b reaches 90% of vdd only about 100 ps after ck.
+xwen1  wenn pch_b wem  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ latest input nearest the output
+xwen2  wem  ck   wem2 vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwen3  wem2 wel  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwep1  wenn pch_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwep2  wenn ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwep3  wenn wel  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe1n  we1  wenn vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe1p  we1  wenn vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe2n  we2  we1  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

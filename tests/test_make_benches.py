@@ -147,7 +147,7 @@ def run_pattern(tmp_path, **corruption):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     deck = benches.pattern().split("\n")
-    kept = [line for line in deck if not line.startswith((".include", "xq"))]
+    kept = [line for line in deck if not line.startswith((".include", "xq", ".ic", "+ v("))]
     kept.insert(1, f".param vdd={VDD}")
     kept.insert(2, stand_in(**corruption))
     path = tmp_path / "pattern.sp"
@@ -195,89 +195,194 @@ def test_missing_wordline_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------
+# read sequence and initial state
+# ------------------------------------------------------------------------
+
+def test_read_sequence_writes_then_reads_the_end_rows_and_the_inner_pair():
+    cycles = benches.read_cycles()
+    assert [(cycle.address, cycle.write) for cycle in cycles] == [
+        (15, True), (0, True), (8, True), (7, True), (15, False), (0, False), (8, False), (7, False)]
+    reads = [benches.stored_word(cycle.address) for cycle in cycles if not cycle.write]
+    for first, second in zip(reads, reads[1:]):
+        assert all(a != b for a, b in zip(first, second))
+
+
+def test_every_written_cell_starts_opposite_to_its_first_write():
+    cycles = benches.read_cycles()
+    cells = benches.initial_cells(cycles, benches.COMPLEMENT)
+    for cycle in cycles:
+        if cycle.write:
+            assert cells[cycle.address] == [1 - bit for bit in cycle.data]
+    assert cells[3] == benches.COMPLEMENT
+    pattern = benches.pattern_cycles()
+    cells = benches.initial_cells(pattern, benches.COMPLEMENT)
+    assert cells[6] == benches.checkerboard(6, inverse=True)
+
+
+def test_initial_state_names_both_nodes_of_every_cell_and_the_output_latch():
+    cells = {row: [row % 2] * 16 for row in range(16)}
+    text = "\n".join(benches.initial_lines(cells, outputs=[1] * 16))
+    assert "v(xm.xcol15.x3_q)={vdd} v(xm.xcol15.x3_qb)=0" in text
+    assert "v(xm.xcol0.x4_q)=0 v(xm.xcol0.x4_qb)={vdd}" in text
+    assert "v(xm.xio9.data)={vdd} v(xm.xio9.data_b)=0" in text
+    assert text.count("_qb)=") == 256
+
+
+# ------------------------------------------------------------------------
 # read check, run by ngspice on ideal stand-in waveforms
 # ------------------------------------------------------------------------
 
-SE_DELAY = 1.0     # ns from the edge
-Q_DELAY = (1.2, 1.3, 1.25)
-WL_EN_DELAY = 0.4
-FAR_DELAY = {2: 0.35, 4: 0.55}
+SE_AT = 1.5        # ns after the edge
+WL_EN_AT = 0.4
+PCH_AT = 0.2       # pch_b ramps over 0.1 ns from here, 90% at +0.09
+KICK_AFTER = 0.05  # high bitline starts to fall this long after se
 
 
-def read_stand_in(falls, far_delay=FAR_DELAY):
-    """An ideal rowsieve_macro that fires se and lets one bitline of bit 15 fall.
+def read_stand_in(drops=None, q_delays=None, far=None, wl_off=1.0, wen_at=0.4, kick=0.3,
+                  stuck_q=None, unflipped=None, wrong_line=None):
+    """An ideal rowsieve_macro for the read deck.
 
-    falls lists, per read, the bitline that falls ("bl" or "blb") and by how
-    many volts. q15 follows the stored bit Q_DELAY after each read's edge.
+    drops maps (read number, bit) to the low bitline's fall in volts (0.3 V
+    elsewhere), q_delays maps (read number, bit) to q's change after the edge
+    (1.8 ns elsewhere), far maps a read number to the far end's rise after
+    wl_en (0.35 ns elsewhere). wl_off is when every read row falls, wen_at
+    when wen ramps in a write, kick the high bitline's fall after se.
+    stuck_q leaves one bit of q in place in one read, unflipped starts one
+    written cell already holding its data, and wrong_line lets the high
+    bitline fall in one read and bit.
     """
+    drops, q_delays, far = drops or {}, q_delays or {}, far or {}
     cycles = benches.read_cycles()
-    reads = [index for index, cycle in enumerate(cycles) if not cycle.write]
-    se = [(0.0, 0.0)]
-    lines = {"bl": [(0.0, VDD)], "blb": [(0.0, VDD)]}
-    q15 = [(0.0, 0.0)]
-    wl_en = [(0.0, 0.0)]
-    far = [(0.0, 0.0)]
-    for index in range(len(cycles)):
-        rise = benches.edge_time(index) + WL_EN_DELAY
-        wl_en += [(rise - 0.05, 0.0), (rise + 0.05, VDD), (rise + 9.0, VDD), (rise + 9.1, 0.0)]
-        if index in far_delay:
-            arrive = rise + far_delay[index]
-            far += [(arrive - 0.05, 0.0), (arrive + 0.05, VDD), (arrive + 8.0, VDD), (arrive + 8.1, 0.0)]
-    for number, index in enumerate(reads):
+    cells = benches.initial_cells(cycles, benches.COMPLEMENT)
+    body = lambda points: "pwl(" + " ".join(f"{t:.4f}n {v:g}" for t, v in points) + ")"
+    step = lambda points, at, value: points + [(at - 0.05, points[-1][1]), (at + 0.05, value)]
+
+    wl_en, pch, wen, se = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    rows = {(row, bit): [(0.0, 0.0)] for row in benches.READ_ROWS for bit in range(16)}
+    q = {bit: [(0.0, benches.COMPLEMENT[bit] * VDD)] for bit in range(16)}
+    bl = {bit: [(0.0, VDD)] for bit in range(16)}
+    blb = {bit: [(0.0, VDD)] for bit in range(16)}
+    state = {(row, bit): [(0.0, cells[row][bit] * VDD)] for row in benches.READ_ROWS for bit in range(16)}
+    number = 0
+    for index, cycle in enumerate(cycles):
         edge = benches.edge_time(index)
-        fire = edge + SE_DELAY
-        se += [(fire - 0.05, 0.0), (fire + 0.05, VDD), (edge + 9.0, VDD), (edge + 9.1, 0.0)]
-        line, drop = falls[number]
-        lines[line] += [(edge + 0.2, VDD), (fire, VDD - drop), (edge + 9.0, VDD - drop), (edge + 9.5, VDD)]
-        other = "blb" if line == "bl" else "bl"
-        lines[other] += [(edge + 9.5, VDD)]
-        stored = 1 - cycles[index].data[benches.CRITICAL_BIT]
-        q15 += [(edge + Q_DELAY[number] - 0.05, q15[-1][1]), (edge + Q_DELAY[number] + 0.05, stored * VDD)]
-    body = lambda points: "pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
+        wl_en = step(step(wl_en, edge + WL_EN_AT, VDD), edge + 9.0, 0.0)
+        pch = step(step(pch, edge + PCH_AT + 0.05, VDD), edge + 10.5, 0.0)
+        if cycle.write:
+            wen = step(step(wen, edge + wen_at + 0.05, VDD), edge + 9.5, 0.0)
+            for bit in range(16):
+                if unflipped != (cycle.address, bit):
+                    state[(cycle.address, bit)] = step(state[(cycle.address, bit)], edge + 1.0,
+                                                       cycle.data[bit] * VDD)
+                rows[(cycle.address, bit)] = step(step(rows[(cycle.address, bit)], edge + 0.6, VDD), edge + 9.0, 0.0)
+            continue
+        number += 1
+        fire = edge + SE_AT
+        se = step(step(se, fire, VDD), edge + 9.0, 0.0)
+        stored = benches.stored_word(cycle.address)
+        for bit in range(16):
+            rise = edge + WL_EN_AT + far.get(number, 0.35) if bit == 15 else edge + 0.6
+            rows[(cycle.address, bit)] = step(step(rows[(cycle.address, bit)], rise, VDD), edge + wl_off, 0.0)
+            low, high = (blb, bl) if stored[bit] else (bl, blb)
+            if wrong_line == (number, bit):
+                low, high = high, low
+            drop = drops.get((number, bit), 0.3)
+            low[bit] += [(edge + 0.5, VDD), (edge + 1.0, VDD - drop), (edge + 11.0, VDD - drop), (edge + 11.5, VDD)]
+            high[bit] += [(fire + KICK_AFTER, VDD), (fire + KICK_AFTER + 0.2, VDD - kick),
+                          (edge + 11.0, VDD - kick), (edge + 11.5, VDD)]
+            if stuck_q != (number, bit):
+                q[bit] = step(q[bit], edge + q_delays.get((number, bit), 1.8), stored[bit] * VDD)
+
+    text = []
+    for bit in range(16):
+        text.append(f".subckt column{bit} vss")
+        for row in benches.READ_ROWS:
+            text.append(f"v{row} x{row}_q vss {body(state[(row, bit)])}")
+        text.append(f".ends column{bit}")
     ports = ("clk ten a0 a1 a2 a3 we " + " ".join(f"d{i}" for i in range(16)) + " ta0 ta1 ta2 ta3 twe "
              + " ".join(f"td{i}" for i in range(16)) + " " + " ".join(f"q{i}" for i in range(16)) + " vdd vss")
-    text = [f".subckt rowsieve_macro {ports}", f"vse se vss {body(se)}",
-            f"vbl bl15 vss {body(lines['bl'])}", f"vblb blb15 vss {body(lines['blb'])}",
-            f"vwlen wl_en vss {body(wl_en)}", f"vfar wl15_15 vss {body(far)}", f"vq15 q15 vss {body(q15)}"]
-    text += [f"rq{bit} q{bit} vss 1k" for bit in range(15)]
+    text += [f".subckt rowsieve_macro {ports}", "rsupply vdd vss 10k",
+             f"vse se vss {body(se)}", f"vwlen wl_en vss {body(wl_en)}",
+             f"vpch pch_b vss {body(pch)}", f"vwen wen vss {body(wen)}"]
+    for bit in range(16):
+        text += [f"xcol{bit} vss column{bit}", f"vq{bit} q{bit} vss {body(q[bit])}",
+                 f"vbl{bit} bl{bit} vss {body(bl[bit])}", f"vblb{bit} blb{bit} vss {body(blb[bit])}"]
+        for row in benches.READ_ROWS:
+            text.append(f"vwl{row}_{bit} wl{row}_{bit} vss {body(rows[(row, bit)])}")
     text.append(".ends rowsieve_macro")
     return "\n".join(text)
 
 
-def run_read(tmp_path, falls, far_delay=FAR_DELAY):
+READ_FIGURES = ("access_ns", "split_mv", "wl_kick_pct", "wl_far_ns", "wen_margin_ps", "energy_pj", "dout_hold_ns")
+
+
+def run_read(tmp_path, **stand_in):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     deck = benches.read().split("\n")
-    kept = [line for line in deck if not line.startswith((".include", "xq"))]
+    kept = [line for line in deck if not line.startswith((".include", "xq", ".ic", "+ v("))]
     kept.insert(1, f".param vdd={VDD}")
-    kept.insert(2, read_stand_in(falls, far_delay))
+    kept.insert(2, read_stand_in(**stand_in))
     path = tmp_path / "read.sp"
     path.write_text("\n".join(kept))
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
     figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
-    for name in ("split_mv", "access_ns", "wl_far_ns"):
+    for name in READ_FIGURES:
         if name not in figures:
             raise RuntimeError(f"no {name} in ngspice output:\n" + result.stdout[-2000:])
     return {name: float(value) for name, value in figures.items()}
 
 
-def test_read_split_is_the_worst_signed_split(tmp_path):
-    figures = run_read(tmp_path, [("blb", 0.20), ("bl", 0.15), ("blb", 0.25)])
-    assert figures["split_mv"] == pytest.approx(150, abs=2)
-    assert figures["access_ns"] == pytest.approx(max(Q_DELAY[1:]), abs=0.02)
-    assert figures["wl_far_ns"] == pytest.approx(max(FAR_DELAY.values()), abs=0.01)
+def test_read_figures_of_a_good_run(tmp_path):
+    figures = run_read(tmp_path, drops={(3, 7): 0.2}, q_delays={(2, 4): 2.1}, far={4: 0.5})
+    assert figures["split_mv"] == pytest.approx(200, abs=2)
+    assert figures["access_ns"] == pytest.approx(2.1, abs=0.01)
+    assert figures["wl_far_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["wl_kick_pct"] == pytest.approx(0, abs=1)
+    assert figures["wen_margin_ps"] == pytest.approx(160, abs=5)
+    assert figures["energy_pj"] == pytest.approx(VDD ** 2 / 10e3 * 20e-9 * 1e12, rel=0.01)
+    assert figures["dout_hold_ns"] == pytest.approx(1.76, abs=0.02)
+
+
+def test_worst_split_and_access_in_either_order(tmp_path):
+    figures = run_read(tmp_path, drops={(1, 15): 0.25, (4, 0): 0.12}, q_delays={(1, 0): 2.4, (4, 9): 2.2})
+    assert figures["split_mv"] == pytest.approx(120, abs=2)
+    assert figures["access_ns"] == pytest.approx(2.4, abs=0.01)
+    figures = run_read(tmp_path, drops={(1, 15): 0.12, (4, 0): 0.25}, q_delays={(1, 0): 2.2, (4, 9): 2.4})
+    assert figures["split_mv"] == pytest.approx(120, abs=2)
+    assert figures["access_ns"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_split_is_negative_when_the_high_line_falls(tmp_path):
+    figures = run_read(tmp_path, wrong_line=(2, 8))
+    assert figures["split_mv"] == pytest.approx(-300, abs=2)
+
+
+def test_kickback_into_an_open_row_is_seen(tmp_path):
+    figures = run_read(tmp_path, wl_off=3.0)
+    assert figures["wl_kick_pct"] == pytest.approx(100, abs=1)
+
+
+def test_open_row_without_kickback_is_judged_at_the_falling_edge(tmp_path):
+    figures = run_read(tmp_path, wl_off=3.0, kick=0.01)
+    assert figures["wl_kick_pct"] == pytest.approx(0, abs=1)
+
+
+def test_write_enable_before_precharge_off_is_negative(tmp_path):
+    figures = run_read(tmp_path, wen_at=0.15)
+    assert figures["wen_margin_ps"] == pytest.approx(-90, abs=5)
 
 
 def test_far_end_rise_is_the_latest_in_either_order(tmp_path):
-    figures = run_read(tmp_path, [("blb", 0.20), ("bl", 0.15), ("blb", 0.25)], far_delay={2: 0.62, 4: 0.31})
-    assert figures["wl_far_ns"] == pytest.approx(0.62, abs=0.01)
+    assert run_read(tmp_path, far={1: 0.62, 3: 0.31})["wl_far_ns"] == pytest.approx(0.62, abs=0.01)
+    assert run_read(tmp_path, far={1: 0.31, 3: 0.62})["wl_far_ns"] == pytest.approx(0.62, abs=0.01)
 
 
-def test_read_split_is_negative_when_the_wrong_line_falls(tmp_path):
-    figures = run_read(tmp_path, [("blb", 0.20), ("blb", 0.15), ("blb", 0.25)])
-    assert figures["split_mv"] == pytest.approx(-150, abs=2)
+def test_read_with_no_output_edge_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="access_ns"):
+        run_read(tmp_path, stuck_q=(3, 11))
 
 
-def test_read_split_is_negative_with_crossed_bitlines(tmp_path):
-    figures = run_read(tmp_path, [("bl", 0.20), ("blb", 0.15), ("bl", 0.25)])
-    assert figures["split_mv"] == pytest.approx(-250, abs=2)
+def test_write_that_flips_nothing_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="access_ns"):
+        run_read(tmp_path, unflipped=(8, 5))
