@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 
 import argparse
+import os
 import re
 from pathlib import Path
 
@@ -76,32 +77,73 @@ RESET_W, RESET_L = 0.42, 0.15
 # ------------------------------------------------------------------------
 # kit resistances by corner
 # ------------------------------------------------------------------------
-# Sheet and contact values from $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/
+# Contact values from $PDK_ROOT/sky130A/libs.tech/ngspice/r+c/
 # res_typical__cap_typical.spice, res_high__cap_high.spice and
-# res_low__cap_low.spice (rm1, rcl1 for mcon, rcp1 for licon on poly);
-# temperature coefficients of rm1 from sky130_fd_pr__model__r+c.model.spice
-# (tc1rm1, tc2rm1, tnom 30 C).
+# res_low__cap_low.spice (rcl1 for mcon, rcp1 for licon on poly). The strap
+# itself is read from the kit's metal-1 card by wordline_ohms.
 RESISTANCE = {
-    "typical": {"met1_sheet": 0.125, "mcon": 9.3,   "poly_licon": 145.28},
-    "high":    {"met1_sheet": 0.139, "mcon": 18.61, "poly_licon": 213.88},
-    "low":     {"met1_sheet": 0.111, "mcon": 3.91,  "poly_licon": 61.28},
+    "typical": {"mcon": 9.3,   "poly_licon": 145.28},
+    "high":    {"mcon": 18.61, "poly_licon": 213.88},
+    "low":     {"mcon": 3.91,  "poly_licon": 61.28},
 }
-MET1_TC1 = 3.179e-3
-MET1_TC2 = 3.094e-7
-MET1_TNOM = 30.0
 
 
 def wordline_ohms(corner="typical", temp=27):
-    """Series resistance of one column's metal-1 wordline strap, edge to edge.
+    """Series resistance of one column's metal-1 wordline strap, edge to edge,
+    as the macro's ladder element (sky130_fd_pr__res_generic_m1) simulates it.
 
     The strap is one continuous metal-1 bar across the pitch, so no contact or
     via lies in series along the wordline. The licon and mcon that tie it to
     the poly in every cell are a branch to the gates (wordline_tap_ohms).
     """
-    values = RESISTANCE[corner]
-    delta = temp - MET1_TNOM
-    sheet = values["met1_sheet"] * (1 + MET1_TC1 * delta + MET1_TC2 * delta**2)
-    return sheet * PITCH / (STRAP_TOP - STRAP_BOTTOM)
+    # kit card and corner parameters
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    folder = Path(root, "sky130A", "libs.tech", "combined", "continuous")
+    section = {"typical": "nom", "high": "high", "low": "low"}[corner]
+    card_text = (folder / "models_resistors.spice").read_text()
+    corner_text = (folder / f"parameters_res_{section}.spice").read_text()
+
+    def value(text, name):
+        found = re.search(rf"^[.+]\s*(?:param\s+)?{name}\s*=\s*(.+?)\s*$", text, re.M)
+        if not found:
+            raise RuntimeError(f"no {name} in the kit's resistor parameters")
+        return found[1]
+
+    def number(word):
+        found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(u?)", word.strip(), re.I)
+        if not found:
+            raise RuntimeError(f"unreadable kit value {word!r}")
+        return float(found[1]) * (1e-6 if found[2] else 1.0)
+
+    def at_corner(word):
+        # every section sets corner_factor = 1, and MC_PR_SWITCH is 0 outside
+        # the kit's mc section, so the Gaussian term drops
+        found = re.fullmatch(r"\{(.+?)\+corner_factor\*(.+?)\}(?:\s*\+\s*process_mc_factor.*)?", word)
+        if not found:
+            raise RuntimeError(f"unexpected corner expression {word!r}")
+        return number(found[1]) + number(found[2])
+
+    card = re.search(r"^\.model\s+sky130_fd_pr__res_generic_m1\s+r\s+(.*)$", card_text, re.M)
+    if not card:
+        raise RuntimeError("no sky130_fd_pr__res_generic_m1 card in the kit")
+    fields = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", card[1]))
+    expected = {"tc1": "{tc1sky130_fd_pr__res_generic_m1}", "tc2": "{tc2sky130_fd_pr__res_generic_m1}",
+                "rsh": "{sw_sky130_fd_pr__res_generic_m1_rs}", "dw": '{"-sw_m1_dw/2-m1_dw/2"}'}
+    for key, text in expected.items():
+        if fields.get(key, "").replace(" ", "") != text:
+            raise RuntimeError(f"the kit's metal-1 card has {key} = {fields.get(key)!r}, expected {text}")
+    sheet = at_corner(value(corner_text, "sw_sky130_fd_pr__res_generic_m1_rs"))
+    narrowing = -at_corner(value(corner_text, "sw_m1_dw")) / 2 - number(value(card_text, "m1_dw")) / 2
+    tc1 = number(value(card_text, "tc1sky130_fd_pr__res_generic_m1"))
+    tc2 = number(value(card_text, "tc2sky130_fd_pr__res_generic_m1"))
+
+    # The card's tref = 30 is not an ngspice resistor parameter and is
+    # dropped, so the element takes the circuit's tnom of 27 C.
+    delta = temp - 27.0
+    width = STRAP_TOP - STRAP_BOTTOM - 2 * narrowing * 1e6
+    return sheet * PITCH / width * (1 + tc1 * delta + tc2 * delta**2)
 
 
 def wordline_tap_ohms(corner="typical"):
@@ -818,8 +860,8 @@ def main():
             print(f"{name.replace('_', ' '):<13s} top at y = {tops[name]:8.3f} um")
         print(f"{'bottom':<13s}        y = {tops['bottom']:8.3f} um")
     for corner, temp in [("typical", 27), ("high", 125), ("low", -40)]:
-        print(f"wordline strap {corner:<7s} {temp:>4d} C: {wordline_ohms(corner, temp):.2f} Ohm a column, "
-              f"tap to poly {wordline_tap_ohms(corner):.0f} Ohm a cell")
+        print(f"wordline strap {corner:<7s} {temp:>4d} C: {wordline_ohms(corner, temp):.2f} Ohm a column "
+              f"on the kit's res_generic_m1, tap to poly {wordline_tap_ohms(corner):.0f} Ohm a cell")
     if args.png:
         if tops is None:
             parser.error("--png draws the whole column")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
@@ -20,18 +21,52 @@ def load(path, name):
 layout = load(ROOT / "layout" / "rowsieve_column.py", "rowsieve_column_layout")
 
 
-def test_strap_resistance_at_the_sheet_reference_temperature():
-    squares = layout.PITCH / (layout.STRAP_TOP - layout.STRAP_BOTTOM)
-    assert squares == pytest.approx(16.43, abs=0.01)
-    assert layout.wordline_ohms("typical", 30.0) == pytest.approx(0.125 * squares, rel=1e-6)
+# one sky130_fd_pr__res_generic_m1 w=0.28 l=4.6 in ngspice 45 on the kit's
+# tt, hh and ll sections: 0.124, 0.143 and 0.105 Ohm a square over 0.241,
+# 0.216 and 0.266 um of width, tc1 3.179e-3 and tc2 3.094e-7 about 27 C
+@pytest.mark.parametrize("corner, temp, ohms", [("typical", 27, 2.366805), ("high", 125, 4.003180),
+                                                ("low", -40, 1.431561), ("typical", 30, 2.389384),
+                                                ("high", 27, 3.045370), ("low", 27, 1.815789)])
+def test_strap_resistance_is_what_the_ladder_element_simulates(corner, temp, ohms):
+    assert layout.wordline_ohms(corner, temp) == pytest.approx(ohms, rel=1e-5)
+
+
+def test_strap_resistance_takes_the_narrowed_width():
+    drawn = 0.124 * layout.PITCH / (layout.STRAP_TOP - layout.STRAP_BOTTOM)
+    assert drawn == pytest.approx(2.037, abs=0.001)
+    assert layout.wordline_ohms("typical", 27) / drawn == pytest.approx(0.28 / 0.241, rel=1e-4)
 
 
 def test_strap_resistance_rises_with_temperature_and_corner():
-    cold = layout.wordline_ohms("low", -40.0)
-    hot = layout.wordline_ohms("high", 125.0)
-    assert cold == pytest.approx(1.42, abs=0.01)
-    assert hot == pytest.approx(2.98, abs=0.01)
-    assert cold < layout.wordline_ohms("typical", 27.0) < hot
+    cold = layout.wordline_ohms("low", -40)
+    hot = layout.wordline_ohms("high", 125)
+    assert cold < layout.wordline_ohms("typical", 27) < hot
+    assert layout.wordline_ohms("typical", -40) < layout.wordline_ohms("typical", 125)
+
+
+def test_strap_resistance_needs_the_kit(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        layout.wordline_ohms()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        layout.wordline_ohms()
+
+
+def test_strap_resistance_refuses_a_changed_card(monkeypatch, tmp_path):
+    kit = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "continuous")
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    for name in ("parameters_res_nom.spice", "parameters_res_high.spice", "parameters_res_low.spice"):
+        (folder / name).write_text((kit / name).read_text())
+    card = (kit / "models_resistors.spice").read_text()
+    (folder / "models_resistors.spice").write_text(card.replace('dw = {"-sw_m1_dw/2-m1_dw/2"}', "dw = 0"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="dw"):
+        layout.wordline_ohms()
+    (folder / "models_resistors.spice").write_text(card.replace("+ m1_dw = -0.039u", "+ m1_dw = -0.039x"))
+    with pytest.raises(RuntimeError, match="unreadable"):
+        layout.wordline_ohms()
 
 
 def test_macro_ladder_is_the_drawn_strap_on_the_kit_model():

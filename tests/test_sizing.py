@@ -185,8 +185,29 @@ def test_error_line_before_valid_values_fails():
         reader.read_file(CASES / "write_error_line.out", ("margin_mv",), 3)
 
 
+@pytest.mark.parametrize("case", ["dc_aborted.out", "dc_iteration_limit.out"])
+def test_aborted_dc_sweep_fails_despite_its_values(case):
+    text = (CASES / case).read_text()
+    assert "DC solution failed" in text and "margin_mv[3] = 405" in text
+    with pytest.raises(reader.SimulatorOutputError, match="reported a failure"):
+        reader.read_figures(text, ("margin_mv",), 3)
+
+
+def test_dc_failure_lines_fail_without_the_abort_lines():
+    text = (CASES / "dc_iteration_limit.out").read_text()
+    kept = "\n".join(line for line in text.splitlines()
+                     if "aborted" not in line and not line.lstrip().lower().startswith("error"))
+    assert "Too many iterations" in kept
+    with pytest.raises(reader.SimulatorOutputError, match="reported a failure"):
+        reader.read_figures(kept, ("margin_mv",), 3)
+
+
 @pytest.mark.parametrize("line", ["tran simulation(s) aborted", "Warning: singular matrix:  check node q",
-                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-9", "ERROR: no convergence"])
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-9", "ERROR: no convergence",
+                                  "doAnalyses: iteration limit reached", "iteration limit reached",
+                                  "DC solution failed -", "Transient solution failed -",
+                                  "doAnalyses: Too many iterations without convergence",
+                                  "AC operating point failed -"])
 def test_each_failure_line_fails(line):
     text = f"margin_mv[1] = 412.5\n{line}\nsizing bench complete\n"
     with pytest.raises(reader.SimulatorOutputError):

@@ -19,14 +19,15 @@ set ngbehavior=hsa
 
 VALUE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-# An aborted transient still runs its control block and prints figures
-# from the partial vectors, and a failed measure leaves its name undefined
-# or stale. Any of these lines voids the output before a value is read.
-# A failed gmin or source stepping is followed by the transient operating
-# point, so those warnings alone are not failures.
+# An aborted transient or DC sweep still runs its control block and prints
+# figures from the partial vectors, and a failed measure leaves its name
+# undefined or stale. Any of these lines voids the output before a value is
+# read. A failed gmin or source stepping is followed by the transient
+# operating point, so those warnings alone are not failures.
 FAILURE_LINE = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix|no convergence"
                           r"|convergence failed|failed to converge|failed!|is not available"
-                          r"|no such vector|undefined", re.IGNORECASE)
+                          r"|no such vector|undefined|iteration limit reached|too many iterations"
+                          r"|solution failed|operating point failed", re.IGNORECASE)
 STEPPING = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
 
 

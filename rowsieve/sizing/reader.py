@@ -10,11 +10,12 @@ COMPLETION = "sizing bench complete"
 
 VALUE_LINE = re.compile(r"^\s*([a-z_]+)\[(\d+)\]\s*=\s*(.*?)\s*$")
 
-# An aborted transient still runs its control block, which prints every
-# figure from the partial vectors and the completion line. So any of these
-# lines voids the whole output before a value is read.
+# An aborted transient or DC sweep still runs its control block, which
+# prints every figure from the partial vectors and the completion line. So
+# any of these lines voids the whole output before a value is read.
 FAILURE_LINE = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix|no convergence"
-                          r"|convergence failed|failed to converge", re.IGNORECASE)
+                          r"|convergence failed|failed to converge|iteration limit reached"
+                          r"|too many iterations|solution failed|operating point failed", re.IGNORECASE)
 
 
 class SimulatorOutputError(RuntimeError):

@@ -63,11 +63,13 @@ class Runner:
                 guard = threading.Timer(RUN_LIMIT_S, process.kill)
                 guard.start()
                 # wait4 reaps the child for its own CPU time, so Popen is told it has ended
-                _, _, usage = os.wait4(process.pid, 0)
+                _, status, usage = os.wait4(process.pid, 0)
                 guard.cancel()
-                process.returncode = 0
+                process.returncode = os.waitstatus_to_exitcode(status)
             job.cpu_s = usage.ru_utime + usage.ru_stime
             try:
+                if process.returncode != 0:
+                    raise reader.SimulatorOutputError(f"ngspice exited with {process.returncode}")
                 return reader.read_file(output, FIGURES[job.bench], job.count)
             except reader.SimulatorOutputError as error:
                 kept = self.root / "failed" / f"{job.tag or job.bench}_{int(time.time())}"
