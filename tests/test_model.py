@@ -21,9 +21,9 @@ def test_split_known_answer():
     assert equations.split(60e-6, 0.1e-9, 20e-15) == pytest.approx(0.300)
 
 
-def test_window_subtracts_the_wordline():
-    assert equations.window(0.2e-9, 0.3e-9, 0.4e-9) == pytest.approx(0.1e-9)
-    assert equations.window(0.2e-9, 0.3e-9, 0.6e-9) == pytest.approx(-0.1e-9)
+def test_window_runs_from_the_wordline_rise_to_its_fall():
+    assert equations.window(0.7e-9, 0.3e-9) == pytest.approx(0.4e-9)
+    assert equations.window(0.3e-9, 0.7e-9) == pytest.approx(-0.4e-9)
 
 
 def test_access_sum_leaves_the_wordline_out():
@@ -186,6 +186,18 @@ def test_offset_deck_moves_each_device_both_ways():
     assert text.count("while step <") == 1 + 2 * len(devices)
 
 
+@pytest.mark.parametrize("side, pins, high", [("q", "bd bh", "q"), ("qb", "bh bd", "qb")])
+def test_write_deck_sweeps_one_cell(side, pins, high):
+    device = netlist.bitcell_devices()[2]
+    text = decks.write("h.spice", "c.spice", 1.62, device, 0.02, side)
+    assert text.count("rowsieve_bitcell") == 1
+    assert f"xc     {pins} wl vdd 0 rowsieve_bitcell" in text
+    assert f".nodeset v(xc.{high})=1.62" in text
+    assert f"alter {device.delvto('xc')} = base + 0.02" in text
+    assert "dc vbl 1.62 -0.8 -0.005" in text
+    assert "alter" not in decks.write("h.spice", "c.spice", 1.62, None, 0.0, side)
+
+
 def test_pin_wave_opens_each_window_with_setup_and_hold():
     wave = decks.pin_wave(1.8, 0.0, 0.5, 1.8)
     numbers = [float(word) for word in wave[4:-1].split()]
@@ -232,6 +244,22 @@ def test_stepping_warning_alone_is_not_a_failure():
 def test_bad_output_fails(name):
     with pytest.raises(spice.SimulatorOutputError):
         read(name)
+
+
+def test_aborted_dc_sweep_fails_despite_its_values():
+    text = (CASES / "periphery_dc_aborted.log").read_text()
+    assert "DC solution failed" in text and "model deck complete" in text
+    with pytest.raises(spice.SimulatorOutputError, match="reported a failure"):
+        spice.read_figures(text, PERIPHERY)
+
+
+@pytest.mark.parametrize("line", ["iteration limit reached", "DC solution failed -",
+                                  "doAnalyses: Too many iterations without convergence"])
+def test_dc_failure_line_before_valid_values_fails(line):
+    good = (CASES / "periphery_good.log").read_text()
+    assert spice.read_figures(good, PERIPHERY)
+    with pytest.raises(spice.SimulatorOutputError, match="reported a failure"):
+        spice.read_figures(f"{line}\n{good}", PERIPHERY)
 
 
 def test_short_table_row_fails(tmp_path):

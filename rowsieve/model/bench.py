@@ -142,7 +142,7 @@ def noise(simulator, corner, bandwidth):
 def read_path(simulator, corner, column, record, line="blb"):
     """Timing terms, split and sense terms of a read whose falling line is line."""
     timing = periphery(simulator, corner, column)
-    window = equations.window(timing["chain_s"], timing["se_buffer_s"], timing["wordline_s"])
+    window = equations.window(timing["wordline_end_s"], timing["wordline_s"])
     recorded = waves(simulator)
     start = timing["start_s"] + timing["wordline_s"]
     currents, tables = bitlines(simulator, corner, column, (recorded["time"], recorded["wordline"]),
@@ -188,6 +188,7 @@ def access(corner, record):
     record.figure("sense_ns", 1e9 * sense_s)
     record.figure("output_ns", 1e9 * output_s)
     record.figure("wordline_ns", 1e9 * timing["wordline_s"])
+    record.figure("wordline_end_ns", 1e9 * timing["wordline_end_s"])
     record.figure("window_ns", 1e9 * window)
     record.figure("cell_current_ua", 1e6 * currents["blb"])
     record.figure("bitline_ff", 1e15 * tables["blb"].capacitance(splits["blb"]))
@@ -221,8 +222,12 @@ def failure(corner, record):
     case_list = decks.cases(devices, sigmas)
     lobes = simulator.run("snm", decks.snm(corner.header, corner.cells, corner.vdd, devices, sigmas),
                           decks.snm_names(len(case_list)))
-    writes = simulator.run("write", decks.write(corner.header, corner.cells, corner.vdd, devices, sigmas),
-                           decks.write_names(len(case_list)))
+    writes = {}
+    for instance, device, shift in case_list:
+        for side in ("q", "qb"):
+            deck = decks.write(corner.header, corner.cells, corner.vdd, device, shift, side)
+            value = simulator.run(f"write_{side}{instance}", deck, decks.WRITE_NAMES)
+            writes[f"write_{side}_v{instance}"] = value["write_v"]
     tails = {}
     for name, values in (("snm_left", lobes), ("snm_right", lobes), ("write_q", writes), ("write_qb", writes)):
         key = {"snm_left": "lobe_left_v", "snm_right": "lobe_right_v"}.get(name, f"{name}_v")

@@ -44,7 +44,7 @@ def lows(count):
 # periphery: clock to chain input, chain, se buffer, far-end wordline
 # ------------------------------------------------------------------------
 
-PERIPHERY = ("clock_s", "chain_s", "se_buffer_s", "wordline_s", "start_s")
+PERIPHERY = ("clock_s", "chain_s", "se_buffer_s", "wordline_s", "wordline_end_s", "start_s")
 WAVES = "periphery_waves.txt"
 WAVE_COLUMNS = ("time", "wordline", "se", "pch_b")
 
@@ -98,10 +98,12 @@ meas tran m_clock trig v(clk) val=$&half rise=1 targ v(dly_in) val=$&half rise=1
 meas tran m_chain trig v(dly_in) val=$&half rise=1 targ v(dly_out) val=$&half rise=1
 meas tran m_se trig v(dly_out) val=$&half rise=1 targ v(se) val=$&half rise=1
 meas tran m_wordline trig v(dly_in) val=$&half rise=1 targ v(wl15_15) val=$&half rise=1
+meas tran m_wordline_end trig v(dly_in) val=$&half rise=1 targ v(wl15_15) val=$&half fall=1
 let clock_s = m_clock
 let chain_s = m_chain
 let se_buffer_s = m_se
 let wordline_s = m_wordline
+let wordline_end_s = m_wordline_end
 let start_s = m_start
 set wr_singlescale
 set wr_vecnames
@@ -175,7 +177,8 @@ def sense(header, cells, vdd, column, pch_b, wordlines, se_waves, stop):
     top = n(vdd)
     text = head("rowsieve sense and output timing at three splits, extracted column", header, cells)
     text += f"""* Precharge, the far-end wordline and se replay the periphery run. Each
-* split moves se and the wordline's fall together, since se cuts wl_en.
+* split moves se and the wordline's fall together, since the chain ends the
+* wordline and se follows its fall.
 
 * supplies
 vdd    vdd   0  {top}
@@ -477,35 +480,36 @@ let lobe_right_v{k} = ((right_in gt 0)*right_in - (right_in le 0)*right_out)/sqr
     return tail(text, snm_names(len(case_list)))
 
 
-def write_names(count):
-    return tuple(f"{side}{k}" for k in range(1, count + 1) for side in ("write_q_v", "write_qb_v"))
+WRITE_NAMES = ("write_v",)
 
 
-def write(header, cells, vdd, devices, steps):
-    case_list = cases(devices, steps)
-    text = head("rowsieve write margins of the bitcell under threshold shifts", header, cells)
-    text += f"""* One cell of each pair is written through bl (q from 1 to 0) and the other
-* through blb (qb from 1 to 0), both swept from one driver with wl high.
+def write(header, cells, vdd, device, shift, side):
+    """One cell written through bl (side q, q from 1 to 0) or through blb
+    (side qb), with one device's threshold moved by shift."""
+    held, other = ("q", "qb") if side == "q" else ("qb", "q")
+    text = head(f"rowsieve write margin of the bitcell, {side} written low", header, cells)
+    text += f"""* One cell a deck. When a cell flips, the DC point can fail to converge,
+* and gmin stepping then restarts every node from zero and takes any other
+* cell near its trip over with it, so shifted cells never share a sweep.
 vdd    vdd   0  {n(vdd)}
 vwl    wld   0  {n(vdd)}
 rwl    wld   wl 1k
 vbl    drv   0  {n(vdd)}
+rbd    drv   bd 1k
+rbh    bh    vdd 1k
 """
-    for k, _, _ in case_list:
-        text += (f"rbq{k}   drv  bq{k} 1k\nrbqh{k}  bqh{k} vdd 1k\nxq{k}    bq{k} bqh{k} wl vdd 0 rowsieve_bitcell\n"
-                 f"rbb{k}   drv  bb{k} 1k\nrbbh{k}  bbh{k} vdd 1k\nxb{k}    bbh{k} bb{k} wl vdd 0 rowsieve_bitcell\n"
-                 f".nodeset v(xq{k}.q)={n(vdd)} v(xq{k}.qb)=0 v(xb{k}.q)=0 v(xb{k}.qb)={n(vdd)}\n")
-    text += "\n.control\n" + shifts("xq", case_list) + shifts("xb", case_list)
+    pins = "bd bh" if side == "q" else "bh bd"
+    text += f"xc     {pins} wl vdd 0 rowsieve_bitcell\n"
+    text += f".nodeset v(xc.{held})={n(vdd)} v(xc.{other})=0\n\n.control\n"
+    if device is not None:
+        handle = device.delvto("xc")
+        text += f"let base = {handle}\nalter {handle} = base + {n(shift)}\n"
     text += f"""op
 
 * The driver continues below ground so that a cell which still holds at
 * 0 V reports a negative margin, as in the write-margin bench.
 dc vbl {n(vdd)} -0.8 -0.005
+let held = v(xc.{held}) gt v(xc.{other})
+let write_v = vecmin(v(bd)*held + v(bd)[0]*(1 - held))
 """
-    for k, _, _ in case_list:
-        text += f"""let held = v(xq{k}.q) gt v(xq{k}.qb)
-let write_q_v{k} = vecmin(v(bq{k})*held + v(bq{k})[0]*(1 - held))
-let held = v(xb{k}.qb) gt v(xb{k}.q)
-let write_qb_v{k} = vecmin(v(bb{k})*held + v(bb{k})[0]*(1 - held))
-"""
-    return tail(text, write_names(len(case_list)))
+    return tail(text, WRITE_NAMES)

@@ -9,9 +9,11 @@ import math
 # read path
 # ------------------------------------------------------------------------
 
-def window(chain, se_buffer, wordline):
-    """Time from the far-end wordline to se, all three from the chain input."""
-    return chain + se_buffer - wordline
+def window(wordline_end, wordline):
+    """Time the far-end wordline stays above half supply, both from the chain
+    input. The chain ends the wordline before se fires, so the bitline stops
+    discharging at the wordline's fall."""
+    return wordline_end - wordline
 
 
 def split(cell_current, window_s, capacitance):
