@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # so at most 7 run at once to stay within 24 GB.
 JOBS    ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
 
-.PHONY: all layout layout_png pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap
+.PHONY: all layout layout_png pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap pattern_tolerance
 
 # drawn column, then the pattern at the typical corner
 all: layout pattern
@@ -187,5 +187,31 @@ bist_cosim: layout
 	    cp build/bist_cosim/$$corner.log runs/bist_cosim/logs/; \
 	    cp build/bist_cosim/$$corner/spec/bist_cosim/$$corner/run.log runs/bist_cosim/logs/$$corner.run.log || status=1; \
 	    [ "$$(cat build/bist_cosim/$$corner.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------------
+# pattern at ss_cold at the default truncation tolerance and at trtol=1,
+# side by side, logs into runs/pattern_tolerance
+# ------------------------------------------------------------------------
+pattern_tolerance: layout
+	@mkdir -p build/pattern_tolerance runs/pattern_tolerance/logs
+	sed -e 's|^\.include \.\./circuits/|.include ../../circuits/|' \
+	    -e 's|^\.tran |.options trtol=1\n.tran |' benches/pattern.sp > build/pattern_tolerance/pattern.sp
+	grep -q '^\.options trtol=1' build/pattern_tolerance/pattern.sp
+	@status=0; \
+	for bench in pattern_default pattern_trtol; do \
+	    ( $(SIGNOFF) sim runs/pattern_tolerance/pattern_tolerance.toml $$bench --corner ss_cold -j 1 \
+	        --out build/pattern_tolerance/$$bench > build/pattern_tolerance/$$bench.log 2>&1; \
+	      echo $$? > build/pattern_tolerance/$$bench.status ) & \
+	done; \
+	wait; \
+	for bench in pattern_default pattern_trtol; do \
+	    cat build/pattern_tolerance/$$bench.log; \
+	    cp build/pattern_tolerance/$$bench.log runs/pattern_tolerance/logs/; \
+	    grep -E '^(bits_correct|wordline_errors|wl_unselected_peak_mv) = ' \
+	        build/pattern_tolerance/$$bench/spec/$$bench/ss_cold/run.log > runs/pattern_tolerance/logs/$$bench.figures || status=1; \
+	    tail -n 3 build/pattern_tolerance/$$bench/spec/$$bench/ss_cold/run.log >> runs/pattern_tolerance/logs/$$bench.figures; \
+	    [ "$$(cat build/pattern_tolerance/$$bench.status)" = 0 ] || status=1; \
 	done; \
 	exit $$status

@@ -33,8 +33,8 @@ def load():
 
 
 def plot(time, traces):
-    # the three reads: row 15, row 0, row 15
-    window = (time > 40) & (time < 105)
+    # the first two reads, row 15 then row 0
+    window = (time > 83) & (time < 125)
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
     for label in ("clk", "wordline 15 at bit 15", "se"):
         axes[0].plot(time[window], traces[label][window], label=label)
