@@ -175,8 +175,10 @@ xcutp3 cut_b ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.
 * copy of the wordline fall path, from the cut to a dummy row
 * ------------------------------------------------------------------------
 * Each stage copies a gate of the real path with its load, so the dummy
-* row falls with the slowest wordline at every corner. It moves only at
-* the cut and at the falling edge, never at the rising edge.
+* row falls with the wordlines at every corner. It falls only at the cut
+* and rises at the falling edge after it, never at the rising edge. The
+* dummy row is lighter than a real one (about 25 against 33 fF), and the
+* detector's low threshold and the two gates after it cover that.
 
 * wlen_b gate
 xr1n1  r1   cut_b rm1  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -206,10 +208,10 @@ xr5n1  r5   r4   rm5  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.2
 xr5n2  rm5  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr5p   r5   r4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* row driver into a dummy row of about 33 fF
+* row driver into the dummy row
 xr6n   rwl  r5   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr6p   rwl  r5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr6c   vss  rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=1.0  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gate area of 32 access devices and the strap
+xr6c   vss  rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=1.0  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ about the gate area of 32 access devices
 
 * ------------------------------------------------------------------------
 * sense enable, ck and the fallen dummy row
@@ -236,7 +238,7 @@ xwlp2  wlen_b cut_b vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0
 xwlin  wl_en wlen_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four NAND3 gates in the decoder
 xwlip  wl_en wlen_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay chain start, a copy of the wl_en gate that se does not cut
+* delay chain start, a copy of the wl_en gate that the cut does not end
 xdin1  dlyin_b ck  dim  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdin2  dim  vdd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdip1  dlyin_b ck  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

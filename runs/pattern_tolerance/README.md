@@ -15,4 +15,4 @@ Both decks ran side by side, one core each, on the control that ends the read wo
 | benches/pattern.sp, default tolerance | 512 of 512 | 0 | 27.26 mV | 644 s |
 | the same with trtol=1 | 512 of 512 | 0 | 27.23 mV | 1,187 s |
 
-The tolerance moved no bit and the unselected-wordline peak by 0.03 mV, while it nearly doubled the run time. The pattern deck keeps the default tolerance.
+The tolerance moved no bit and the unselected-wordline peak by 0.03 mV, while it nearly doubled the run time (both on a machine loaded with other runs). The pattern deck keeps the default tolerance.
