@@ -2,19 +2,21 @@
 * rowsieve_delay_chain.sp  wordline cut delay, two inverters
 **************************************************************************
 
-* The chain ends the read wordline. The cell discharges its bitline at
-* about 4 mV/ps, and the wordline's own fall adds about 0.2 ns of
-* discharge after the cut, so two plain inverters already give 377 mV of
-* split at ss_cold. Any added delay only widens the swing and the energy.
+* The chain ends the read wordline. The rising edge is carried by the long
+* nfet of the first stage, so the delay grows with the cell's at the slow
+* nfet corners. Keep the gate load: without it the inner rows split only
+* 90 mV at ss_cold with the column's wire capacitance at the kit's high
+* corner, because their wordlines close before the cells have discharged.
 
 .subckt rowsieve_delay_chain in out vdd vss
 
 * stage 1
-xn1    mid  in   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1    mid  in   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, sets the delay with the gate load below
 xp1    mid  in   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ fast reset edge
+xc1    vss  mid  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ gate load
 
 * stage 2, into the cut gate
 xn2    out  mid  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp2    out  mid  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xp2    out  mid  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ strong, keeps the pfet out of the delay
 
 .ends rowsieve_delay_chain
