@@ -34,12 +34,12 @@ the kernel, so `make test` runs at most seven jobs at once.
 ===============
 
 The table below lists each run of `make test` with its count and its time,
-from the clean-clone CI run of commit 8c7c324, in which every column of the
+from the clean-clone CI run of commit f095dbf, in which every column of the
 macro, the model's runs and the offset bench simulate the drawn column's
 extraction. Each figure is the time from the run's deck to its log as
-signoff wrote them, one ngspice thread a run, seven at once on 8 cores, so
-it stands for the run's CPU time. The generated macro decks solve with KLU,
-and the read deck sets trtol=1 (doc/failures.rst, entry 10).
+signoff wrote them, one ngspice thread a run, up to seven at once on 8
+cores, so it stands for the run's CPU time. The generated macro decks solve
+with KLU, and the read deck sets trtol=1 (doc/failures.rst, entry 10).
 
 .. list-table::
    :header-rows: 1
@@ -50,23 +50,27 @@ and the read deck sets trtol=1 (doc/failures.rst, entry 10).
      - CPU in all
    * - pattern (64 cycles)
      - 5
-     - 439 to 957 s
-     - about 50 min
-   * - read (5 cycles)
-     - 5, and 5 more for the se fault
-     - 104 to 232 s
-     - about 26 min
+     - 501 to 1,211 s
+     - about 62 min
+   * - read (8 cycles, four writes and four reads)
+     - 5
+     - 167 to 356 s
+     - about 20 min
+   * - read under the timing fault
+     - 5
+     - 226 to 525 s
+     - about 35 min
    * - leakage (125 C)
      - 5
-     - 108 to 118 s
-     - about 9 min
+     - 130 to 165 s
+     - about 12 min
    * - model (block runs and a two-cycle macro read)
      - 5, and 1 more for the model fault at tt
-     - 130 to 156 s
-     - about 14 min
+     - 140 to 196 s
+     - about 16 min
    * - failure (block runs and the bitcell's sensitivities)
      - 5
-     - 64 to 74 s
+     - 73 to 78 s
      - about 6 min
    * - butterfly and write_margin
      - 300 each
@@ -74,19 +78,19 @@ and the read deck sets trtol=1 (doc/failures.rst, entry 10).
      - about 3 min
    * - offset inside the extracted column, macro configuration and its sizes fault
      - 40 and 40
-     - 11 to 40 s
-     - about 25 min
+     - 11 to 41 s
+     - about 24 min
    * - offset inside the extracted column, column configuration and its layout fault
      - 40 and 40
-     - about 12 s
-     - about 16 min
-   * - flow of the sequencer (two cores)
+     - 11 to 17 s
+     - about 17 min
+   * - flow of the sequencer (two cores, three timing corners)
      - 1
-     - 83 s
-     - about 2 min
+     - 88 s
+     - about 3 min
    * - bist bench, reset test and the logic fault
      - 3
-     - a few seconds
+     - under 10 s
      - under 1 min
    * - DRC, LVS and extraction of the column
      - 1, and 1 for the layout fault
@@ -94,31 +98,35 @@ and the read deck sets trtol=1 (doc/failures.rst, entry 10).
      - under 1 min
    * - unit tests, with two short sizing runs in ngspice
      - 1
-     - 58 s
+     - 48 s
      - about 1 min
 
-The whole run is about 155 CPU minutes, within the 200 CPU minutes that keep
-CI under 120 minutes on a 2-core machine. The offset runs of the sizes fault
-overlapped the se fault's reads and ran up to three times slower than alone,
-which the table's times include. KLU halved the pattern, which had taken
-about 98 CPU minutes with the sparse solver in the previous landing, and the
-model, failure, sequencer and new fault runs added about 35 CPU minutes. The
-longest single run is the pattern at ff_cold, 957 s. The faults run one
-after another, 536 s in all in the timed run of section 2.
+The whole run is about 199 CPU minutes, at the 200 CPU minutes that keep CI
+under 120 minutes on a 2-core machine. It grew from about 155 CPU minutes
+because the read bench now writes and reads four rows from set states
+(8 cycles against 5, with every column and bit measured), the timing fault
+reruns that longer read at every corner, and the pattern at ff_cold, the
+longest run, took 1,211 s against 957 s. The read under the timing fault
+took longest at ff_cold (525 s), where the closed wordlines leave the inner
+rows' far-end measure without a value.
 
 3. Measured CI duration
 =======================
 
-The whole of `.ci/run` on a clean clone of commit f91beac, on the 8-core
-machine of this session with an empty HOME, took 1,679 s (28 minutes), above
-the 25 minutes aimed at. That covers the Debian and Python installs, the
-rebuild of the generated files and the column's GDS, the unit tests (162
-passed in 48 s) and both sign-off runs. In signoff/rowsieve.toml the spec
-check took 957 s and the four faults 494 s, and signoff/rowsieve_column.toml
-took about 155 s with its layout fault. The run before it, on commit
-8c7c324, differed only in a shared path helper of the Python code and gave
-the same figures in 1,745 s. An earlier run of the same checks,
-on commit c524aba with the read deck's step capped at 20 ps, took 2,349 s,
-1,145 s of it in the faults. The run was not repeated on a 2-core machine.
-From the CPU figures of section 2 it would take about 80 minutes there,
-within the 120-minute limit.
+The whole of `.ci/run` on a clean clone of commit f095dbf, on the 8-core
+machine of this session with an empty HOME and ../shared beside it, took
+2,599 s (43 minutes) and exited 0. That is above the specification's aim of
+30 minutes. It covers the Debian and Python installs, the rebuild of the
+generated files and the column's GDS, the unit tests (233 passed in 48 s)
+and both sign-off runs. In signoff/rowsieve.toml the spec check took
+1,213 s, set by the pattern at ff_cold, and the four faults 1,154 s, set by
+the timing fault's five reads. signoff/rowsieve_column.toml took about
+160 s with its layout fault, after the first configuration. The run was not
+repeated on a 2-core machine. From the CPU figures of section 2 it would
+take about 100 minutes there, close to the 120-minute limit.
+
+The two configurations still run one after the other, and the timing fault
+is judged on the read bench at all five corners. The column's configuration
+could run beside the macro's within the machine's memory, and the timing
+fault could be aimed at a cheaper bench, to bring the run back towards 30
+minutes, since no row may be shortened.

@@ -100,7 +100,9 @@ and the design's budgets. The measured figures are named in section 5.
    * - bist_start sampled low to pin ownership
      - one cycle: the pins own the macro from the edge after the one that samples bist_start low, also after power-up
    * - bist_start sampled high to bist_done
-     - 161 cycles (160 operations and one cycle for the last compare)
+     - 801 cycles with the five data backgrounds (160 operations each and one cycle for the last compare), 161 with one
+   * - Skew of the macro's clk pin against the sequencer's registers
+     - within 0.15 ns of the mean clock arrival at the sequencer's registers, at every corner
 
 The sequencer has no reset pin, so bist_start must be sampled low once after
 power-up. While it is held high from power-up, the sequencer's state is
@@ -110,26 +112,81 @@ unknown.
 ============
 
 Every rising clock edge starts one access. At the edge the input latches
-close, precharge ends and the decoded wordline rises. In a read, sense enable
-fires after a two-stage delay chain that starts from a copy of the wordline
-enable, the sense amplifiers set the output latches, and sense enable ends
-the wordline, so the bitline swing stays at a few hundred millivolts. In a
-write, the write drivers hold one bitline of each column low for the high
-phase, and q keeps the last word read.
+close, precharge ends and the decoded wordline rises. In a read, a
+two-inverter delay chain that starts from a copy of the wordline enable cuts
+wl_en, and the wordline falls through the decoder's own gates. Sense enable
+(se) fires only once a copy of that fall path, the same gates with their
+loads driving a dummy row of about 25 fF, has fallen below about a third of
+the supply. The wordline is therefore closed before the amplifiers' input
+pairs pull the floating bitlines down as their tail nodes fall (kickback,
+0.4 to 0.75 V), and no cell sees that disturbance. The sense amplifiers then
+set the output latches. In a write, wen rises only after pch_b, which enters
+its gate, so the write drivers never fight the precharge and equalizer. The
+drivers hold one bitline of each column low for the high phase, and q keeps
+the last word read.
 
 At the falling edge the wordline and the write enable fall first.
 Precharge and every input latch reopen only from a delayed copy of the
 falling edge, so no new address or data can reach an open row. The latches
 open 634 ps after the last wordline falls below 10% at ff_cold, in a block
 run of control, delay chain and decoder with gate loads (schematic, a
-scratch deck that is not committed).
+scratch deck that is not committed, run on the earlier control, whose
+falling-edge path is unchanged).
+
+The change from ending the wordline with se to ending it ahead of se moved
+the read figures as listed below. Both columns come from the present read
+bench (rows 15, 0, 8 and 7 from set states, worst over every column and
+read, extracted column) through `signoff sim`, one run at each corner, the
+earlier column with the control and delay chain of the earlier design. The
+access grew by the copy of the fall path, and the split grew because the
+bitlines keep discharging through the wordline's own fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, earlier
+     - tt, present
+     - ss_cold, earlier
+     - ss_cold, present
+   * - Read access (ns)
+     - 1.053
+     - 1.496
+     - 1.551
+     - 2.211
+   * - Worst signed split (mV)
+     - 355
+     - 877
+     - 159
+     - 547
+   * - Read energy, costliest read (pJ)
+     - 6.21
+     - 6.52
+     - 4.80
+     - 5.04
+   * - Wordline at the kickback (% of vdd)
+     - 85.1
+     - 0.0
+     - 82.9
+     - 0.0
+   * - wen after pch_b at 90% (ps)
+     - -82
+     - 143
+     - -107
+     - 230
+
+The pattern prints the peak of every unselected wordline (section 5). It
+comes from the selected wordline's rise and fall coupled into its mirrored
+partner row, which shares the cells' contacts. In a scratch run of the read
+deck at tt (extracted column), row 7, the partner of row 8, rose to 44 mV
+while row 8 was written or read, row 9 on the other side to 23 mV, and no
+storage node of row 7 moved by more than 11 mV.
 
 The read of bit 15 at tt is shown below, from benches/read_waveform.sp, the
 read bench with its waveforms written out (doc/plots/read_waveform.py,
-extracted column, transistors). Rows 15, 0 and 15 are read in turn. After se
-rises, the amplifier's input pair pulls both floating bitlines down, by about
-0.4 and 0.75 V, as its tail node falls (kickback). The wordline is already off by
-then, so no cell sees it, and precharge restores both lines in the low phase.
+extracted column, transistors). Rows 15 and 0 are read in turn. The
+wordline is down before se rises, and the kickback that follows moves only
+the floating bitlines, which precharge restores in the low phase.
 
 .. image:: read_waveform.png
 
@@ -137,8 +194,8 @@ then, so no cell sees it, and precharge restores both lines in the low phase.
 ==================
 
 The figures below are the worst over the five sign-off corners (tt 1.80 V
-27 C, ss_hot 1.62 V 125 C, ff_cold 1.98 V -40 C, sf_cold 1.62 V -40 C, fs_hot
-1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit f91beac.
+27 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C, sf_cold 1.62 V -40 C, fs_hot
+1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit f095dbf.
 Every column of the macro is the drawn column's extraction, and the other
 blocks are schematics with estimated wire loads. The bitcell rows come from
 the bitcell's schematic, and the model rows from the model.
@@ -156,28 +213,38 @@ the bitcell's schematic, and the model rows from the model.
      - every corner
      - 512
      - extracted column
-   * - Read access from clk
-     - 1.52 ns
-     - ss_hot
+   * - Read access from clk, latest bit of four reads
+     - 2.21 ns
+     - ss_cold
      - 5.0 ns
      - extracted column
    * - Read access, typical
-     - 1.04 ns
+     - 1.50 ns
      - tt
      - 3.0 ns (stretch)
      - extracted column
-   * - Bitline split at sense enable, signed by the stored bit
-     - 289 mV
-     - fs_hot
+   * - Bitline split at sense enable, signed by the stored bit, worst column of four reads
+     - 547 mV
+     - ss_cold
      - 100 mV
      - extracted column
    * - Wordline rise at bit 15 from wl_en
-     - 0.356 ns
-     - ss_hot
+     - 0.398 ns
+     - ss_cold
      - 0.6 ns (own row)
      - extracted column
-   * - Read energy per access
-     - 6.04 pJ
+   * - Read wordline when the high bitline has fallen 20 mV after se
+     - 0.18% of vdd
+     - fs_hot
+     - 10% (own row)
+     - extracted column
+   * - wen at half supply after pch_b at 90%
+     - 95.5 ps
+     - ff_cold
+     - 0 ps (own row)
+     - extracted column
+   * - Read energy, costliest of four reads
+     - 6.52 pJ
      - tt
      - 8.0 pJ
      - extracted column
@@ -197,7 +264,7 @@ the bitcell's schematic, and the model rows from the model.
      - 15 mV
      - extracted column
    * - Model access against the transistor read
-     - 1.98%
+     - 1.25%
      - ff_cold
      - 10%
      - model and extracted column
@@ -222,8 +289,8 @@ the bitcell's schematic, and the model rows from the model.
      - 0 and 0
      - RTL
    * - Flow violations, worst setup and hold slack with a 5% derate
-     - 0, 0.212 ns, 0.170 ns
-     - ss_100C_1v60 setup, ff_n40C_1v95 hold
+     - 0, 0.253 ns, 0.111 ns
+     - ss_n40C_1v60 setup, ff_n40C_1v95 hold
      - 0, 0 ns, 0 ns
      - routed sequencer
 
@@ -240,75 +307,189 @@ is the earliest change of any dout bit after the edge that ends a read.
      - Model access (ns)
      - Split (mV)
      - Far-end wordline (ns)
+     - wen after pch_b (ps)
      - dout hold (ns)
      - Energy (pJ)
      - Standby at 125 C (uA)
    * - tt
-     - 1.044
-     - 1.044
-     - 419
-     - 0.256
-     - 0.936
-     - 6.04
-     - 3.91
-   * - ss_hot
-     - 1.521
-     - 1.519
-     - 341
-     - 0.356
-     - 1.369
-     - 5.10
-     - 0.66
+     - 1.496
+     - 1.490
+     - 877
+     - 0.264
+     - 143
+     - 1.385
+     - 6.52
+     - 3.90
+   * - ss_cold
+     - 2.211
+     - 2.200
+     - 547
+     - 0.398
+     - 230
+     - 2.030
+     - 5.04
+     - 0.70
    * - ff_cold
-     - 0.743
-     - 0.741
-     - 485
-     - 0.196
-     - 0.662
-     - 7.11
+     - 1.067
+     - 1.064
+     - 891
+     - 0.204
+     - 96
+     - 0.987
+     - 7.68
      - 30.6
    * - sf_cold
-     - 1.360
-     - 1.359
-     - 315
-     - 0.355
-     - 1.196
-     - 4.50
+     - 1.977
+     - 1.964
+     - 602
+     - 0.367
+     - 187
+     - 1.802
+     - 4.86
      - 0.95
    * - fs_hot
-     - 1.301
-     - 1.300
-     - 289
-     - 0.301
-     - 1.178
-     - 5.52
-     - 9.66
+     - 1.847
+     - 1.836
+     - 733
+     - 0.309
+     - 186
+     - 1.718
+     - 5.91
+     - 9.96
 
-The read energy row is set at tt. At ff_cold one read takes 7.11 pJ. The
-pattern's peak on any unselected wordline was 24 to 56 mV over the corners,
-and every word's own wordline was the only one above half supply in its
-write and read cycles. The read bench's access is taken on its own 5-cycle
-run, the model's transistor read on a separate two-cycle run, so the two
-transistor figures differ by less than 1%.
+The read energy row is set at tt. At ff_cold the costliest read takes
+7.68 pJ. The wordline at the kickback lay between -0.12 and 0.18% of vdd at
+every corner. The pattern's peak on any unselected wordline was 23.7 to
+56.6 mV over the corners (largest at fs_hot), and every word's own wordline
+was the only one above half supply in its write and read cycles. The read
+bench's access is taken on its own 8-cycle run and the model's transistor
+read on a separate two-cycle run of row 15, so the two transistor figures
+differ slightly.
 
 6. Self-test
 ============
 
-rowsieve_bist (rtl/rowsieve_bist.sv) runs March C- over the 16 words with
-all-zero and all-one words: up(w0), up(r0,w1), up(r1,w0), down(r0,w1),
-down(r1,w0), up(r0). It issues one operation each cycle on the test port. A
-read launched at edge k is taken by the macro at edge k+1, and q is
-compared at the falling edge of that cycle, so the macro's dout hold never
-enters the sequencer's timing. ten is a flip-flop output. It falls at the
-edge where bist_done rises and at any edge that samples bist_start low, and
-stays low until bist_start is sampled low and then high again. The pins
-therefore own the macro from the next edge, while bist_done and bist_fail
-stay readable.
+rowsieve_bist (rtl/rowsieve_bist.sv) runs March C- over the 16 words:
+up(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0), up(r0). Each row of
+the array is one word, so neighbouring cells of a row are bits of the same
+word, and a single background cannot write two bits of a word to different
+values. The test is therefore repeated for each of five data backgrounds,
+0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF. A 0 in the algorithm writes or
+expects the background and a 1 its complement. Every pair of bits in a word
+is written equal by the all-zero background and unequal by at least one of
+the other four. The number of backgrounds is the module parameter
+BACKGROUNDS (1 to 5, default 5), which takes the first entries of that list.
 
-The sequencer's checks are listed below, from the sign-off run of section 5.
-The bist and reset benches are Icarus runs of the RTL, and the flow's
-figures come from the routed layout timed on its own RC extraction, which
-the kit's ORFS platform gives at one setting for both corners.
+The sequencer issues one operation each cycle on the test port. A read
+launched at edge k is taken by the macro at edge k+1, and q is compared at
+the falling edge of that cycle, so the macro's dout hold never enters the
+sequencer's timing. The test length, from the edge that first samples
+bist_start high to the edge that raises bist_done, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Backgrounds
+     - Cycles
+     - Time at 50 MHz
+   * - 1
+     - 161
+     - 3.22 us
+   * - 5 (default)
+     - 801
+     - 16.02 us
+
+ten is a flip-flop output. It rises at the edge that first samples
+bist_start high, falls at the edge where bist_done rises and at any edge
+that samples bist_start low, and stays low until bist_start is sampled low
+and then high again. The pins therefore own the macro from the next edge,
+while bist_done and bist_fail stay readable. Only ten and a registered copy
+of bist_start are loaded by the bist_start pin. Every other register is
+cleared from the registered copy, and the outputs other than ten are gated
+with it, so every output is known after one edge that samples bist_start
+low, also after power-up.
+
+The bist bench injects 45 memory faults into the behavioural macro, one per
+test. For each fault the bench states what March C- with the five
+backgrounds is guaranteed to detect. A guaranteed fault that is missed fails
+the bench, and a missed fault without that guarantee is listed. The
+detection per fault class is listed below, from the bist bench of the
+sign-off run of section 5 (RTL in Icarus around
+rowsieve/model/behaviour.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault class
+     - Injected
+     - Detected
+     - Guaranteed
+     - Missed
+   * - Stuck-at
+     - 2
+     - 2
+     - 2
+     - none
+   * - Transition
+     - 2
+     - 2
+     - 2
+     - none
+   * - Idempotent coupling between words
+     - 8
+     - 8
+     - 8
+     - none
+   * - Inversion coupling between words
+     - 4
+     - 4
+     - 4
+     - none
+   * - Idempotent coupling within a word
+     - 8
+     - 8
+     - 8
+     - none
+   * - Inversion coupling within a word
+     - 4
+     - 4
+     - 4
+     - none
+   * - Bridge within a word (wired AND and OR)
+     - 4
+     - 4
+     - 4
+     - none
+   * - Stuck-open cell
+     - 4
+     - 2
+     - 2
+     - stuck_open_inner_word_7, stuck_open_inner_word_8
+   * - Address decoder (alias, two words, no word)
+     - 5
+     - 4
+     - 4
+     - no_word_inner_address
+   * - Destructive read
+     - 4
+     - 2
+     - 2
+     - deceptive_read_flips_0, deceptive_read_flips_1
+
+The five misses are faults that March C- cannot guarantee. Every read after
+the first of an element follows a read of the neighbouring word that
+expects the same data, so a stuck-open cell or an address that opens no row,
+whose read returns the output latches' last word, passes unless it lies at
+word 0 or 15. A deceptive destructive read returns the right value, and every
+read is followed by a write of the same word before that cell is read again,
+so it needs a test with two reads in a row. With one background (the same
+bench on a copy of the RTL with BACKGROUNDS set to 1) it misses four of the
+eight idempotent couplings within a word and all four bridges.
+
+The sequencer's other checks are listed below, from the same run. The bist
+and reset benches are Icarus runs of the RTL, and the flow's figures come
+from the routed layout timed on its own RC extraction, which the kit's ORFS
+platform gives at one setting for every corner.
 
 .. list-table::
    :header-rows: 1
@@ -316,12 +497,9 @@ the kit's ORFS platform gives at one setting for both corners.
    * - Check
      - Run
      - Result
-   * - Clean memory, every access against the March C- order
-     - bist bench, benches/bist/ (cocotb around rowsieve/model/behaviour.py)
+   * - Clean memory, every access against the March C- order of five backgrounds, bist_done after 801 cycles
+     - bist bench, benches/bist/
      - passed, bist_done high and bist_fail low
-   * - Injected memory faults: stuck-at 0 and 1, rising and falling transition, idempotent and inversion coupling with the aggressor above and below, and two addresses decoded to one row
-     - bist bench
-     - 17 of 17 detected
    * - bist_start dropped in the middle of a test, and after a failing test
      - bist bench
      - ten low from that edge, bist_done and bist_fail cleared
@@ -336,43 +514,42 @@ the kit's ORFS platform gives at one setting for both corners.
      - 0
    * - Setup and hold slack, ss_100C_1v60 with a 5% derate
      - flow bench
-     - setup 0.212 ns, hold 0.807 ns
+     - setup 0.382 ns, hold 0.688 ns
+   * - Setup and hold slack, ss_n40C_1v60 with a 5% derate
+     - flow bench
+     - setup 0.253 ns, hold 0.709 ns
    * - Setup and hold slack, ff_n40C_1v95 with a 5% derate
      - flow bench
-     - setup 1.086 ns, hold 0.170 ns
+     - setup 1.033 ns, hold 0.111 ns
 
 The kit's logic libraries stop at 100 C and 1.95 V, so ss_100C_1v60 stands
-in for 125 C and ff_n40C_1v95 for 1.98 V. The constraints give clk a 20 ns
-period, bist_start an input delay that leaves it 1.5 ns of setup, q a
-maximum input delay of 5 ns, and every output to the macro a maximum output
-delay of 1.5 ns and a minimum of -0.5 ns, so hold repair pads the ports.
-The routed block holds 229 cells in 1,787 um2 of cell area on a 3,888 um2
-die. Hold repair placed a delay cell and an output buffer after the ten
-flip-flop, with no logic gate from bist_start. The thinnest margin is the
-setup of bist_start at the slow corner, through the synchronous reset into
-the td and ten flip-flops.
+in for 125 C and ff_n40C_1v95 for 1.98 V, and ss_n40C_1v60 is the cold slow
+corner. The slow rows take the worse of the two slow libraries. The
+constraints give clk a 20 ns period, bist_start an input delay that leaves
+it 1.5 ns of setup, q a maximum input delay of 5 ns, and every output to the
+macro a maximum output delay of 1.5 ns and a minimum of -0.5 ns. Each of
+these budgets counts from the mean clock arrival at the sequencer's
+registers and is widened by 0.15 ns on both sides for the skew between those
+registers and the macro's clk pin. The sequencer's own tree delivers the
+clock 0.23 to 0.26 ns after its clk port at ff_n40C_1v95 and 0.62 to 0.70 ns
+at ss_n40C_1v60, so the macro's clk pin must be balanced to that tree's mean
+arrival within 0.15 ns at every corner.
 
-The whole March C- was also run on the transistor macro with the extracted
+The routed block holds 343 cells besides fill and taps (53 flip-flops) in
+3,582 um2 of cell area on a 90.2 um square die. Hold repair placed delay
+cells and an output buffer after the ten flip-flop, with no logic gate. The
+thinnest setup margin is the bist_start pin into the ten flip-flop at
+ss_n40C_1v60, and the thinnest hold margin the td outputs at ff_n40C_1v95.
+
+The whole March C- was run on the transistor macro with the extracted
 column, from the sequencer in Icarus through ngspice's d_cosim model (`make
-bist_cosim`, runs/bist_cosim/). The sequencer's outputs change 0.5 ns after
-the clock, the earliest that its output constraint allows, and reach the
-macro through 1 kOhm. The results are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - bist_done
-     - bist_fail
-     - ten falls
-   * - ss_hot, 1.62 V, 125 C
-     - high at 3,265.6 ns
-     - low
-     - with bist_done
-   * - ff_cold, 1.98 V, -40 C
-     - high at 3,265.6 ns
-     - low
-     - with bist_done
+bist_cosim`, runs/bist_cosim/), with one background because five would take
+about 3.3 hours a corner. The sequencer's outputs change 0.5 ns after the
+clock, the earliest that its output constraint allows, and reach the macro
+through 1 kOhm. That run has not yet been repeated on the present control
+and sequencer. Its earlier runs at ss_hot and ff_cold, on the earlier
+control, passed with bist_done high and bist_fail low after 161 cycles
+(runs/bist_cosim/earlier/).
 
 7. Model
 ========
@@ -385,14 +562,17 @@ access time is
 
     t_access = t_clock + t_chain + t_se_buffer + t_sense(V_split) + t_output
 
-where t_clock runs from the clk pin to the chain input. The wordline path
-enters only through the split. The bitline pair discharges for the window
-from the far-end wordline to se,
+where t_clock runs from the clk pin to the chain input and t_se_buffer from
+the chain output through the copy of the wordline's fall path to se. The
+wordline path enters only through the split. The chain ends the wordline
+before se fires, so the bitline pair discharges for the window in which the
+far-end wordline stands above half supply,
 
-    V_split = I_cell ((t_chain + t_se_buffer) - t_wordline) / C_BL
+    V_split = I_cell (t_wordline_end - t_wordline) / C_BL
 
-with t_wordline from the chain input to the far-end wordline at bit 15,
-I_cell the mean cell current over that window, and C_BL the charge taken
+with t_wordline and t_wordline_end from the chain input to the rise and the
+fall of the far-end wordline at bit 15, I_cell the mean cell current over
+that window, and C_BL the charge taken
 from the falling line over its drop, from a ramp of the line on the
 extracted column (wire and devices together). t_sense and t_output are
 interpolated from runs of the column and its data path at 0.6, 1.0 and 1.4
@@ -416,117 +596,138 @@ run of section 5 (model, with the extracted column in every block run).
 
    * - Quantity
      - tt
-     - ss_hot
+     - ss_cold
      - ff_cold
      - sf_cold
      - fs_hot
    * - Access, model (ns)
-     - 1.044
-     - 1.519
-     - 0.741
-     - 1.359
-     - 1.300
+     - 1.490
+     - 2.200
+     - 1.064
+     - 1.964
+     - 1.836
    * - Access, transistor read (ns)
-     - 1.057
-     - 1.530
-     - 0.756
-     - 1.376
-     - 1.310
+     - 1.501
+     - 2.213
+     - 1.077
+     - 1.977
+     - 1.844
    * - Error (%), row model_access at most 10
-     - 1.24
-     - 0.75
-     - 1.98
-     - 1.22
-     - 0.73
+     - 0.71
+     - 0.58
+     - 1.25
+     - 0.62
+     - 0.47
    * - t_clock, clk pin to chain input (ns)
-     - 0.164
-     - 0.232
-     - 0.122
-     - 0.191
-     - 0.209
+     - 0.176
+     - 0.242
+     - 0.130
+     - 0.207
+     - 0.222
    * - t_chain (ns)
-     - 0.112
-     - 0.175
+     - 0.113
+     - 0.150
      - 0.078
      - 0.122
      - 0.149
-   * - t_se_buffer (ns)
-     - 0.276
-     - 0.382
-     - 0.207
-     - 0.371
-     - 0.323
-   * - t_wordline, chain input to far end (ns)
+   * - t_se_buffer, through the copy of the fall path (ns)
+     - 0.711
+     - 1.049
+     - 0.521
+     - 0.961
+     - 0.844
+   * - t_wordline, chain input to far-end rise (ns)
      - 0.279
-     - 0.386
+     - 0.413
      - 0.215
-     - 0.380
+     - 0.381
      - 0.326
+   * - t_wordline_end, chain input to far-end fall (ns)
+     - 0.522
+     - 0.740
+     - 0.365
+     - 0.619
+     - 0.680
    * - Window (ns)
-     - 0.110
-     - 0.171
-     - 0.070
-     - 0.113
-     - 0.146
+     - 0.243
+     - 0.327
+     - 0.150
+     - 0.238
+     - 0.354
    * - I_cell (uA)
-     - 61.8
-     - 33.9
-     - 107.8
-     - 48.5
-     - 34.6
+     - 75.8
+     - 42.2
+     - 125.1
+     - 61.0
+     - 44.4
    * - C_BL, wire and devices (fF)
-     - 16.57
-     - 17.09
-     - 16.10
-     - 16.05
-     - 17.37
+     - 16.77
+     - 17.20
+     - 16.24
+     - 16.27
+     - 17.68
    * - Split, model (mV)
-     - 411
-     - 339
-     - 467
-     - 341
-     - 289
+     - 1097
+     - 803
+     - 1153
+     - 893
+     - 889
    * - Split, transistor read (mV)
-     - 440
-     - 352
-     - 532
-     - 329
-     - 302
+     - 945
+     - 672
+     - 974
+     - 728
+     - 784
    * - t_sense (ns)
-     - 0.154
-     - 0.248
+     - 0.155
+     - 0.227
      - 0.097
      - 0.175
-     - 0.240
+     - 0.241
    * - t_output (ns)
-     - 0.337
-     - 0.482
+     - 0.336
+     - 0.533
      - 0.238
-     - 0.500
+     - 0.499
      - 0.380
    * - Offset sigma (mV)
      - 10.75
-     - 10.67
+     - 9.69
      - 10.29
      - 9.96
      - 10.24
    * - Noise, estimate, input-referred rms (uV)
      - 606
-     - 750
+     - 422
      - 509
      - 437
      - 704
    * - Noise bandwidth of the estimate (GHz)
-     - 3.24
-     - 2.01
-     - 5.16
-     - 2.86
+     - 3.23
+     - 2.21
+     - 5.15
+     - 2.85
      - 2.08
 
-The model's offset sigma lies above the extracted Monte Carlo sigma of the
-sense_offset row (10.75 mV against 8.76 mV at tt, where 40 samples give the Monte Carlo figure a standard error of about 1 mV). The kit's mismatch sigma of the single
-devices agreed with a 200-device Monte Carlo within 8% (scratch run), so the
-difference lies in the sensitivities, which were not pursued further.
+The model's split runs 13 to 23% above the transistor read's at these
+swings of 0.7 to 1 V, because the cell current falls as its bitline falls
+while the model holds the mean current of the window's start. The error
+enters the access only through t_sense, which changes little above a few
+hundred millivolts, so the access agrees within 1.25%.
+
+The model's offset sigma of 10.75 mV at tt agrees with the extracted Monte
+Carlo. A 200-sample run of the sense_offset bench at tt (benches/offset.sp
+on the drawn column's extraction, seeds 1 to 200, a scratch run through
+`signoff sim`) gives 11.27 mV with a standard error of 0.56 mV. Its first 40
+samples, those of the sign-off row, give 8.76 mV, and its five blocks of 40
+give 8.8, 13.0, 11.4, 10.2 and 12.5 mV, so the row's 40 samples were a low
+draw. On the same 200 samples the model's offset search with the kit's own
+draws gives 10.73 mV, and the model's sensitivities applied to the drawn
+thresholds give 10.72 mV. The Monte Carlo bench reads about 5% above the
+static search on the same draws, which covers the devices outside the
+amplifier and the bench's history from cycle to cycle. The offset limit of
+15 mV is therefore held with about 3.7 mV of margin, not the 6.2 mV that the
+40-sample row suggests.
 
 The bit-failure probability at 1.62 V and 125 C (bench `failure`, model)
 adds the tails of each read SNM lobe, of the write margin on each side and
@@ -548,7 +749,7 @@ the six bitcell devices. The figures are listed below, from the same run.
      - 3.7e-33
      - 3.7e-24
      - 5.0e-19
-     - 1.8e-34
+     - 2.5e-27
    * - Read SNM, each lobe, nominal and sigma (mV)
      - 313, 28.5
      - 341, 28.4
@@ -556,29 +757,33 @@ the six bitcell devices. The figures are listed below, from the same run.
      - 246, 27.6
      - 370, 28.8
    * - Write margin, nominal and sigma (mV)
-     - 618, 40.1
-     - 561, 40.8
-     - 651, 17.3
-     - 739, 40.4
-     - 492, 40.2
+     - 608, 41.8
+     - 561, 41.9
+     - 642, 42.1
+     - 739, 42.2
+     - 483, 44.6
    * - Worst split (mV)
-     - 360
-     - 338
-     - 365
-     - 445
-     - 288
+     - 1019
+     - 1010
+     - 974
+     - 1145
+     - 889
    * - Sense tail
-     - 1.9e-247
-     - 5.7e-220
-     - 1.3e-255
      - below 1e-300
-     - 4.2e-174
+     - below 1e-300
+     - below 1e-300
+     - below 1e-300
+     - below 1e-300
 
 Every probability lies far below the stretch row's 1e-6, and the read SNM
-tail leads at every process but fs, where the write tail leads. At ff the
-write margin's sigma came out at 17.3 mV against about 40 mV at the other
-processes, which was not investigated. The sense tail never matters, since
-the worst split is at least 288 mV against an offset sigma near 11 mV.
+tail leads at every process but fs, where the write tail leads. Each shifted
+cell of the write tail is swept in a deck of its own. The model's write
+sigma agrees with the write_margin row's Monte Carlo at the same condition,
+41.7 mV at tt and 40.7 mV at ff (30 samples of benches/write_margin.sp,
+schematic, scratch runs through `signoff sim`), within the 13% standard
+error of a 30-sample sigma. The earlier 17.3 mV at ff came from a multi-cell
+sweep (failure log, entry 11). The sense tail never matters, since the worst
+split lies far above an offset sigma near 11 mV.
 
 The tail model was checked where failures can be counted (`make
 failure_tail`, runs/failure/tail_check.csv). At tt, 0.28 V and 125 C, 85 of
@@ -638,17 +843,19 @@ strap resistance from the script's own geometry.
    * - Extracted wiring, bl and blb
      - 8.15 and 8.21 fF
    * - Wordline strap, one column
-     - 2.03 Ohm typical at 27 C, 2.98 Ohm at the high sheet value and 125 C
+     - 2.37 Ohm typical at 27 C, 4.00 Ohm high at 125 C, 1.43 Ohm low at -40 C, as the kit's metal-1 resistor simulates it
    * - Offset inside the extracted column, mean plus and minus 3 sigma of 40 at tt
      - -24.2 to 28.4 mV (limit within -45 to 45 mV)
 
 The kit's 1 kbyte OpenRAM macro takes 23.3 um2 per bit with its periphery.
 The 15.4 um2 of this column covers the cells, precharge, write driver and
 sense amplifier, but not the decoder, control and data path, so the two
-figures are not alike. The strap resistance uses the kit's metal-1 sheet
-resistance and its temperature coefficients. The macro places each column's strap on
-the kit's metal-1 resistor model between the columns, because the extraction
-carries no resistance.
+figures are not alike. The strap resistance is what the kit's metal-1
+resistor card gives in ngspice, which the layout script reads from the kit.
+The card narrows the drawn 0.28 um to 0.241 um at the typical corner, and
+ngspice drops the card's 30 C reference temperature, so its temperature
+coefficients act about 27 C. The macro places each column's strap on that
+resistor between the columns, because the extraction carries no resistance.
 
 9. Bitcell and sense amplifier
 ==============================
@@ -733,9 +940,11 @@ extracted wire capacitance does not follow the corner.
 The column's wire capacitors were therefore scaled to the kit's high and low
 capacitance corners (x1.37 and x0.79, from the Magic extraction styles of
 the kit's tech file) and the column and read benches run again at each
-crossing and at the sign-off corners ss_hot and ff_cold (`make wirecap`,
-runs/crossings/wirecap/, extracted column scaled, read deck at 20 ps). The
-read figures are listed below.
+crossing and at ss_hot and ff_cold (`make wirecap`, runs/crossings/wirecap/,
+extracted column scaled, the present control and read bench). The read
+figures are listed below. The crossings' read runs of `make crossings`
+predate the present control and read bench, and this record stands in for
+them.
 
 .. list-table::
    :header-rows: 1
@@ -745,40 +954,47 @@ read figures are listed below.
      - Access (ns)
      - Split (mV)
      - Far-end wordline (ns)
+     - Wordline at the kickback (% of vdd)
    * - ff 1.62 V 125 C, res and cap high
      - 1.37
-     - 1.138
-     - 287.3
-     - 0.296
+     - 1.590
+     - 472.5
+     - 0.307
+     - 0.13
    * - ss 1.98 V -40 C, res and cap low
      - 0.79
-     - 0.983
-     - 537.8
-     - 0.235
-   * - ss 1.62 V -40 C, res and cap high
+     - 1.426
+     - 1272.3
+     - 0.240
+     - -0.01
+   * - ss 1.62 V -40 C, res and cap high (ss_cold)
      - 1.37
-     - 1.637
-     - 143.5
-     - 0.421
+     - 2.309
+     - 232.3
+     - 0.442
+     - -0.04
    * - ff 1.62 V 125 C, res and cap low
      - 0.79
-     - 1.065
-     - 446.2
-     - 0.257
-   * - ss_hot
+     - 1.518
+     - 1004.6
+     - 0.263
+     - -0.10
+   * - ss 1.62 V 125 C, res and cap high
      - 1.37
-     - 1.582
-     - 252.7
-     - 0.385
+     - 2.240
+     - 537.9
+     - 0.400
+     - 0.16
    * - ff_cold
      - 0.79
-     - 0.730
-     - 602.8
-     - 0.185
+     - 1.048
+     - 1198.1
+     - 0.190
+     - -0.06
 
 Every read was correct and every figure stayed within its sign-off limit.
-The smallest margin is the split at ss, -40 C and 1.62 V with high wire
-capacitance, 143.5 mV against 100 mV. signoff takes one extraction a cell
-for every corner, so the sign-off rows at ss_hot and ff_cold simulate the
-nominal wire capacitance, and the pending list keeps that item with this run
-standing in.
+The smallest margin is the split at ss_cold with high wire capacitance,
+232.3 mV against 100 mV, on the inner rows 8 and 7. signoff takes one
+extraction a cell for every corner, so the sign-off rows at ss_cold and
+ff_cold simulate the nominal wire capacitance, and the pending list keeps
+that item with this run standing in.

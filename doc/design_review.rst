@@ -10,9 +10,14 @@ had no part in it. They worked concrete cases through it by hand and reported
 only faults that they could show. A second reading of the plan and the
 specification added four cases (C1 to C4). After the first cut landed, a
 second review of its clean-clone run and of the parts not yet built added
-R10 to R17. The table in section 2 records each
-serious finding, its severity, the fix now in the design, and the test or run
-that covers it. Every finding is now covered by a test or a recorded run.
+R10 to R17. A third review, of the built macro's waveforms, its drawn column
+and the sequencer against faults written apart from the project, added R18
+to R24, and a reading of the change that follows from them added R25 to R29.
+The table in section 2 records each serious finding, its severity, the fix
+now in the design, and the test or run that covers it. R19, R23, R25, R27
+and R29 concern the 16 columns drawn side by side (rowsieve_bank), which is
+not drawn yet, so their rows give the rule that the bank must follow and
+are open.
 
 2. Findings
 ===========
@@ -111,7 +116,7 @@ The findings and their coverage are listed below.
    * - R13
      - The model's access time put the decoder in series with the delay chain, 21 to 43% above the transistors.
      - Serious
-     - access = t(clk to chain input) + t_chain + t_se_buffer + t_sense(split) + t_output. The wordline path enters only through the split, whose window is (t_chain + t_se_buffer) - t_wordline. The rule is in section 3.
+     - access = t(clk to chain input) + t_chain + t_se_buffer + t_sense(split) + t_output. The wordline path enters only through the split, whose window now runs from the far-end wordline's rise to its fall. The rule is in section 3.
      - The model bench's row model_access at every corner, against a two-cycle transistor read of the macro with the extracted column, and the equation tests of tests/test_model.py (access sum, split window, known answers).
    * - R14
      - The CI budget did not close once the unbuilt parts were priced at measured costs (220 to 255 CPU-min).
@@ -122,7 +127,7 @@ The findings and their coverage are listed below.
      - The test select was ANDed with the bist_start pin, a path with no slack left under the macro's 1.5 ns setup.
      - Serious
      - ten comes straight from a flip-flop of the sequencer. The rule is in section 3.
-     - The flow bench's slack rows at ss_100C_1v60 and ff_n40C_1v95 with every port constrained (an unconstrained endpoint fails the bench), the bist bench's test_start_dropped_mid_test, and the reset test (row bist_reset).
+     - The flow bench's slack rows at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with every port constrained (an unconstrained endpoint fails the bench), the bist bench's test_start_dropped_mid_test, and the reset test (row bist_reset).
    * - R16
      - No row could catch a layout slip cheaply. Under a layout fault signoff names inner nets only from top-cell labels, and an asymmetric amplifier wire shifts the mean offset while its sigma stays near 10 mV.
      - Serious
@@ -134,12 +139,75 @@ The findings and their coverage are listed below.
      - The layout script computes one column's metal-1 strap resistance from the drawn geometry and the kit's sheet resistance, and make_macro.py places it as a ladder between the columns, at the high sheet value and 125 C. The read bench prints the far-end rise at bit 15.
      - The project's own row wordline_far_end (at most 0.6 ns from wl_en) at every corner.
 
+   * - R18
+     - se reached half supply 68 to 213 ps before the read wordline fell, so the amplifier's kickback (0.35 to 0.73 V on the floating bitlines) reached a cell whose row was open. With the earlier control the read bench put the wordline at 82.9 to 85.1% of vdd when the high bitline had fallen 20 mV after se (tt and ss_cold, signoff sim, extracted column).
+     - Serious
+     - The delay chain ends the wordline, and se fires only once a copy of the wordline's fall path (wlen_b gate, wl_en inverter, predecoder NAND3 and inverter, row NAND2 and driver, each with its load, into a dummy row) has fallen below about a third of vdd. Isolating the amplifier was not chosen, because it adds two devices' charge injection and mismatch to the amplifier's input and a redraw of the column, where ending the row first costs only access time.
+     - The project's own row wordline_at_kickback (at most 10% of vdd, every column of every read) at every corner, and read_energy.
+   * - R19
+     - Each bitline runs 0.8 um from the next column's opposite bitline on metal 2 with no shield (2.11 fF), and the macro simulated every column alone.
+     - Serious
+     - Open. Rule: the 16 columns are drawn side by side as the macro places them (rowsieve_bank), and every macro run simulates the bank's extraction, with the split taken as the worst over all 16 columns.
+     - Not yet covered. The read bench already takes the split over all 16 columns (R20).
+   * - R20
+     - The read bench read rows 15 and 0 only, which have no mirrored partner wordline, and no cell had an initial condition, so 63 of 256 cells started metastable at tt and at ss 125 C the writes flipped nothing.
+     - Serious
+     - Every cell starts opposite to the first word written into it, and the output latches opposite to the first read. The bench writes and reads rows 15, 0, 8 and 7 with alternating words, takes the split as the worst signed value over all 16 columns and the access as the latest change of any bit, and fails when a written cell does not cross half supply in its write cycle or a read leaves a bit of q where it was. The pattern and leakage decks start from the same kind of set state.
+     - Read bench at every corner, and the stand-in runs of tests/test_make_benches.py: known split, access, far-end, kickback, write-enable, energy and hold figures, the worst split and access in both orders, a negative split for a high line that falls, and a failed run for a read with no output edge and for a write that flips nothing.
+   * - R21
+     - At 1.62 V the macro is slower cold than hot (in the earlier design's read bench, 209 against 289 mV of split and 1.54 against 1.52 ns of access), but the locked slow corner was hot.
+     - Serious
+     - The locked slow corner is ss_cold (ss, 1.62 V, -40 C, resistance and capacitance high), and the column's configuration and the mixed-signal run follow it. Rows that need 125 C set it with at.
+     - Every row at ss_cold. In the clean-clone CI run of commit f095dbf ss_cold gave the worst split (547 mV), access (2.21 ns) and far-end rise (0.398 ns).
+   * - R22
+     - wen reached half supply before pch_b reached 90% of vdd, so the write drivers fought the precharge and equalizer. With the earlier control the read bench measured wen 82 to 107 ps ahead (tt and ss_cold, signoff sim, extracted column).
+     - Serious
+     - pch_b enters the wen NAND gate as its latest input, so the drivers turn on only once precharge is off.
+     - The project's own row write_after_precharge (wen at half supply after pch_b at 90%, at least 0 ps) at every corner.
+   * - R23
+     - The column's supply rails were not mirrored about the bitline pair, the amplifier's pairs had no dummies, and its tail drain sat on one side.
+     - Serious
+     - Open. Rule: the rails run as mirror images about the pair, the matched pairs carry dummies at their outer edges, the tail sits on the centre line, and the imbalance of each pair is printed from the extraction.
+     - Not yet covered. The column's offset rows (sense_offset and column_offset) hold today's drawing.
+   * - R24
+     - Each row is one word, so with all-zero and all-one words March C- never writes two bits of a word differently and misses coupling and bridges between them. The bench's 17 faults were all between words.
+     - Serious
+     - March C- runs once for each of the backgrounds 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF (module parameter, five by default). The behavioural memory models coupling and bridges within a word, stuck-open cells, addresses that open no word or two words, and destructive reads. The bench states for every fault whether March theory guarantees its detection, fails on a guaranteed miss and lists the others. One background (the bench on a copy of the RTL) failed 8 of its 49 tests.
+     - The bist bench (row bist_bench) and its per-class table in the datasheet, section 6. The planted logic fault still fails it.
+   * - R25
+     - Abutted columns merge their metal-1 straps, so a drawn bank has one net a wordline and the far-end probe and the ladder lose their nodes.
+     - Serious
+     - Open. Rule: each column's strap segment is drawn with the kit's metal-1 resistor marker (or the bank is extracted with resistance), so the bank keeps a wordline node at every column and wordline_far_end still probes bit 15.
+     - Not yet covered. Today's ladder is placed by circuits/make_macro.py on the kit's metal-1 resistor model.
+   * - R26
+     - Five backgrounds add state and reset loads to the thinnest setup path (bist_start through the synchronous reset), and the kit's ss_n40C_1v60 library, 5 to 24% slower on rising delays, was never timed.
+     - Serious
+     - The flow is timed at ss_n40C_1v60 as well as ss_100C_1v60, and the slow rows take the worse of the two. The bist_start pin loads only ten and a registered copy, and every other register is cleared from the copy. A clock-skew budget of 0.15 ns between the sequencer's registers and the macro's clk pin widens every port budget. Resetting from the pin gave -0.090 ns of setup slack at ss_n40C_1v60 (flow on a copy).
+     - The flow bench's rows slow_setup, slow_hold, fast_setup and fast_hold.
+   * - R27
+     - With the bank the CI run cannot reach 25 minutes: the pattern at the fast corner alone takes about 960 s.
+     - Serious
+     - Open. Rule: CI aims at the specification's 30 minutes, the configurations run side by side within the machine's memory (about 2.5 GB a macro run), and the run is repriced from the clean-clone CI run. Without the bank, the clean-clone CI run of commit f095dbf already took 43 minutes (199 CPU minutes), set by the pattern at ff_cold and the timing fault's five reads.
+     - doc/ci_budget.rst.
+   * - R28
+     - Closing the wordline before se does not lower the read energy by itself, and se moves later by about the wordline's fall time.
+     - Moderate
+     - The energy, split and access are reported before and after the change from one run each at tt and ss_cold, in the datasheet's section 4, with no direction predicted.
+     - The present read bench with the earlier control against the present control, through signoff sim at tt and ss_cold (datasheet, section 4): access 1.05 to 1.50 ns and 1.55 to 2.21 ns, worst split 355 to 877 mV and 159 to 547 mV, costliest read 6.21 to 6.52 pJ and 4.80 to 5.04 pJ.
+   * - R29
+     - A row on the bank's absolute split cannot fail, because an inner column splits 400 mV or more with the bench's own se.
+     - Moderate
+     - Open. Rule: the bank's row is the ratio of an inner column's split with both neighbours holding opposite data to its split with them holding the same data, at the same se, with a limit derived from the macro's worst split margin and stated with its derivation.
+     - Not yet covered.
+
 3. Rules of the sequencer and the model
 =======================================
 
 The sequencer's test select (ten) comes straight from one of its flip-flops, with no gate after it, and bist_start is sampled at the rising edge with its low level as the synchronous reset. ten falls at the rising edge where the sequencer raises bist_done and at any edge that samples bist_start low, and stays low until bist_start falls and rises again. The pins then own the macro from the next rising edge while bist_done and bist_fail stay readable. Its cocotb bench writes and reads words through the pins with bist_start still high after bist_done, and drops bist_start in the middle of a test.
 
-The model's access time is t(clk to chain input) + t_chain + t_se_buffer + t_sense(split) + t_output, each from its own block run. The wordline path enters only through the split, I_cell ((t_chain + t_se_buffer) - t_wordline) / C_BL, with C_BL read from the extracted column.
+The model's access time is t(clk to chain input) + t_chain + t_se_buffer + t_sense(split) + t_output, each from its own block run, where t_se_buffer now runs through the copy of the wordline's fall path. The wordline path enters only through the split, I_cell (t_wordline_end - t_wordline) / C_BL, with both wordline times taken at half supply at bit 15's far end from the chain input and C_BL read from the extracted column, because the chain ends the wordline before se fires.
+
+In a read the wordline must be below 10% of vdd before the amplifier's kickback reaches the bitlines, and in a write the write drivers must turn on only after precharge is off. Both are rows of the read bench at every corner.
 
 4. Not a fault
 ==============

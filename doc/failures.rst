@@ -116,3 +116,88 @@ which costs 103 CPU s at tt against 240 s for the 20 ps cap and 80 s before.
 The generated macro decks also solve with KLU (`.options klu`), which gives
 the same figures as the sparse solver in about half the time: the pattern at
 ff_cold took 903 CPU s against 1,832 s, with the same 512 correct bits.
+
+11. Multi-cell DC write sweep in the model
+===========================================
+
+rowsieve.model failure bench, write tails (model). At ff, 1.62 V and 125 C
+the write margin's sigma was 17.3 mV, against 40.1 to 40.8 mV at the other
+processes and 40.7 mV from the write_margin row's Monte Carlo at the same
+condition (30 samples, schematic). The model's write deck held all 26
+shifted cells on one driver in a single DC sweep, the fault of entry 4
+again. When a cell flipped, the sweep point failed to converge, and gmin
+stepping restarted every node from zero, which took every other cell near
+its trip point over at the same step. At ff, 24 of the 26 cells reported
+between 650.6 and 651.7 mV. Among them was the cell with the access device
+one sigma high, whose own margin is 602.0 mV, so the largest slope fell from
+0.86 to 0.37. At tt the access cells happened to flip on their own steps.
+Each shifted cell now has a deck of its own, and the sigma is 41.8 to
+44.6 mV at every process (42.1 mV at ff), in scratch runs of the failure
+bench through `signoff sim` (model). The worst bit-failure probability is
+unchanged at 5.0e-19 (sf). At fs, where the write tail leads, it rose from
+1.8e-34 to 2.5e-27. The sign-off bench benches/write_margin.sp holds one
+cell and was right.
+
+12. Amplifier kickback into an open row
+========================================
+
+rowsieve_control, read bench with every cell from a set state (`signoff
+sim` at tt and ss_cold, extracted column). One gate both cut wl_en and
+fired se, and se reached the amplifiers through three gates while the
+wordline's fall went through six and the row's own capacitance. When the high
+bitline had fallen 20 mV after se, the read row's wordline still stood at
+85.1% of vdd at tt and 82.9% at ss_cold. The delay chain now ends the
+wordline, and se fires from a copy of the wordline's fall path, so the
+wordline is at most 0.18% of vdd at the kickback at every corner (sign-off
+run in the clean-clone CI run of commit f095dbf).
+
+13. Write drivers on before precharge was off
+==============================================
+
+rowsieve_control, the same runs as entry 12. wen rose from ck through four
+gates, while pch_b drives 48 precharge gates and reaches 90% of vdd late,
+so wen reached half supply 82 ps (tt) and 107 ps (ss_cold) before pch_b
+reached 90%. pch_b now enters the wen NAND gate as its latest input, and wen
+follows it by 96 to 230 ps over the five corners (the same CI run).
+
+14. Inner rows split 90 mV with a short delay chain
+====================================================
+
+rowsieve_delay_chain. With the wordline ended from the chain and se moved
+behind a copy of the wordline's fall path, the bitlines kept discharging
+through the whole wordline fall, which se had cut short before. In
+three-read scratch runs of the read deck at the five corners (extracted
+column) the split grew to 650 mV at ss_cold and 990 mV at ff_cold, and the
+read at tt took 6.37 pJ against 6.05 pJ. The chain's long first nfet and
+gate load were therefore removed, which left 294 mV at ss_cold in the read
+bench. The same chain, run with the column's wire capacitors scaled to the
+kit's high capacitance corner (`make wirecap`, ss 1.62 V -40 C), split only
+90 mV on the inner rows 8 and 7 and 148 mV on rows 15 and 0, below the
+specification's 100 mV. The short wordline pulse closed the inner rows,
+whose wordlines carry the most coupling, before their cells had discharged.
+A scratch run of that condition gave 105 mV with the first nfet at
+l = 0.2 um and a light load, 141 mV at l = 0.3 um with a light load and
+232 mV with the chain's original stage (l = 0.3 um and a 0.84/0.5 um gate
+load), which the chain keeps. At nominal wire capacitance the read bench's
+worst split is then 547 mV at ss_cold, and a read at tt takes 6.52 pJ.
+
+15. One data background misses faults inside a word
+====================================================
+
+rowsieve_bist, bist bench on a copy of the RTL with BACKGROUNDS set to 1
+(Icarus around the behavioural macro). 8 of the 49 tests failed: four of
+the eight idempotent couplings between two bits of one word and all four
+bridges. Each row is one word, so an all-zero or all-one word never writes
+two bits of a word differently. The sequencer runs five backgrounds by
+default, and every guaranteed fault is detected.
+
+16. Synchronous reset from the bist_start pin
+==============================================
+
+rowsieve_bist, stock ORFS flow on a copy with five backgrounds and every
+register reset straight from the bist_start pin. Setup slack was -0.090 ns
+at ss_n40C_1v60 and 0.075 ns at ss_100C_1v60 with the 5% derate and the
+0.15 ns skew budget, because the pin fanned out to about 50 flip-flops
+within its 1.5 ns setup. The pin now loads only ten and a registered copy,
+every other register is cleared from the copy, and the worst setup slack is
+0.253 ns at ss_n40C_1v60.

@@ -24,41 +24,47 @@ rowsieve is a 16-word by 16-bit single-port 6T SRAM hard macro in SKY130 (sky130
  +---------------------------------------------------------------------------------------+
 ```
 
-Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of hold. At the rising edge the input latches close, precharge turns off and the decoded wordline rises. In a read the delay chain fires se, the sense amplifiers resolve into the output latches and se ends the wordline. In a write the write drivers pull one bitline of each column low for the high phase. Precharge and the input latches reopen only from a delayed copy of the falling edge, after every wordline and wen is low. The test port (ten, ta, twe, td) is selected inside the input latches and is driven by the sequencer, whose ten comes straight from a flip-flop. bist_start sampled low clears the sequencer, and the pins own the macro from the next edge. doc/datasheet.rst is the datasheet.
+Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of hold. At the rising edge the input latches close, precharge turns off and the decoded wordline rises. In a read the delay chain ends the wordline, and se fires only once a copy of the wordline's fall path has fallen, so the sense amplifiers' kickback never reaches an open row. The amplifiers then resolve into the output latches. In a write the write drivers turn on once precharge is off and pull one bitline of each column low for the high phase. Precharge and the input latches reopen only from a delayed copy of the falling edge, after every wordline and wen is low. The test port (ten, ta, twe, td) is selected inside the input latches and is driven by the sequencer, whose ten comes straight from a flip-flop. bist_start sampled low clears the sequencer, and the pins own the macro from the next edge. doc/datasheet.rst is the datasheet.
 
 ## 2. Results
 
-The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit f91beac, which ended SIGNOFF PASS for both signoff/rowsieve.toml and signoff/rowsieve_column.toml. Each is the worst over the corners and samples that its row names. The critical column is drawn and every one of the 16 columns of the macro simulates its capacitance-only extraction. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the column are schematics; the run's cells.spice holds the column as its Magic extraction.
+The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit f095dbf, which ended SIGNOFF PASS for both signoff/rowsieve.toml and signoff/rowsieve_column.toml. Each is the worst over the corners and samples that its row names. The critical column is drawn and every one of the 16 columns of the macro simulates its capacitance-only extraction. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the column are schematics, while the run's cells.spice holds the column as its Magic extraction.
 
 | Row | Figure | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
 | function_tt | pattern.bits_correct | 512 of 512 | tt | exactly 512 | met, extracted column |
 | function | pattern.bits_correct | 512 of 512 | every corner | exactly 512 | met, extracted column |
-| access | read.access_ns | 1.52 ns | ss_hot | at most 5.0 ns | met, extracted column |
-| split | read.split_mv, signed by the stored bit | 289 mV | fs_hot | at least 100 mV | met, extracted column |
-| read_energy | read.energy_pj | 6.04 pJ | tt | at most 8.0 pJ | met, extracted column |
+| access | read.access_ns, latest bit of four reads | 2.21 ns | ss_cold | at most 5.0 ns | met, extracted column |
+| split | read.split_mv, signed by the stored bit, worst column of four reads | 547 mV | ss_cold | at least 100 mV | met, extracted column |
+| read_energy | read.energy_pj, costliest of four reads | 6.52 pJ | tt | at most 8.0 pJ | met, extracted column |
 | read_snm | butterfly.snm_mv, mean - 3 sigma of 30 | 173.7 mV | sf process, 125 C, 1.62 V | at least 80 mV | met, schematic |
 | write_margin | write_margin.margin_mv, mean - 3 sigma of 30 | 366.6 mV | fs process, 125 C, 1.62 V | at least 200 mV | met, schematic |
 | sense_offset | offset.offset_mv, sigma of 40 | 8.76 mV | tt | at most 15 mV | met, extracted column |
-| model_access | model.access_error_pct | 1.98% | ff_cold | at most 10% | met, model against the extracted column |
-| access_tt (stretch) | read.access_ns | 1.04 ns | tt | at most 3.0 ns | met, extracted column |
+| model_access | model.access_error_pct | 1.25% | ff_cold | at most 10% | met, model against the extracted column |
+| access_tt (stretch) | read.access_ns | 1.50 ns | tt | at most 3.0 ns | met, extracted column |
 | bit_fail (stretch) | failure.bit_fail_probability | 5.0e-19 | sf process, 1.62 V, 125 C | at most 1e-6 | met, model |
 | standby_leakage (stretch) | leakage.standby_ua | 30.6 uA | ff process at 125 C, 1.98 V | reported | extracted column |
 | column_area (stretch) | area of the drawn column | 246.4 um2 (15.4 um2 a bit) | bounding box | reported | drawn |
-| bist_bench | bist.failures | 0 of 21 tests failed, 17 of 17 faults detected | Icarus | 0 | met, RTL |
+| bist_bench | bist.failures | 0 of 49 tests failed, 40 of 45 faults detected, 5 listed misses that March C- does not guarantee | Icarus | 0 | met, RTL |
 | bist_reset | reset.unknown_outputs | 0 | Icarus | 0 | met, RTL |
 | flow_violations | flow.violations | 0 | routed sequencer | 0 | met |
-| slow_setup, slow_hold | flow slacks, 5% derate | 0.212 and 0.807 ns | ss_100C_1v60 | at least 0 | met, routed sequencer |
-| fast_setup, fast_hold | flow slacks, 5% derate | 1.086 and 0.170 ns | ff_n40C_1v95 | at least 0 | met, routed sequencer |
-| wordline_far_end (own) | read.wl_far_ns, wl_en to bit 15's wordline | 0.356 ns | ss_hot | at most 0.6 ns | met, extracted column |
+| slow_setup, slow_hold | flow slacks, 5% derate, worse of ss_100C_1v60 and ss_n40C_1v60 | 0.253 and 0.688 ns | ss_n40C_1v60 setup, ss_100C_1v60 hold | at least 0 | met, routed sequencer |
+| fast_setup, fast_hold | flow slacks, 5% derate | 1.033 and 0.111 ns | ff_n40C_1v95 | at least 0 | met, routed sequencer |
+| wordline_far_end (own) | read.wl_far_ns, wl_en to bit 15's wordline | 0.398 ns | ss_cold | at most 0.6 ns | met, extracted column |
+| wordline_at_kickback (own) | read.wl_kick_pct, read wordline when the high bitline has fallen 20 mV after se | 0.18% of vdd | fs_hot | at most 10% | met, extracted column |
+| write_after_precharge (own) | read.wen_margin_ps, wen at half supply after pch_b at 90% | 95.5 ps | ff_cold | at least 0 ps | met, extracted column |
 | model_offset (own) | model.offset_sigma_mv | 10.75 mV | tt | at most 15 mV | met, model |
 | column_offset (own, drawn column) | offset.offset_mv, mean -+ 3 sigma of 40 | -24.2 to 28.4 mV | tt | within -45 and 45 mV | met, extracted column |
 
-The four planted faults (tests/faults/), held by five fault entries, were caught in the same run. The se fault, the sense-enable gate fed from the delay chain's input, took the split to 5.3 mV at fs_hot. The sizes fault, the input pair's width overwritten with 0.42 um in circuits/rowsieve_sizes.sp, raised the extracted Monte Carlo offset sigma to 46.3 mV and the model's to 54.6 mV. The logic fault, down(r0,w1) run upward, failed 6 of the bist bench's tests. The layout fault, a metal-3 spur on one amplifier output, moved the column's offset to -59.7 to -6.8 mV.
+The four planted faults (tests/faults/), held by five fault entries, were caught in the same run. The timing fault, the wordline cut gate fed from the delay chain's input, closes the read rows before the cells have discharged, and took the split to 27.7 mV at ss_cold, 63.7 mV at sf_cold and 98.7 mV at fs_hot. At ff_cold and sf_cold the inner rows' far-end wordline never reached half supply under it, so those two runs gave no far-end figure, which signoff names first. The sizes fault, the input pair's width overwritten with 0.42 um in circuits/rowsieve_sizes.sp, raised the extracted Monte Carlo offset sigma to 46.3 mV and the model's to 54.6 mV. The logic fault, down(r0,w1) run upward, failed 5 of the bist bench's tests. The layout fault, a metal-3 spur on one amplifier output, moved the column's offset to -59.7 to -6.8 mV.
 
-The standby current at 125 C was 3.91 uA at tt, 0.66 uA at ss_hot, 0.95 uA at sf_cold and 9.66 uA at fs_hot. The pattern printed an unselected-wordline peak of 24 to 56 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles. The model's access agreed with the two-cycle transistor read within 2% at every corner, and its noise figure, 437 to 750 uV rms input-referred, is an estimate from .noise with the latch held open.
+The standby current at 125 C was 3.90 uA at tt, 0.70 uA at ss_cold, 0.95 uA at sf_cold and 9.96 uA at fs_hot. The pattern printed an unselected-wordline peak of 23.7 to 56.6 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles. The model's access agreed with the two-cycle transistor read within 1.25% at every corner, and its noise figure, 422 to 704 uV rms input-referred, is an estimate from .noise with the latch held open. A 200-sample run of the offset bench at tt gave 11.27 mV of offset sigma, so the row's 40 samples (8.76 mV) were a low draw and the limit is held with about 3.7 mV of margin (datasheet, section 7, scratch run).
 
-The mixed-signal March C- (`make bist_cosim`, runs/bist_cosim/) drove the transistor macro with the extracted column from the sequencer in Icarus through d_cosim, and passed at ss_hot and ff_cold with bist_done high and bist_fail low after 161 cycles. The column's read with its wire capacitance scaled to the kit's high and low capacitance corners (`make wirecap`, runs/crossings/wirecap/) kept every figure within its limit, with a smallest split of 143.5 mV at ss, -40 C and 1.62 V.
+In a read the delay chain now ends the wordline and se fires behind a copy of the wordline's fall path. Against the earlier control on the same read bench, the access at tt grew from 1.05 to 1.50 ns, the worst split from 355 to 877 mV and the costliest read from 6.21 to 6.52 pJ, and the wordline at the kickback fell from 85% of vdd to zero (datasheet, section 4, runs through signoff sim).
+
+The column's read with its wire capacitance scaled to the kit's high and low capacitance corners (`make wirecap`, runs/crossings/wirecap/, present control and read bench) kept every figure within its limit, with a smallest split of 232.3 mV at ss_cold with high capacitance. The pattern at ss_cold gave the same 512 bits and an unselected-wordline peak within 0.03 mV at trtol=1 as at the default tolerance (`make pattern_tolerance`, runs/pattern_tolerance/).
+
+The mixed-signal March C- (`make bist_cosim`, runs/bist_cosim/) has not yet been rerun on the present control and sequencer. Its earlier runs, on the earlier control and the one-background sequencer at ss_hot and ff_cold, are kept in runs/bist_cosim/earlier/ and passed with bist_done high and bist_fail low after 161 cycles.
 
 The sizing run chose the bitcell and sense amplifier below (runs/sizing/, schematic). It evaluated 400 candidates in 20 generations and ran Monte Carlo 62 times (3,472 samples) where Monte Carlo on every candidate would take 400 runs (22,400 samples), which saves 84.5% of both. On the first generation's 20 candidates the clustered front lay 0.043 points of yield from full 500-sample Monte Carlo (equation 4 of the yield paper), with 6 Monte Carlo runs (336 samples) against 19 (9,500 samples), a saving of 68.4% of the runs and 96.5% of the samples (`make sizing_compare`, runs/sizing/comparison.csv, schematic).
 
@@ -112,7 +118,8 @@ Longer runs are make targets whose results are committed under runs/.
 | `make crossings` | Each block's shortest bench at the crossings of the supply, temperature and process ranges (runs/crossings/) |
 | `make wirecap` | The column and read benches with the column's wire capacitance at the kit's high and low corners (runs/crossings/wirecap/) |
 | `make failure_tail` | The model's read SNM tail against counted Monte Carlo failures at 0.28 V (runs/failure/) |
-| `make bist_cosim` | The whole March C- from the sequencer in Icarus into the transistor macro at ss_hot and ff_cold (runs/bist_cosim/) |
+| `make bist_cosim` | The whole March C-, with one data background, from the sequencer in Icarus into the transistor macro at ss_cold and ff_cold (runs/bist_cosim/) |
+| `make pattern_tolerance` | The pattern at ss_cold at the default truncation tolerance and at trtol=1, side by side (runs/pattern_tolerance/) |
 | `make bist`, `make reset`, `make flow` | The sequencer's cocotb bench, its reset test and its stock ORFS flow, as signoff runs them |
 | `make column` | One column's read, write and precharge timing at tt |
 | `make layout` | Draws the critical column into build/gds/ |
@@ -133,6 +140,6 @@ The datasheet's other plots are drawn by the scripts in doc/plots/, each of whic
 | rowsieve/ | Python: the kit's model sections (kit.py), the yield optimizer (sizing/) and the model (model/), with the behavioural macro of the cocotb bench |
 | signoff/ | The macro's configuration, the drawn column's configuration, the locked limits and the pending list |
 | tests/ | Unit tests, their inputs (cases/) and the planted faults (faults/) |
-| runs/ | Recorded runs: the corner sweep, the sizing with its confirmation and comparison, the crossings with the wire-capacitance corners, the tail check and the mixed-signal March C- |
+| runs/ | Recorded runs: the corner sweep, the sizing with its confirmation and comparison, the crossings with the wire-capacitance corners, the tail check, the mixed-signal March C- and the pattern's truncation tolerance. Records made on an earlier design are kept in an `earlier` folder beside the present ones. |
 | doc/ | Datasheet with its plots and their scripts (plots/), design review record, failure log and CI budget |
 | tables/ | Generated gm/ID tables |

@@ -35,25 +35,27 @@ Every figure of this folder was made by `make wirecap`, which extracts the colum
     python3 layout/scale_extraction.py
     signoff sim runs/crossings/wirecap.toml BENCH --corner CROSSING -D wirecap=CAP -j 1 --out build/wirecap/sim/BENCH/CROSSING
 
-These runs used the read deck with every step capped at 20 ps, the first form of the fix of entry 10 of doc/failures.rst, which the committed deck replaced by a tighter truncation tolerance (trtol=1). At tt the two forms gave splits of 424 and 419 mV and accesses of 1.049 and 1.044 ns. The macro decks solve with KLU. wirecap.csv collects every figure of the logs.
+The present runs use the control in which the delay chain ends the read wordline and se fires behind a copy of the wordline's fall path, and the read bench that writes and reads rows 15, 0, 8 and 7 from set states and takes the worst over all 16 columns. The macro decks solve with KLU. wirecap.csv collects every figure of the logs. The runs of the earlier control and read bench (rows 15 and 0 of bit 15, the read deck at a 20 ps step) are kept in earlier/, as they were.
 
 ## 4. Results
 
 ### 4.1 Read path
 
-The read bench runs a 5-cycle macro read through every column. Its figures are listed below (logs/read_CROSSING).
+The read bench runs an 8-cycle macro read through every column. Its figures are listed below (logs/read_CROSSING). The wordline at the kickback and wen after pch_b come from each run's ngspice log.
 
 | Figure | ff_hot_rc_high | ss_cold_rc_low | ss_cold | ff_hot_low | ss_hot | ff_cold | Limit at the sign-off corners |
 |---|---|---|---|---|---|---|---|
-| Read access from clk (ns) | 1.138 | 0.983 | 1.637 | 1.065 | 1.582 | 0.730 | at most 5.0 |
-| Bitline split at se, bit 15 (mV) | 287.3 | 537.8 | 143.5 | 446.2 | 252.7 | 602.8 | at least 100 |
-| Wordline far end from wl_en (ns) | 0.296 | 0.235 | 0.421 | 0.257 | 0.385 | 0.185 | at most 0.6 (project row) |
-| Read energy (pJ) | 5.80 | 6.87 | 4.86 | 5.44 | 5.31 | 6.80 | at most 8.0, at tt |
-| Earliest dout change after the next edge (ns) | 1.028 | 0.872 | 1.461 | 0.955 | 1.431 | 0.649 | none |
+| Read access from clk, latest bit (ns) | 1.590 | 1.426 | 2.309 | 1.518 | 2.240 | 1.048 | at most 5.0 |
+| Bitline split at se, worst column (mV) | 472.5 | 1272.3 | 232.3 | 1004.6 | 537.9 | 1198.1 | at least 100 |
+| Wordline far end from wl_en (ns) | 0.307 | 0.240 | 0.442 | 0.263 | 0.400 | 0.190 | at most 0.6 (project row) |
+| Wordline at the kickback (% of vdd) | 0.13 | -0.01 | -0.04 | -0.10 | 0.16 | -0.06 | at most 10 (project row) |
+| wen after pch_b at 90% (ps) | 137.7 | 147.9 | 227.8 | 150.6 | 211.9 | 100.1 | at least 0 (project row) |
+| Read energy, costliest read (pJ) | 6.21 | 7.40 | 5.21 | 5.81 | 5.70 | 7.35 | at most 8.0, at tt |
+| Earliest dout change after the next edge (ns) | 1.479 | 1.318 | 2.129 | 1.407 | 2.083 | 0.969 | none |
 
 ### 4.2 Column
 
-The column bench reads, writes and precharges one column with its data path, without mismatch. A selection of its figures is listed below (logs/column_CROSSING.run.log, every figure in wirecap.csv). The bench has no row, so no limit applies.
+The column bench reads, writes and precharges one column with its data path, without mismatch, driving its control from sources, so the control's change leaves it as it was. A selection of its figures is listed below (logs/column_CROSSING.run.log, every figure in wirecap.csv). The bench has no row, so no limit applies.
 
 | Figure | ff_hot_rc_high | ss_cold_rc_low | ss_cold | ff_hot_low | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -66,7 +68,7 @@ The column bench reads, writes and precharges one column with its data path, wit
 
 ## 5. Findings
 
-Every block worked at every crossing, and every figure kept within the limit that it has at the sign-off corners. The passive crossings now differ from the transistor crossings. The smallest margin is the split at ss_cold with high wire capacitance, 143.5 mV against the specification's 100 mV. At the sign-off corner ss_hot the high wire capacitance gives a split of 252.7 mV, and every other read figure stays within its limit.
+Every block worked at every crossing, and every figure kept within the limit that it has at the sign-off corners. The smallest margin is the split at ss_cold with high wire capacitance, 232.3 mV against the specification's 100 mV, on the inner rows 8 and 7. That condition is the sign-off corner ss_cold with its wire capacitance following its cap setting, where the sign-off row, on the nominal extraction, gives 547 mV. The split at ss_cold falls steeply with the wire capacitance: a run of `make wirecap` with the delay chain cut to two plain inverters, whose files were not kept, gave 90 mV there, below the limit, and the chain's long first stage and gate load were kept (doc/failures.rst, entry 14).
 
 ## 6. Files
 
@@ -78,3 +80,4 @@ The files of this folder are listed below.
 | logs/read_CROSSING.csv | signoff's spec/values.csv of the read bench |
 | logs/column_CROSSING.run.log | ngspice log of the column bench, with every figure that it prints |
 | wirecap.csv | every figure of the read and column benches at each crossing |
+| earlier/ | the same files from the runs of the earlier control and read bench |
