@@ -98,3 +98,5 @@ The files of this folder are listed below.
 | logs/BENCH_CROSSING.log | signoff's printed output of each bench at each crossing |
 | logs/BENCH_CROSSING.csv | signoff's spec/values.csv of the same run, for the benches with rows |
 | logs/column_CROSSING.run.log | ngspice log of the column bench, with every figure that it prints |
+
+The read runs of this record were made on the earlier control, in which se ended the wordline, and the earlier read bench (rows 15 and 0 of bit 15). The present control and read bench were run at the same crossings with the wire capacitance following each corner in wirecap/ (`make wirecap`), which stands in for them. The bitcell, offset and column runs here do not depend on the control.
