@@ -546,10 +546,23 @@ column, from the sequencer in Icarus through ngspice's d_cosim model (`make
 bist_cosim`, runs/bist_cosim/), with one background because five would take
 about 3.3 hours a corner. The sequencer's outputs change 0.5 ns after the
 clock, the earliest that its output constraint allows, and reach the macro
-through 1 kOhm. That run has not yet been repeated on the present control
-and sequencer. Its earlier runs at ss_hot and ff_cold, on the earlier
-control, passed with bist_done high and bist_fail low after 161 cycles
-(runs/bist_cosim/earlier/).
+through 1 kOhm. The results on commit f095dbf are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bist_done
+     - bist_fail
+     - ten falls
+   * - ss_cold, 1.62 V, -40 C
+     - high at 3,265.6 ns
+     - low
+     - with bist_done
+   * - ff_cold, 1.98 V, -40 C
+     - high at 3,265.6 ns
+     - low
+     - with bist_done
 
 7. Model
 ========

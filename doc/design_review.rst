@@ -42,7 +42,7 @@ The findings and their coverage are listed below.
      - The pin/test mux stood outside every transistor run, and the interface budget was measured nowhere.
      - Serious
      - The mux sits in the macro's own input latches. Every bench drives inputs 1.5 ns before the edge and changes them 0.5 ns after it.
-     - Pattern and read benches at every corner. The pattern writes and reads the inverse checkerboard through the test port (case C2). The mixed-signal March C- run (`make bist_cosim`, runs/bist_cosim/) drives the transistor macro with the extracted column from the sequencer in Icarus at ss_hot and ff_cold, with its outputs changing 0.5 ns after the clock.
+     - Pattern and read benches at every corner. The pattern writes and reads the inverse checkerboard through the test port (case C2). The mixed-signal March C- run (`make bist_cosim`, runs/bist_cosim/) drives the transistor macro with the extracted column from the sequencer in Icarus at ss_cold and ff_cold, with one data background and its outputs changing 0.5 ns after the clock.
    * - R3
      - The yield product could not represent the offset row, which limits a sigma.
      - Serious

@@ -17,11 +17,13 @@ The bridges carry explicit delays, because XSPICE defaults to 1 ns. The conditio
 
 ## 2. Runs
 
-Both corners were run by `make bist_cosim`, on the sequencer whose md5 sum is 4e9c0c182ca01e258c31edda9c7581de, one core each at the same time. The results are listed below (logs/CORNER.log is signoff's output and logs/CORNER.run.log the ngspice log).
+Both corners were run by `make bist_cosim` on commit f095dbf (the sequencer whose md5 sum is 8d9378d9e095c8bd8bf116c5a9282148, with BACKGROUNDS set to 1 in its wrapper), one core each at the same time on a machine loaded with other runs. The macro has the control in which the delay chain ends the read wordline and se fires behind a copy of the wordline's fall path. The results are listed below (logs/CORNER.log is signoff's output and logs/CORNER.run.log the ngspice log).
 
 | Corner | bist_done rises | ten falls | bist_done at the end | bist_fail at the end | Wall time |
 |---|---|---|---|---|---|
-| ss_hot, 1.62 V, 125 C | 3,265.6 ns | 3,265.6 ns | high | low | 62 min |
-| ff_cold, 1.98 V, -40 C | 3,265.6 ns | 3,265.6 ns | high | low | 73 min |
+| ss_cold, 1.62 V, -40 C | 3,265.6 ns | 3,265.6 ns | high | low | 92 min |
+| ff_cold, 1.98 V, -40 C | 3,265.6 ns | 3,265.6 ns | high | low | 77 min |
 
-The test started at the edge at 45 ns and bist_done rose at the edge at 3,265 ns, 161 cycles later (160 operations of March C- and one cycle for the last compare). At both corners the whole March C- passed on transistors, and ten fell at the same edge as bist_done rose. The deck gained its generated-file comment line after these runs, with no other change.
+The test started at the edge at 45 ns and bist_done rose at the edge at 3,265 ns, 161 cycles later (160 operations of March C- with one background and one cycle for the last compare). At both corners the whole March C- passed on transistors, and ten fell at the same edge as bist_done rose.
+
+The runs of the earlier control and sequencer, at ss_hot and ff_cold, are kept in earlier/ as they were. They too passed after 161 cycles.
