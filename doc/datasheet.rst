@@ -535,7 +535,8 @@ clock 0.23 to 0.26 ns after its clk port at ff_n40C_1v95 and 0.62 to 0.70 ns
 at ss_n40C_1v60, so the macro's clk pin must be balanced to that tree's mean
 arrival within 0.15 ns at every corner.
 
-The routed block holds 343 cells besides fill and taps (53 flip-flops) in
+In a run of the flow bench through `signoff sim` on the same RTL, the routed
+block held 343 cells besides fill and taps (53 flip-flops) in
 3,582 um2 of cell area on a 90.2 um square die. Hold repair placed delay
 cells and an output buffer after the ten flip-flop, with no logic gate. The
 thinnest setup margin is the bist_start pin into the ten flip-flop at
