@@ -40,6 +40,7 @@ signoff:
 # ------------------------------------------------------------------------
 netlists:
 	$(PYTHON) circuits/make_column.py
+	$(PYTHON) circuits/make_bank.py
 	$(PYTHON) circuits/make_macro.py
 	$(PYTHON) benches/make_benches.py
 
@@ -48,6 +49,7 @@ netlists:
 # ------------------------------------------------------------------------
 layout:
 	$(PYTHON) layout/rowsieve_column.py
+	$(PYTHON) layout/rowsieve_bank.py
 
 # picture of the drawn column, committed as doc/column_layout.png
 layout_png:
@@ -109,14 +111,16 @@ crossings: layout
 	done; \
 	exit $$status
 
-# read and column benches with the column's wire capacitance scaled to the
-# corner's cap, two lanes of one core, logs into runs/crossings/wirecap
+# read and column benches with the column's and the bank's wire capacitance
+# scaled to the corner's cap, two lanes of one core, logs into
+# runs/crossings/wirecap
 WIRECAP_RUNS := ff_hot_rc_high:high ss_cold:high ss_hot:high ss_cold_rc_low:low ff_hot_low:low ff_cold:low
 
 wirecap: layout
 	@mkdir -p build/wirecap/logs runs/crossings/wirecap/logs
-	$(SIGNOFF) extract runs/crossings/crossings.toml rowsieve_column --to build/wirecap/extracted --out build/wirecap/extract_log
+	$(SIGNOFF) extract runs/crossings/crossings.toml rowsieve_column rowsieve_bank --to build/wirecap/extracted --out build/wirecap/extract_log
 	$(PYTHON) layout/scale_extraction.py
+	$(PYTHON) layout/scale_extraction.py --source build/wirecap/extracted/rowsieve_bank.spice
 	@for cap in high low; do \
 	    ( for run in $(WIRECAP_RUNS); do \
 	        corner=$${run%%:*}; [ $${run##*:} = $$cap ] || continue; \

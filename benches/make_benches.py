@@ -216,8 +216,18 @@ def pattern():
 # ------------------------------------------------------------------------
 
 def cell_nodes(row, bit):
-    """Storage nodes of one cell inside the drawn column's extraction."""
-    return f"xm.xcol{bit}.x{row}_q", f"xm.xcol{bit}.x{row}_qb"
+    """Storage nodes of one cell inside the drawn bank's extraction."""
+    return f"xm.xbank.xcol{bit}_x{row}_q", f"xm.xbank.xcol{bit}_x{row}_qb"
+
+
+def bitline_node(line, bit):
+    """bl or blb of column bit, inside the drawn bank."""
+    return f"xm.xbank.{line}{bit}"
+
+
+def wordline_node(row, bit):
+    """Row row's wordline at column bit's contact, inside the drawn bank."""
+    return f"xm.xbank.wl{row}_{bit}"
 
 
 def initial_cells(cycles, rest):
@@ -270,9 +280,15 @@ def extreme(names, result, largest):
 # Rows 15 and 0 end the array and 8 and 7 are the inner mirrored pair,
 # which splits 13 to 15% less. Rows 15 and 8 hold WORD and rows 0 and 7
 # its complement, and the reads alternate, so every bit of q moves in
-# every read. Bit 15 is the column farthest from the decoder.
+# every read. Every read therefore reads WORD or its complement, and WORD
+# carries both neighbour patterns: bits 0 to 7 alternate, and bits 8 to 15
+# are alike, which in the stepped bank puts a falling bitline beside the
+# line that must stay high in columns 9 to 15. Bit 15 is the column
+# farthest from the decoder.
 CRITICAL_BIT = BITS - 1
-WORD = [1 - bit % 2 for bit in range(BITS - 1)] + [1]
+ALTERNATING = range(0, 8)
+ALIKE = range(8, BITS)
+WORD = [1 - bit % 2 for bit in ALTERNATING] + [1 for _ in ALIKE]
 COMPLEMENT = [1 - bit for bit in WORD]
 READ_ROWS = (15, 0, 8, 7)
 KICK_MV = 20
@@ -340,8 +356,8 @@ def split_lines(cycles):
     for number, cycle in enumerate(reads, start=1):
         stored = stored_word(cycle.address)
         for bit in range(BITS):
-            lines.append(f"meas tran bl{number}_{bit} find v(xm.bl{bit}) when v(xm.se)=$&half rise={number}")
-            lines.append(f"meas tran blb{number}_{bit} find v(xm.blb{bit}) when v(xm.se)=$&half rise={number}")
+            lines.append(f"meas tran bl{number}_{bit} find v({bitline_node('bl', bit)}) when v(xm.se)=$&half rise={number}")
+            lines.append(f"meas tran blb{number}_{bit} find v({bitline_node('blb', bit)}) when v(xm.se)=$&half rise={number}")
             sign = "" if stored[bit] else "-"
             lines.append(f"let split{number}_{bit} = {sign}(bl{number}_{bit} - blb{number}_{bit})")
             names.append(f"split{number}_{bit}")
@@ -366,13 +382,13 @@ def kick_lines(cycles):
         fall = edge_time(index) + PERIOD / 2
         lines.append(f"meas tran se{number} when v(xm.se)=$&half rise={number}")
         for bit in range(BITS):
-            high = f"v(xm.bl{bit})" if stored[bit] else f"v(xm.blb{bit})"
+            high = f"v({bitline_node('bl' if stored[bit] else 'blb', bit)})"
             tag = f"{number}_{bit}"
             lines.append(f"meas tran high{tag} find {high} at=$&se{number}")
             lines.append(f"let mark{tag} = high{tag} - {KICK_MV / 1000:g}")
             lines.append(f"let kick{tag} = {fall:g}e-9")
             lines.append(f"meas tran kick{tag} when {high}=$&mark{tag} fall=1 td=$&se{number}")
-            lines.append(f"meas tran line{tag} find v(xm.wl{cycle.address}_{bit}) at=$&kick{tag}")
+            lines.append(f"meas tran line{tag} find v({wordline_node(cycle.address, bit)}) at=$&kick{tag}")
             names.append(f"line{tag}")
     lines += extreme(names, "kick_line", largest=True)
     lines.append("let wl_kick_pct = 100*kick_line/vsup")
@@ -387,7 +403,7 @@ def far_end_lines(cycles):
         if cycle.write:
             continue
         start = edge_time(index) - 2.0
-        far = f"v(xm.wl{cycle.address}_{CRITICAL_BIT})"
+        far = f"v({wordline_node(cycle.address, CRITICAL_BIT)})"
         lines.append(f"meas tran far{index} trig v(xm.wl_en) val=$&half rise=1 td={start:g}n "
                      f"targ {far} val=$&half rise=1 td={start:g}n")
         names.append(f"far{index}")
@@ -460,9 +476,9 @@ def read():
     lines += initial_lines(initial_cells(cycles, COMPLEMENT), outputs=COMPLEMENT)
     lines += ruled("analysis")
     lines.append(SOLVER)
-    wordlines = [f"v(xm.wl{row}_{bit})" for row in READ_ROWS for bit in range(BITS)]
+    wordlines = [f"v({wordline_node(row, bit)})" for row in READ_ROWS for bit in range(BITS)]
     cells = [f"v({cell_nodes(row, bit)[0]})" for row in READ_ROWS for bit in range(BITS)]
-    bitlines = [f"v(xm.bl{bit}) v(xm.blb{bit})" for bit in range(BITS)]
+    bitlines = [f"v({bitline_node('bl', bit)}) v({bitline_node('blb', bit)})" for bit in range(BITS)]
     lines += [".save v(vdd) v(clk) v(xm.se) v(xm.wl_en) v(xm.pch_b) v(xm.wen) i(vvdd)",
               ".save " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               ".save " + " ".join(bitlines)]
@@ -490,8 +506,8 @@ def read_waveform():
     text = read().replace(
         "* rowsieve_macro read access, split, kickback, far-end wordline, write enable and energy",
         "* rowsieve_macro read waveforms at bit 15 for the datasheet", 1)
-    far = f"v(xm.wl{READ_ROWS[0]}_{CRITICAL_BIT})"
-    saved = f"wrdata read_waveform.txt v(clk) {far} v(xm.bl15) v(xm.blb15) v(xm.se) v(q15)"
+    far = f"v({wordline_node(READ_ROWS[0], CRITICAL_BIT)})"
+    saved = f"wrdata read_waveform.txt v(clk) {far} v({bitline_node('bl', CRITICAL_BIT)}) v({bitline_node('blb', CRITICAL_BIT)}) v(xm.se) v(q15)"
     return text.replace("\nrun\n", f"\nrun\n{saved}\n", 1)
 
 
@@ -517,6 +533,136 @@ def leakage():
               f"meas tran standby avg i(vvdd) from={settle:g}n to={stop:g}n",
               "let standby_ua = -1e6*standby",
               "print standby_ua",
+              ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
+# bank: an inner column's split against its neighbours' data
+# ------------------------------------------------------------------------
+
+# Row 7 is read three times at one fixed window: holding all ones, then
+# alternating data with the odd columns at 1, then all zeros. Every inner
+# column keeps its stored bit between its alike read and the alternating
+# one, so only its neighbours' data differ.
+BANK_ROW = 7
+BANK_WINDOW = 0.15     # ns, wordline open in a read, about 500 mV of split at ss_cold
+BANK_SE_DELAY = 0.1    # ns from the wordline's fall to se
+INNER = range(1, BITS - 1)
+BANK_ONES = [1] * BITS
+BANK_ALTERNATING = [bit % 2 for bit in range(BITS)]
+BANK_ZEROS = [0] * BITS
+
+
+def bank_cycles():
+    """(write, data) for each cycle of row BANK_ROW, which starts at all ones."""
+    return [(False, BANK_ONES), (True, BANK_ALTERNATING), (False, BANK_ALTERNATING),
+            (True, BANK_ZEROS), (False, BANK_ZEROS)]
+
+
+def bank_reads():
+    """Read numbers (from 1) of each inner column's alike and alternating reads."""
+    return {bit: (1 if BANK_ALTERNATING[bit] else 3, 2) for bit in INNER}
+
+
+def bank_waves():
+    """Waveforms of the bank's wordline, pch_b, wen, se, din latch and data pins."""
+    wordline, precharge, enable, sense, latch = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], [(0.0, 1)]
+    data = {bit: [(0.0, BANK_ONES[bit])] for bit in range(BITS)}
+
+    def step(points, at, value):
+        points += [(at, points[-1][1]), (at + EDGE, value)]
+
+    for index, (write, word) in enumerate(bank_cycles()):
+        edge = edge_time(index)
+        step(latch, edge, 0)
+        step(latch, edge + PERIOD / 2 + 0.3, 1)
+        step(precharge, edge + 0.1, 1)
+        step(precharge, edge + PERIOD / 2 + 0.3, 0)
+        if write:
+            step(wordline, edge + 0.5, 1)
+            step(wordline, edge + PERIOD / 2 - 0.5, 0)
+            step(enable, edge + 0.5, 1)
+            step(enable, edge + PERIOD / 2 - 0.5, 0)
+            for bit in range(BITS):
+                step(data[bit], edge - SETUP, word[bit])
+        else:
+            step(wordline, edge + 0.3, 1)
+            step(wordline, edge + 0.3 + BANK_WINDOW, 0)
+            step(sense, edge + 0.3 + BANK_WINDOW + BANK_SE_DELAY, 1)
+            step(sense, edge + PERIOD / 2, 0)
+    return wordline, precharge, enable, sense, latch, data
+
+
+def bank_split_lines():
+    lines = ["", "* signed split of every inner column at se, read by read"]
+    reads = [word for write, word in bank_cycles() if not write]
+    for number, word in enumerate(reads, start=1):
+        for bit in INNER:
+            sign = "" if word[bit] else "-"
+            lines.append(f"meas tran bl{number}_{bit} find v(xbank.bl{bit}) when v(se)=$&half rise={number}")
+            lines.append(f"meas tran blb{number}_{bit} find v(xbank.blb{bit}) when v(se)=$&half rise={number}")
+            lines.append(f"let split{number}_{bit} = {sign}(bl{number}_{bit} - blb{number}_{bit})")
+
+    lines += ["", "* worse over better pattern, column by column; a wrong-way split is negative"]
+    ratios, alike, alternating = [], [], []
+    for bit, (same, other) in bank_reads().items():
+        a, b = f"split{same}_{bit}", f"split{other}_{bit}"
+        lines.append(f"let ratio{bit} = (({a} + {b} - abs({a} - {b}))/2)/abs(({a} + {b} + abs({a} - {b}))/2)")
+        ratios.append(f"ratio{bit}")
+        alike.append(a)
+        alternating.append(b)
+    lines += extreme(ratios, "worst_ratio", largest=False)
+    lines += extreme(alike, "least_alike", largest=False)
+    lines += extreme(alternating, "least_alternating", largest=False)
+    lines += ["let coupling_ratio = worst_ratio", "let split_alike_mv = 1000*least_alike",
+              "let split_alternating_mv = 1000*least_alternating"]
+    return lines
+
+
+def bank():
+    cycles = bank_cycles()
+    stop = edge_time(len(cycles)) + 1.0
+    wordline, precharge, enable, sense, latch, data = bank_waves()
+    inverse = lambda points: [(time, 1 - value) for time, value in points]
+    lines = ["* rowsieve_bank inner column split with its neighbours alike and alternating",
+             ".include ../circuits/rowsieve_bank.sp", ".include ../circuits/rowsieve_data_io.sp"]
+    lines += generated()
+    lines += ruled("supplies")
+    lines += ["vvdd   vdd    0  {vdd}", "vload  vddl   0  {vdd}"]
+    lines += ruled("wordline, spines and data through 1 kOhm")
+    for name, points in ((f"wl{BANK_ROW}", wordline), ("pch_b", precharge), ("wen", enable), ("se", sense),
+                         ("lt", latch), ("lt_b", inverse(latch))):
+        lines += [f"v{name:<6s} {name}_s 0 {pwl(points)}", f"r{name:<6s} {name}_s {name} 1k"]
+    for bit in range(BITS):
+        lines += [f"vd{bit:<5d} d{bit}_s 0 {pwl(data[bit])}", f"rd{bit:<5d} d{bit}_s d{bit} 1k"]
+    lines += ["vtsel  tsel   0  0", "vtselb tsel_b 0  {vdd}"]
+    wordlines = " ".join(f"wl{row}" if row == BANK_ROW else "0" for row in range(WORDS))
+    lines += ruled("bank, its data paths and their dout loads")
+    lines += [f"xbank  {wordlines}",
+              "+      pch_b wen se",
+              "+      " + " ".join(f"wd{bit}" for bit in range(BITS)),
+              "+      " + " ".join(f"wdb{bit}" for bit in range(BITS)),
+              "+      " + " ".join(f"outp{bit}" for bit in range(BITS)),
+              "+      " + " ".join(f"outn{bit}" for bit in range(BITS)),
+              "+      vdd 0 rowsieve_bank"]
+    for bit in range(BITS):
+        lines += [
+            f"xio{bit:<4d} d{bit} 0 tsel tsel_b lt lt_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} vdd 0 rowsieve_data_io",
+            f"cq{bit:<4d} q{bit} 0 20f",
+            f"xq{bit}n  qo{bit} q{bit} 0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+            f"xq{bit}p  qo{bit} q{bit} vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+        ]
+    cells = {row: (BANK_ONES if row == BANK_ROW else BANK_ZEROS) for row in range(WORDS)}
+    lines += [line.replace("xm.xbank.", "xbank.") for line in initial_lines(cells)]
+    lines += ruled("analysis")
+    lines.append(SOLVER)
+    lines += [".save v(vdd) v(se) " + " ".join(f"v(xbank.bl{bit}) v(xbank.blb{bit})" for bit in range(BITS)),
+              READ_TOLERANCE, f".tran {READ_STEP} {stop:g}n", "", ".control", "run", "",
+              "meas tran vsup find v(vdd) at=2n",
+              "let half = vsup/2"]
+    lines += bank_split_lines()
+    lines += ["", "print coupling_ratio", "print split_alike_mv", "print split_alternating_mv",
               ".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -615,5 +761,5 @@ print fail_level
 
 if __name__ == "__main__":
     for name, text in (("pattern", pattern()), ("read", read()), ("read_waveform", read_waveform()),
-                       ("leakage", leakage()), ("bist_cosim", bist_cosim())):
+                       ("leakage", leakage()), ("bist_cosim", bist_cosim()), ("bank", bank())):
         (HERE / f"{name}.sp").write_text(text)

@@ -3,13 +3,11 @@
 # make_macro.py  writes rowsieve_macro.sp, the 16 x 16 macro level
 # ------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 WORDS = 16
 BITS = 16
 HERE = Path(__file__).parent
-LAYOUT = HERE.parent / "layout" / "rowsieve_column.py"
 
 # Wire estimates at 0.15 fF/um. pch_b, se and wen cross the columns, whose
 # extraction carries that part, so only the 10 um to the control is left.
@@ -21,20 +19,8 @@ def names(prefix, count):
     return " ".join(f"{prefix}{i}" for i in range(count))
 
 
-def strap():
-    """Drawn width and length of one column's metal-1 wordline strap, and its
-    resistance at the typical sheet value and 27 C."""
-    spec = importlib.util.spec_from_file_location("rowsieve_column_layout", LAYOUT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    width = round(module.STRAP_TOP - module.STRAP_BOTTOM, 3)
-    return width, module.PITCH, module.wordline_ohms()
-
-
 def macro():
     wordlines = names("wl", WORDS)
-    width, length, ohms = strap()
-    model = f"sky130_fd_pr__res_generic_m1 w={width:g}"
     lines = [
         "*" * 74,
         "* rowsieve_macro.sp  16-word by 16-bit SRAM macro level",
@@ -45,7 +31,7 @@ def macro():
         ".include rowsieve_control.sp",
         ".include rowsieve_delay_chain.sp",
         ".include rowsieve_row_decoder.sp",
-        ".include rowsieve_column.sp",
+        ".include rowsieve_bank.sp",
         ".include rowsieve_data_io.sp",
         "",
         ".subckt rowsieve_macro clk ten a0 a1 a2 a3 we",
@@ -61,23 +47,18 @@ def macro():
         "xdly   dly_in dly_out vdd vss rowsieve_delay_chain",
         f"xdec   la0 la1 la2 la3 wl_en {wordlines} vdd vss rowsieve_row_decoder",
         "",
-        "* columns, bit 15 farthest from the decoder; column k sits on wl<j>_<k>",
+        "* bank of 16 columns with its wordline straps, bit 15 farthest from the decoder",
+        f"xbank  {wordlines}",
+        "+      pch_b wen se",
+        f"+      {names('wd', BITS)}",
+        f"+      {names('wdb', BITS)}",
+        f"+      {names('outp', BITS)}",
+        f"+      {names('outn', BITS)}",
+        "+      vdd vss rowsieve_bank",
     ]
-    for bit in range(BITS):
-        lines.append(f"xcol{bit:<3d}" + " ".join(f"wl{j}_{bit}" for j in range(WORDS)))
-        lines.append(f"+      bl{bit} blb{bit} pch_b wen se wd{bit} wdb{bit} outp{bit} outn{bit} vdd vss rowsieve_column")
     lines += ["", "* data in and out"]
     for bit in range(BITS):
         lines.append(f"xio{bit:<4d}d{bit} td{bit} tsel tsel_b lt lt_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} vdd vss rowsieve_data_io")
-    lines += ["", f"* Wordline straps as drawn in layout/rowsieve_column.py, {width:g} um of metal 1",
-              f"* across each {length:g} um column ({ohms:.2f} Ohm typical at 27 C). The extraction is",
-              "* capacitance only, so the strap is placed here on the kit's metal-1 model,",
-              "* which follows the corner's sheet resistance and the temperature. The first",
-              "* piece runs half a column, from the decoder to the first column's centre."]
-    for j in range(WORDS):
-        lines.append(f"rwl{j}_0{'':<4s}wl{j:<6d}wl{j}_0{'':<4s}{model} l={length / 2:g}")
-        for bit in range(1, BITS):
-            lines.append(f"rwl{j}_{bit:<5d}wl{j}_{bit - 1:<4d}wl{j}_{bit:<4d}{model} l={length:g}")
     lines += ["", "* spine wire estimates on metal 2 (lt and lt_b are the clock spine)"]
     for net, femtofarads in SPINES.items():
         lines.append(f"cw_{net:<8s}{net:<8s}vss  {femtofarads:g}f")

@@ -222,8 +222,8 @@ def test_every_written_cell_starts_opposite_to_its_first_write():
 def test_initial_state_names_both_nodes_of_every_cell_and_the_output_latch():
     cells = {row: [row % 2] * 16 for row in range(16)}
     text = "\n".join(benches.initial_lines(cells, outputs=[1] * 16))
-    assert "v(xm.xcol15.x3_q)={vdd} v(xm.xcol15.x3_qb)=0" in text
-    assert "v(xm.xcol0.x4_q)=0 v(xm.xcol0.x4_qb)={vdd}" in text
+    assert "v(xm.xbank.xcol15_x3_q)={vdd} v(xm.xbank.xcol15_x3_qb)=0" in text
+    assert "v(xm.xbank.xcol0_x4_q)=0 v(xm.xbank.xcol0_x4_qb)={vdd}" in text
     assert "v(xm.xio9.data)={vdd} v(xm.xio9.data_b)=0" in text
     assert text.count("_qb)=") == 256
 
@@ -293,22 +293,20 @@ def read_stand_in(drops=None, q_delays=None, far=None, wl_off=1.0, wen_at=0.4, k
             if stuck_q != (number, bit):
                 q[bit] = step(q[bit], edge + q_delays.get((number, bit), 1.8), stored[bit] * VDD)
 
-    text = []
+    text = [".subckt bank vss"]
     for bit in range(16):
-        text.append(f".subckt column{bit} vss")
         for row in benches.READ_ROWS:
-            text.append(f"v{row} x{row}_q vss {body(state[(row, bit)])}")
-        text.append(f".ends column{bit}")
+            text.append(f"v{row}_{bit} xcol{bit}_x{row}_q vss {body(state[(row, bit)])}")
+            text.append(f"vwl{row}_{bit} wl{row}_{bit} vss {body(rows[(row, bit)])}")
+        text += [f"vbl{bit} bl{bit} vss {body(bl[bit])}", f"vblb{bit} blb{bit} vss {body(blb[bit])}"]
+    text.append(".ends bank")
     ports = ("clk ten a0 a1 a2 a3 we " + " ".join(f"d{i}" for i in range(16)) + " ta0 ta1 ta2 ta3 twe "
              + " ".join(f"td{i}" for i in range(16)) + " " + " ".join(f"q{i}" for i in range(16)) + " vdd vss")
-    text += [f".subckt rowsieve_macro {ports}", "rsupply vdd vss 10k",
+    text += [f".subckt rowsieve_macro {ports}", "rsupply vdd vss 10k", "xbank vss bank",
              f"vse se vss {body(se)}", f"vwlen wl_en vss {body(wl_en)}",
              f"vpch pch_b vss {body(pch)}", f"vwen wen vss {body(wen)}"]
     for bit in range(16):
-        text += [f"xcol{bit} vss column{bit}", f"vq{bit} q{bit} vss {body(q[bit])}",
-                 f"vbl{bit} bl{bit} vss {body(bl[bit])}", f"vblb{bit} blb{bit} vss {body(blb[bit])}"]
-        for row in benches.READ_ROWS:
-            text.append(f"vwl{row}_{bit} wl{row}_{bit} vss {body(rows[(row, bit)])}")
+        text.append(f"vq{bit} q{bit} vss {body(q[bit])}")
     text.append(".ends rowsieve_macro")
     return "\n".join(text)
 
@@ -386,3 +384,98 @@ def test_read_with_no_output_edge_fails(tmp_path):
 def test_write_that_flips_nothing_fails(tmp_path):
     with pytest.raises(RuntimeError, match="access_ns"):
         run_read(tmp_path, unflipped=(8, 5))
+
+
+# ------------------------------------------------------------------------
+# bank: split with the neighbours alike and alternating
+# ------------------------------------------------------------------------
+
+def test_bank_reads_keep_each_inner_column_on_its_bit():
+    reads = [word for write, word in benches.bank_cycles() if not write]
+    assert reads[0] == [1] * 16 and reads[2] == [0] * 16
+    for bit, (alike, alternating) in benches.bank_reads().items():
+        assert reads[alike - 1][bit] == reads[alternating - 1][bit]
+        neighbours = reads[alternating - 1][bit - 1], reads[alternating - 1][bit + 1]
+        assert neighbours == (1 - reads[alternating - 1][bit],) * 2
+    assert sorted(benches.bank_reads()) == list(range(1, 15))
+
+
+def bank_stand_in(splits=None, wrong_line=None):
+    """An ideal rowsieve_bank for the bank deck: in each read the low bitline
+    of every column falls by splits[(read, bit)] volts (0.4 V elsewhere)
+    before se, and wrong_line lets the other line fall instead."""
+    splits = splits or {}
+    reads = [word for write, word in benches.bank_cycles() if not write]
+    starts = [benches.edge_time(index) for index, (write, _) in enumerate(benches.bank_cycles()) if not write]
+    body = lambda points: "pwl(" + " ".join(f"{t:.4f}n {v:g}" for t, v in points) + ")"
+    ports = " ".join(f"wl{row}" for row in range(16)) + " pch_b wen se " + " ".join(
+        f"{name}{bit}" for name in ("wd", "wdb", "outp", "outn") for bit in range(16)) + " vdd vss"
+    text = [f".subckt rowsieve_bank {ports}"]
+    for bit in range(16):
+        bl, blb = [(0.0, VDD)], [(0.0, VDD)]
+        for number, (start, word) in enumerate(zip(starts, reads), start=1):
+            low, high = (blb, bl) if word[bit] else (bl, blb)
+            if wrong_line == (number, bit):
+                low, high = high, low
+            drop = splits.get((number, bit), 0.4)
+            low += [(start + 0.3, VDD), (start + 0.4, VDD - drop), (start + 9.0, VDD - drop), (start + 9.5, VDD)]
+            high += [(start + 0.3, VDD), (start + 9.5, VDD)]
+        text += [f"vbl{bit} bl{bit} vss {body(bl)}", f"vblb{bit} blb{bit} vss {body(blb)}"]
+    text += [".ends rowsieve_bank",
+             ".subckt rowsieve_data_io d td tsel tsel_b lt lt_b outp outn wd wdb q vdd vss", "rq q vss 1k",
+             ".ends rowsieve_data_io"]
+    return "\n".join(text)
+
+
+def run_bank(tmp_path, reads_with_se=3, **stand_in):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = benches.bank().split("\n")
+    kept = [line for line in deck if not line.startswith((".include", "xq", ".ic", "+ v("))]
+    if reads_with_se < 3:
+        # se stops after the given number of reads
+        end = benches.edge_time(2 * reads_with_se) - 1.0
+        kept = [line.replace("vse", "vsefull", 1) if line.startswith("vse ") else line for line in kept]
+        kept.append(f"vcut se_s se_cut pwl(0 0 {end:g}n 0 {end + 0.1:g}n 10)")
+        kept = [line.replace("rse     se_s se 1k", "rse     se_cut se 1k") for line in kept]
+    kept.insert(1, f".param vdd={VDD}")
+    kept.insert(2, bank_stand_in(**stand_in))
+    path = tmp_path / "bank.sp"
+    path.write_text("\n".join(kept))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
+    figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
+    for name in ("coupling_ratio", "split_alike_mv", "split_alternating_mv"):
+        if name not in figures:
+            raise RuntimeError(f"no {name} in ngspice output:\n" + result.stdout[-2000:])
+    return {name: float(value) for name, value in figures.items()}
+
+
+def test_bank_ratio_of_a_known_pair(tmp_path):
+    figures = run_bank(tmp_path, splits={(1, 9): 0.2})
+    assert figures["coupling_ratio"] == pytest.approx(0.5, abs=0.01)
+    assert figures["split_alike_mv"] == pytest.approx(200, abs=2)
+    assert figures["split_alternating_mv"] == pytest.approx(400, abs=2)
+
+
+def test_bank_ratio_takes_the_worse_pattern_in_either_order(tmp_path):
+    figures = run_bank(tmp_path, splits={(2, 9): 0.1, (3, 4): 0.3})
+    assert figures["coupling_ratio"] == pytest.approx(0.25, abs=0.01)
+    assert figures["split_alternating_mv"] == pytest.approx(100, abs=2)
+    figures = run_bank(tmp_path, splits={(2, 4): 0.3, (1, 9): 0.1})
+    assert figures["coupling_ratio"] == pytest.approx(0.25, abs=0.01)
+    assert figures["split_alike_mv"] == pytest.approx(100, abs=2)
+
+
+def test_bank_edge_columns_are_not_judged(tmp_path):
+    figures = run_bank(tmp_path, splits={(1, 15): 0.05, (2, 0): 0.05})
+    assert figures["coupling_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_bank_wrong_way_split_gives_a_negative_ratio(tmp_path):
+    figures = run_bank(tmp_path, wrong_line=(2, 6))
+    assert figures["coupling_ratio"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_bank_read_without_se_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="coupling_ratio"):
+        run_bank(tmp_path, reads_with_se=2)

@@ -385,7 +385,7 @@ rclk   clk_s  clk 1k
 * long and the split 30% high. KLU takes each step about three times
 * faster than the sparse solver on this size of netlist.
 .options klu
-.save v(vdd) v(clk) v(q15) v(xm.dly_in) v(xm.dly_out) v(xm.se) v(xm.wl15_15) v(xm.bl15) v(xm.blb15) v(xm.outn15)
+.save v(vdd) v(clk) v(q15) v(xm.dly_in) v(xm.dly_out) v(xm.se) v(xm.xbank.wl15_15) v(xm.xbank.bl15) v(xm.xbank.blb15) v(xm.outn15)
 .tran 0.1n {n(read_edge + 4e-9)} {n(read_edge - 1e-9)} 20p
 
 .control
@@ -395,11 +395,11 @@ meas tran m_access trig v(clk) val=$&half rise=1 targ v(q15) val=$&half rise=1
 meas tran m_clock trig v(clk) val=$&half rise=1 targ v(xm.dly_in) val=$&half rise=1
 meas tran m_chain trig v(xm.dly_in) val=$&half rise=1 targ v(xm.dly_out) val=$&half rise=1
 meas tran m_se trig v(xm.dly_out) val=$&half rise=1 targ v(xm.se) val=$&half rise=1
-meas tran m_wordline trig v(xm.dly_in) val=$&half rise=1 targ v(xm.wl15_15) val=$&half rise=1
+meas tran m_wordline trig v(xm.dly_in) val=$&half rise=1 targ v(xm.xbank.wl15_15) val=$&half rise=1
 meas tran m_sense trig v(xm.se) val=$&half rise=1 targ v(xm.outn15) val=$&half fall=1
 meas tran m_output trig v(xm.outn15) val=$&half fall=1 targ v(q15) val=$&half rise=1
-meas tran m_bl find v(xm.bl15) when v(xm.se)=$&half rise=1
-meas tran m_blb find v(xm.blb15) when v(xm.se)=$&half rise=1
+meas tran m_bl find v(xm.xbank.bl15) when v(xm.se)=$&half rise=1
+meas tran m_blb find v(xm.xbank.blb15) when v(xm.se)=$&half rise=1
 let access_s = m_access
 let clock_s = m_clock
 let chain_s = m_chain

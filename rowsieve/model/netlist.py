@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 MACRO = ROOT / "circuits" / "rowsieve_macro.sp"
+BANK = ROOT / "circuits" / "rowsieve_bank.sp"
 SIZES = ROOT / "circuits" / "rowsieve_sizes.sp"
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -155,10 +156,10 @@ def macro_text():
 
 
 def wordline_ladder(row):
-    """The strap resistor lines of one row, as placed in the macro."""
-    lines = [line for line in joined(MACRO.read_text()) if re.match(rf"rwl{row}_\d+\s", line)]
+    """The strap resistor lines of one row, as the bank draws them."""
+    lines = [line for line in joined(BANK.read_text()) if re.match(rf"rwl{row}_\d+\s", line)]
     if not lines:
-        raise RuntimeError(f"the macro has no wordline straps on row {row}")
+        raise RuntimeError(f"the bank has no wordline straps on row {row}")
     return lines
 
 
