@@ -30,4 +30,16 @@ xrp2   outp se   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.1
 xrp3   n1   se   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inner nodes too, so no charge is left from the last read
 xrp4   n2   se   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Dummy gates at the outer edges of the input pair, the NMOS latch and the
+* resets share n1 or n2 with the device beside them, so each is a device of
+* its own, held off. Its drain is that neighbour's diffusion, whose area the
+* neighbour already carries. The PMOS latch's dummies have every terminal on
+* vdd and are left out, as LVS drops them.
+xdin1  n1   vss  vss  vss  sky130_fd_pr__nfet_01v8  w={sa_in_w} l={sa_in_l} ad=0 as={0.29*sa_in_w} pd=0 ps={2*sa_in_w+0.58}
+xdin2  n2   vss  vss  vss  sky130_fd_pr__nfet_01v8  w={sa_in_w} l={sa_in_l} ad=0 as={0.29*sa_in_w} pd=0 ps={2*sa_in_w+0.58}
+xdln1  n1   vss  vss  vss  sky130_fd_pr__nfet_01v8  w={sa_latch_w} l={sa_latch_l} ad=0 as={0.29*sa_latch_w} pd=0 ps={2*sa_latch_w+0.58}
+xdln2  n2   vss  vss  vss  sky130_fd_pr__nfet_01v8  w={sa_latch_w} l={sa_latch_l} ad=0 as={0.29*sa_latch_w} pd=0 ps={2*sa_latch_w+0.58}
+xdrp1  n1   vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0 as=0.12 pd=0 ps=1.42
+xdrp2  n2   vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0 as=0.12 pd=0 ps=1.42
+
 .ends rowsieve_sense_amp

@@ -41,7 +41,7 @@ MET2_LABEL = (69, 5)
 # ------------------------------------------------------------------------
 # column interface (um)
 # ------------------------------------------------------------------------
-TRUNKS       = {"bl": 0.55, "vss": 1.75, "vdd": 2.85, "blb": 4.05}
+TRUNKS       = {"bl": 0.55, "vdd": 1.75, "vss": 2.30, "vdd_right": 2.85, "blb": 4.05}
 WRITE_DATA   = {"wdb": 1.15, "wd": 3.45}
 TRUNK_WIDTH  = 0.30
 DATA_WIDTH   = 0.26
@@ -49,6 +49,11 @@ STRAP_BOTTOM = 0.27
 STRAP_TOP    = 0.55
 RAIL_HALF    = 0.13
 WELL_EDGE    = 1.355
+WORDLINE_END = 0.105
+
+# vdd runs as two trunks mirrored about the centre line and vss on the centre
+# line, so bl and blb see the same capacitance to each rail
+VDD_TRUNKS = ("vdd", "vdd_right")
 
 # Via 1 sits on the cell edge, so a trunk runs 0.16 past it (m2.5 wants 0.085
 # beyond the via where the 0.30 trunk leaves only 0.075 at its sides).
@@ -274,6 +279,24 @@ def trunk(shapes, x, y_top, y_bottom, width=TRUNK_WIDTH):
     shapes.add(MET2, x - width / 2, y_bottom, x + width / 2, y_top)
 
 
+def net_of(key):
+    return "vdd" if key in VDD_TRUNKS else key
+
+
+def rail_keys(net):
+    return [key for key in TRUNKS if net_of(key) == net]
+
+
+def rail_vias(shapes, net, y):
+    for key in rail_keys(net):
+        via(shapes, TRUNKS[key], y)
+
+
+def rail_trunks(shapes, net, y_top, y_bottom):
+    for key in rail_keys(net):
+        trunk(shapes, TRUNKS[key], y_top, y_bottom)
+
+
 def tap_row(shapes, y_top, x0=0.40, x1=4.20):
     """Tap strip with li, mcon and a metal-1 rail; returns the rail's centre."""
     y_bottom = y_top - TAP_HEIGHT
@@ -358,7 +381,9 @@ def bitcell_shapes(sizes, alone=False):
     shapes.add(NWELL, WELL_EDGE, 0, flip(WELL_EDGE), 2 * top - p_tap + 0.18)
 
     # poly: wordline, inverter gates, contact pads
-    shapes.add(POLY, 0, wordline, PITCH, wordline + pg_l)
+    # The wordline poly stops short of both edges, so abutted columns keep
+    # their wordlines apart in poly and meet only through the metal-1 strap.
+    shapes.add(POLY, WORDLINE_END, wordline, PITCH - WORDLINE_END, wordline + pg_l)
     shapes.add(POLY, CENTRE - half - 0.08, wordline, CENTRE + half + 0.08, 0.41)
     shapes.pair(POLY, pd_outer - 0.13, gate, gate_contact - 0.08, gate + pd_l)
     shapes.pair(POLY, gate_contact - 0.08, gate, pu_right + 0.13, gate + pu_l)
@@ -394,18 +419,18 @@ def bitcell_shapes(sizes, alone=False):
     shapes.add(MCON, pu_x - half, cross_contact, pu_x + half, cross_contact + contact)
     right_gate = PITCH - gate_contact - contact
     shapes.add(MCON, right_gate, cross_contact, right_gate + contact, cross_contact + contact)
-    shapes.add(MCON, PITCH - pu_x - half, p_source, PITCH - pu_x + half, p_source + contact)
+    shapes.pair(MCON, pu_x - half, p_source, pu_x + half, p_source + contact)
 
     # metal 1: wordline strap, supply rail, bitline and vdd pads, jumper
     shapes.add(MET1, 0, STRAP_BOTTOM, PITCH, STRAP_TOP)
     shapes.add(MET1, 0, top - RAIL_HALF, PITCH, top + RAIL_HALF)
     shapes.pair(MET1, bitline_x - 0.165, -0.13, bitline_x + 0.165, 0.13)
     vdd_x = TRUNKS["vdd"]
-    shapes.add(MET1, vdd_x - 0.16, vdd_via - 0.13, vdd_x + 0.16, vdd_via + 0.13)
+    shapes.pair(MET1, vdd_x - 0.16, vdd_via - 0.13, vdd_x + 0.16, vdd_via + 0.13)
     shapes.add(MET1, pu_x - half - 0.06, cross_contact - 0.03, right_gate + contact + 0.06, cross_contact + contact + 0.03)
 
     # via 1 and trunk segments
-    for name, y in [("bl", 0), ("blb", 0), ("vss", top), ("vdd", vdd_via)]:
+    for name, y in [("bl", 0), ("blb", 0), ("vss", top), ("vdd", vdd_via), ("vdd_right", vdd_via)]:
         x = TRUNKS[name]
         shapes.add(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     for x in TRUNKS.values():
@@ -469,10 +494,10 @@ def add_precharge(shapes, t):
 
     # n-tap and vdd rail
     rail = tap_row(shapes, t - 1.99)
-    via(shapes, TRUNKS["vdd"], rail)
+    rail_vias(shapes, "vdd", rail)
 
     for net in ("bl", "blb", "vdd"):
-        trunk(shapes, TRUNKS[net], t, t - height)
+        rail_trunks(shapes, net, t, t - height)
     return t - height
 
 
@@ -520,10 +545,10 @@ def add_write_driver(shapes, t):
 
     # p-tap and vss rail
     rail = tap_row(shapes, tap_top)
-    via(shapes, TRUNKS["vss"], rail)
+    rail_vias(shapes, "vss", rail)
 
     for net in ("bl", "blb", "vss"):
-        trunk(shapes, TRUNKS[net], t, bottom)
+        rail_trunks(shapes, net, t, bottom)
     return bottom
 
 
@@ -534,12 +559,25 @@ def sense_amp_frame(sizes):
     """Column positions shared by the amplifier's rows, left half."""
     in_l, latch_l = sizes["sa_in_l"], sizes["sa_latch_l"]
     outer = snap(min(2.00 - 2 * SD - latch_l, 2.10 - 2 * SD - in_l))
+    reset = outer - 2 * SD - RESET_L - 0.03
     return {
-        "outer": outer,                            # n1, and vdd in the PMOS rows
-        "inner": outer + 2 * SD + latch_l,         # outn
-        "tail":  outer + 2 * SD + in_l,            # input pair's shared source
-        "reset": outer - 2 * SD - RESET_L - 0.03,  # n1 at the reset row
+        "outer":       outer,                       # n1, and vdd in the PMOS rows
+        "inner":       outer + 2 * SD + latch_l,    # outn
+        "tail":        outer + 2 * SD + in_l,       # input pair's shared source
+        "reset":       reset,                       # n1 at the reset row
+        "in_dummy":    outer - 2 * SD - in_l,       # outer diffusion of each dummy
+        "latch_dummy": outer - 2 * SD - latch_l,
+        "reset_dummy": reset - 2 * SD - RESET_L,
+        "n1_route":    0.75,                        # n1 on metal 1, latch to reset
     }
+
+
+def sd_row(shapes, y, x_low, x_high):
+    """Contacts a source or drain across a device drawn with its gate along x."""
+    centres = cut_positions(x_low + DIFF_END, x_high - DIFF_END, CUT, CUT_SPACE)
+    for x in centres:
+        cut(shapes, LICON, x, y)
+    shapes.add(LI, centres[0] - CUT / 2 - 0.08, y - CUT / 2, centres[-1] + CUT / 2 + 0.08, y + CUT / 2)
 
 
 def add_sense_amp(shapes, t, sizes):
@@ -549,20 +587,25 @@ def add_sense_amp(shapes, t, sizes):
     latch_w, latch_l = sizes["sa_latch_w"], sizes["sa_latch_l"]
     frame = sense_amp_frame(sizes)
     outer, inner, tail_x, reset_x = frame["outer"], frame["inner"], frame["tail"], frame["reset"]
+    route_x = frame["n1_route"]
     bl_x = TRUNKS["bl"]
 
     # rows, from the top
     tap_top = t - 0.25
-    se_y = t - 0.985
-    tail_top = t - 1.27
-    tail_bottom = tail_top - tail_w
-    in_top = tail_bottom - 0.50
+    tail_top = t - 0.95
+    source_y = tail_top - DIFF_END - CUT / 2
+    tail_gate = source_y - SD - tail_l
+    se_y = tail_gate + tail_l / 2
+    drain_y = tail_gate - SD
+    tail_bottom = drain_y - CUT / 2 - DIFF_END
+    in_pad_y = tail_bottom - 0.30
+    in_top = in_pad_y - 0.28
     in_bottom = in_top - in_w
     nl_top = in_bottom - 0.50
     nl_bottom = nl_top - latch_w
-    pl_top = nl_bottom - 0.70
+    pl_top = nl_bottom - 0.95
     pl_bottom = pl_top - latch_w
-    reset_top = pl_bottom - 0.50
+    reset_top = pl_bottom - 0.70
     reset_bottom = reset_top - RESET_W
     bar_top = reset_bottom - 0.13
     se_pad_y = reset_bottom - 0.325
@@ -575,61 +618,99 @@ def add_sense_amp(shapes, t, sizes):
     implant_bands(shapes, t, [(t - 0.785, PSDM), (well_top, NSDM),
                               (ntap_top + 0.125, PSDM), (bottom, NSDM)])
 
-    # p-tap, vss rail and se line
+    # p-tap, vss rail, which ends the vss trunk
     rail = tap_row(shapes, tap_top)
-    via(shapes, TRUNKS["vss"], rail)
+    rail_vias(shapes, "vss", rail)
+    rail_trunks(shapes, "vss", t, rail - 0.16)
+
+    # Tail on the centre line, gate along x: vss above, the tail node below,
+    # so the drain meets the input pair's shared source on the centre line.
+    tail_left = CENTRE - tail_w / 2
+    shapes.add(DIFF, tail_left, tail_bottom, flip(tail_left), tail_top)
+    pad_x = tail_left - 0.19 - CUT / 2
+    shapes.add(POLY, pad_x, tail_gate, flip(pad_x), tail_gate + tail_l)
+    sd_row(shapes, source_y, tail_left, flip(tail_left))
+    sd_row(shapes, drain_y, tail_left, flip(tail_left))
+    shapes.add(LI, CENTRE - CUT / 2, source_y, CENTRE + CUT / 2, rail)
+
+    # se line, contacted at both ends of the tail gate
     shapes.add(MET1, 0, se_y - 0.115, PITCH, se_y + 0.115)
+    for fx in (same, flip):
+        poly_contact(shapes, fx(pad_x), se_y, along_x=False)
+        cut(shapes, MCON, fx(pad_x), se_y)
     via(shapes, CENTRE, se_y)
     shapes.text("se", MET1_LABEL, 0.2, se_y)
 
-    # tail, alone on the centre line: vss on the left, the tail node on the right
-    tail_gate = CENTRE - tail_l / 2
-    source_x = tail_gate - SD
-    drain_x = tail_gate + tail_l + SD
-    shapes.add(DIFF, source_x - SD, tail_bottom, drain_x + SD, tail_top)
-    shapes.add(POLY, tail_gate, tail_bottom - 0.13, tail_gate + tail_l, se_y + 0.135)
-    low, _ = sd_column(shapes, source_x, tail_bottom, tail_top)
-    shapes.add(LI, source_x - CUT / 2, low, source_x + CUT / 2, rail)
-    drain_low, _ = sd_column(shapes, drain_x, tail_bottom, tail_top)
-    poly_contact(shapes, drain_x, se_y)
-    shapes.add(POLY, tail_gate, se_y - 0.135, drain_x, se_y + 0.135)
-    cut(shapes, MCON, drain_x, se_y)
-
     # input pair, one diffusion with the tail node shared on the centre line
+    # and a dummy gate at each outer edge
     in_gate = outer + SD
-    shapes.add(DIFF, outer - SD, in_bottom, flip(outer) + SD, in_top)
+    in_dummy = frame["in_dummy"]
+    dummy_gate = outer - SD - in_l
+    shapes.add(DIFF, in_dummy - SD, in_bottom, flip(in_dummy) + SD, in_top)
     for fx in (same, flip):
-        shapes.side(POLY, fx, in_gate, in_bottom - 0.13, in_gate + in_l, in_top + 0.19)
+        shapes.side(POLY, fx, in_gate, in_bottom - 0.13, in_gate + in_l, in_pad_y)
+        shapes.side(POLY, fx, dummy_gate, in_bottom - 0.13, dummy_gate + in_l, in_pad_y)
+        sd_column(shapes, fx(in_dummy), in_bottom, in_top)
         sd_column(shapes, fx(outer), in_bottom, in_top)
         tail_low, tail_high = sd_column(shapes, fx(tail_x), in_bottom, in_top)
     shapes.add(LI, tail_x - CUT / 2, tail_low, flip(tail_x) + CUT / 2, tail_high)
-    shapes.add(LI, drain_x - CUT / 2, tail_high - 0.1, drain_x + CUT / 2, drain_low + 0.1)
+    shapes.add(LI, CENTRE - CUT / 2, tail_high - 0.1, CENTRE + CUT / 2, drain_y)
 
-    # gates to the bitline trunks, which end here
-    in_pad_y = in_top + 0.275
-    in_pad_x = outer + 0.07
+    # gates to the bitline trunks on metal 1, which end here; dummy gates
+    # and their outer diffusion to the vss rail on li
     for fx in (same, flip):
+        in_pad_x = in_gate + in_l / 2
+        dummy_pad_x = dummy_gate + in_l / 2
         poly_contact(shapes, fx(in_pad_x), in_pad_y, along_x=False)
-        shapes.side(POLY, fx, in_pad_x, in_pad_y - 0.135, in_gate + in_l, in_pad_y + 0.135)
-        shapes.side(LI, fx, bl_x - CUT / 2, in_pad_y - CUT / 2, in_pad_x, in_pad_y + CUT / 2)
-        stack(shapes, fx(bl_x), in_pad_y)
+        poly_contact(shapes, fx(dummy_pad_x), in_pad_y, along_x=False)
+        shapes.side(NPC, fx, dummy_pad_x - CUT / 2 - 0.1, in_pad_y - CUT / 2 - 0.1,
+                    in_pad_x + CUT / 2 + 0.1, in_pad_y + CUT / 2 + 0.1)
+        cut(shapes, MCON, fx(in_pad_x), in_pad_y)
+        shapes.side(MET1, fx, bl_x - 0.16, in_pad_y - 0.13, in_pad_x + CUT / 2 + 0.06, in_pad_y + 0.13)
+        via(shapes, fx(bl_x), in_pad_y)
         trunk(shapes, fx(bl_x), t, in_pad_y - 0.16)
+        shapes.side(LI, fx, in_dummy - CUT / 2, in_pad_y - CUT / 2 - 0.09, dummy_pad_x + CUT / 2, in_pad_y + CUT / 2 + 0.09)
+        shapes.side(LI, fx, in_dummy - CUT / 2, in_top - 0.3, in_dummy + CUT / 2, rail)
 
-    # cross-coupled pair, NMOS over PMOS, one gate poly for both
+    # cross-coupled pair, NMOS over PMOS, one gate poly for both, a dummy at
+    # each outer edge
     latch_gate = outer + SD
+    latch_dummy = frame["latch_dummy"]
+    latch_dummy_gate = outer - SD - latch_l
     for fx in (same, flip):
         for top, bottom_y in ((nl_top, nl_bottom), (pl_top, pl_bottom)):
-            shapes.side(DIFF, fx, outer - SD, bottom_y, inner + SD, top)
-            sd_column(shapes, fx(outer), bottom_y, top)
-            sd_column(shapes, fx(inner), bottom_y, top)
+            shapes.side(DIFF, fx, latch_dummy - SD, bottom_y, inner + SD, top)
+            for x in (latch_dummy, outer, inner):
+                sd_column(shapes, fx(x), bottom_y, top)
         shapes.side(POLY, fx, latch_gate, pl_bottom - 0.13, latch_gate + latch_l, nl_top + 0.13)
 
-    # n1 and n2: input drain down to the latch source, then out to the reset
+    # NMOS dummies share the input dummy's poly and vss
+    jog_bottom = reset_top + 0.34
+    jog_top = jog_bottom + 0.15
+    for fx in (same, flip):
+        shapes.side(POLY, fx, latch_dummy_gate, nl_bottom - 0.13, outer - SD, in_bottom)
+        shapes.side(LI, fx, in_dummy - CUT / 2, nl_top - 0.2, latch_dummy + CUT / 2, in_bottom + 0.2)
+
+    # PMOS dummies: all terminals on vdd, the gate through the reset dummy's
+    tie_y = (pl_top + pl_bottom) / 2
+    for fx in (same, flip):
+        shapes.side(POLY, fx, latch_dummy_gate, jog_bottom, outer - SD, pl_top + 0.13)
+        for x in (latch_dummy, outer):
+            cut(shapes, MCON, fx(x), tie_y)
+        shapes.side(MET1, fx, latch_dummy - 0.115, tie_y - 0.145, outer + 0.115, tie_y + 0.145)
+
+    # n1 and n2: input drain down to the latch source on li, then on metal 1
+    # outside the dummies to the reset
+    link_y = (in_bottom + nl_top) / 2
+    land_y = reset_top + 0.35
     for fx in (same, flip):
         shapes.side(LI, fx, outer - CUT / 2, in_bottom + 0.3, outer + CUT / 2, nl_top - 0.3)
-        jog = nl_bottom + 0.35
-        shapes.side(LI, fx, reset_x - CUT / 2, jog - 0.10, outer, jog + 0.10)
-        shapes.side(LI, fx, reset_x - CUT / 2, reset_bottom + 0.045, reset_x + CUT / 2, jog + 0.10)
+        cut(shapes, MCON, fx(outer), link_y)
+        shapes.side(MET1, fx, route_x - 0.115, link_y - 0.145, outer + 0.115, link_y + 0.145)
+        shapes.side(MET1, fx, route_x - 0.115, land_y - 0.145, route_x + 0.115, link_y + 0.145)
+        cut(shapes, MCON, fx(route_x), land_y)
+        shapes.side(LI, fx, route_x - CUT / 2, land_y - CUT / 2, reset_x + CUT / 2, land_y + CUT / 2)
+        shapes.side(LI, fx, reset_x - CUT / 2, reset_bottom + 0.1, reset_x + CUT / 2, land_y)
 
     # outn and outp run down the inner columns to the resets
     for fx in (same, flip):
@@ -638,7 +719,7 @@ def add_sense_amp(shapes, t, sizes):
     # Cross-over between the latch rows. The two wires are the same shape,
     # one turned up and one turned down, because exact mirror images would
     # have to meet on the centre line.
-    gap_y = pl_top + 0.345
+    gap_y = pl_top + 0.475
     shift = 0.22
     for fx, turn in ((same, 1), (flip, -1)):
         reach = (0.10, 0.08) if fx is same else (0.08, 0.10)
@@ -652,8 +733,32 @@ def add_sense_amp(shapes, t, sizes):
                     flip(inner) + 0.115, wire_y + 0.145)
         cut(shapes, MCON, fx(flip(inner)), wire_y)
 
+    # resets: n1 and outn to vdd on each side, gates on one se poly bar,
+    # and a dummy outside n1 whose gate ties to vdd below the row
+    reset_gate = outer - SD - RESET_L
+    reset_dummy = frame["reset_dummy"]
+    reset_dummy_gate = reset_x - SD - RESET_L
+    for fx in (same, flip):
+        shapes.side(DIFF, fx, reset_dummy - SD - 0.005, reset_bottom, inner + SD + 0.005, reset_top)
+        for x in (reset_dummy, reset_x, outer, inner):
+            sd_column(shapes, fx(x), reset_bottom, reset_top)
+        for gate in (reset_gate, latch_gate):
+            shapes.side(POLY, fx, gate, bar_top, gate + RESET_L, reset_top + 0.13)
+        shapes.side(LI, fx, outer - CUT / 2, ntap_top - 0.205, outer + CUT / 2, pl_bottom + 0.3)
+
+        shapes.side(POLY, fx, reset_dummy_gate, se_pad_y, reset_dummy_gate + RESET_L, jog_top)
+        shapes.side(POLY, fx, reset_dummy_gate, jog_bottom, outer - SD, jog_top)
+        pad_x = reset_dummy_gate + RESET_L / 2
+        poly_contact(shapes, fx(pad_x), se_pad_y, along_x=False)
+        shapes.side(LI, fx, reset_dummy - CUT / 2, se_pad_y - CUT / 2 - 0.09, pad_x + CUT / 2, se_pad_y + CUT / 2 + 0.09)
+        shapes.side(LI, fx, reset_dummy - CUT / 2, ntap_top - 0.205, reset_dummy + CUT / 2, reset_top - 0.1)
+    shapes.add(POLY, reset_gate, bar_top - 0.15, flip(reset_gate), bar_top)
+    poly_contact(shapes, CENTRE, se_pad_y)
+    stack(shapes, CENTRE, se_pad_y)
+    trunk(shapes, CENTRE, se_y + 0.16, se_pad_y - 0.16, width=DATA_WIDTH)
+
     # outputs leave on metal 2 under the bitline trunks
-    out_y = (pl_top + pl_bottom) / 2
+    out_y = (reset_top + reset_bottom) / 2
     for fx, net in ((same, "outn"), (flip, "outp")):
         cut(shapes, MCON, fx(inner), out_y)
         shapes.side(MET1, fx, bl_x - 0.16, out_y - 0.13, inner + CUT / 2 + 0.06, out_y + 0.13)
@@ -661,26 +766,10 @@ def add_sense_amp(shapes, t, sizes):
         trunk(shapes, fx(bl_x), out_y + 0.16, bottom)
         shapes.text(net, MET2_LABEL, fx(bl_x), bottom + 0.2)
 
-    # resets: n1 and outn to vdd on each side, gates on one se poly bar
-    reset_gate = outer - SD - RESET_L
-    for fx in (same, flip):
-        shapes.side(DIFF, fx, reset_x - SD - 0.005, reset_bottom, inner + SD + 0.005, reset_top)
-        for x in (reset_x, outer, inner):
-            sd_column(shapes, fx(x), reset_bottom, reset_top)
-        for gate in (reset_gate, latch_gate):
-            shapes.side(POLY, fx, gate, bar_top, gate + RESET_L, reset_top + 0.13)
-        shapes.side(LI, fx, outer - CUT / 2, ntap_top - 0.205, outer + CUT / 2, pl_bottom + 0.3)
-    shapes.add(POLY, reset_gate, bar_top - 0.15, flip(reset_gate), bar_top)
-    poly_contact(shapes, CENTRE, se_pad_y)
-    stack(shapes, CENTRE, se_pad_y)
-    trunk(shapes, CENTRE, se_y + 0.16, se_pad_y - 0.16, width=DATA_WIDTH)
-
     # n-tap and vdd rail
     rail = tap_row(shapes, ntap_top)
-    via(shapes, TRUNKS["vdd"], rail)
-
-    for net in ("vss", "vdd"):
-        trunk(shapes, TRUNKS[net], t, bottom)
+    rail_vias(shapes, "vdd", rail)
+    rail_trunks(shapes, "vdd", t, bottom)
     return bottom
 
 
@@ -700,7 +789,7 @@ def draw_bitcell(sizes):
     shapes = bitcell_shapes(sizes, alone=True)
     shapes.text("wl", MET1_LABEL, CENTRE, strap_centre(0))
     for name, x in TRUNKS.items():
-        shapes.text(name, MET2_LABEL, x, HEIGHT / 2)
+        shapes.text(net_of(name), MET2_LABEL, x, HEIGHT / 2)
     cell = fill(gdstk.Cell("rowsieve_bitcell"), shapes)
     return cell, [cell]
 
@@ -722,7 +811,7 @@ def draw_array(sizes, name="rowsieve_array"):
     shapes = Shapes()
     for net, x in TRUNKS.items():
         trunk(shapes, x, WORDS * HEIGHT + TRUNK_OVERHANG, -TRUNK_OVERHANG)
-        shapes.text(net, MET2_LABEL, x, WORDS * HEIGHT / 2)
+        shapes.text(net_of(net), MET2_LABEL, x, WORDS * HEIGHT / 2)
     for word in range(WORDS):
         shapes.text(f"wl{word}", MET1_LABEL, CENTRE, strap_centre(word))
     fill(top, shapes)
@@ -738,8 +827,8 @@ def draw_periphery(cell, sizes):
     tops["bottom"] = add_sense_amp(shapes, tops["sense_amp"], sizes)
 
     # trunks through the blocks that do not use them
-    trunk(shapes, TRUNKS["vss"], tops["precharge"], tops["write_driver"])
-    trunk(shapes, TRUNKS["vdd"], tops["write_driver"], tops["sense_amp"])
+    rail_trunks(shapes, "vss", tops["precharge"], tops["write_driver"])
+    rail_trunks(shapes, "vdd", tops["write_driver"], tops["sense_amp"])
     for net, x in WRITE_DATA.items():
         trunk(shapes, x, tops["sense_amp"], tops["bottom"], width=DATA_WIDTH)
         shapes.text(net, MET2_LABEL, x, tops["bottom"] + 0.2)
