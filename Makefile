@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # so at most 7 run at once to stay within 24 GB.
 JOBS    ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
 
-.PHONY: all layout layout_png pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap pattern_tolerance
+.PHONY: all layout layout_png pair_imbalance pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap pattern_tolerance
 
 # drawn column, then the pattern at the typical corner
 all: layout pattern
@@ -52,6 +52,11 @@ layout:
 # picture of the drawn column, committed as doc/column_layout.png
 layout_png:
 	$(PYTHON) layout/rowsieve_column.py --png
+
+# wire capacitance of each matched pair, from the column's extraction
+pair_imbalance: layout
+	$(SIGNOFF) extract signoff/rowsieve_column.toml rowsieve_column
+	$(PYTHON) layout/pair_imbalance.py
 
 # column characterisation at the typical corner
 column: layout
