@@ -52,7 +52,7 @@ WELL_EDGE    = 1.355
 WORDLINE_END = 0.105
 
 # vdd runs as two trunks mirrored about the centre line and vss on the centre
-# line, so bl and blb see the same capacitance to each rail
+# line, so that bl and blb see the same capacitance to each rail.
 VDD_TRUNKS = ("vdd", "vdd_right")
 
 # Via 1 sits on the cell edge, so a trunk runs 0.16 past it (m2.5 wants 0.085
@@ -618,13 +618,14 @@ def add_sense_amp(shapes, t, sizes):
     implant_bands(shapes, t, [(t - 0.785, PSDM), (well_top, NSDM),
                               (ntap_top + 0.125, PSDM), (bottom, NSDM)])
 
-    # p-tap, vss rail, which ends the vss trunk
+    # p-tap and vss rail, end of the vss trunk
     rail = tap_row(shapes, tap_top)
     rail_vias(shapes, "vss", rail)
     rail_trunks(shapes, "vss", t, rail - 0.16)
 
-    # Tail on the centre line, gate along x: vss above, the tail node below,
-    # so the drain meets the input pair's shared source on the centre line.
+    # The tail is drawn with its gate along x, vss above and the tail node
+    # below, so that its drain meets the input pair's shared source on the
+    # centre line.
     tail_left = CENTRE - tail_w / 2
     shapes.add(DIFF, tail_left, tail_bottom, flip(tail_left), tail_top)
     pad_x = tail_left - 0.19 - CUT / 2
@@ -656,8 +657,7 @@ def add_sense_amp(shapes, t, sizes):
     shapes.add(LI, tail_x - CUT / 2, tail_low, flip(tail_x) + CUT / 2, tail_high)
     shapes.add(LI, CENTRE - CUT / 2, tail_high - 0.1, CENTRE + CUT / 2, drain_y)
 
-    # gates to the bitline trunks on metal 1, which end here; dummy gates
-    # and their outer diffusion to the vss rail on li
+    # gates to the bitline trunks on metal 1, dummies to vss on li
     for fx in (same, flip):
         in_pad_x = in_gate + in_l / 2
         dummy_pad_x = dummy_gate + in_l / 2
@@ -672,8 +672,7 @@ def add_sense_amp(shapes, t, sizes):
         shapes.side(LI, fx, in_dummy - CUT / 2, in_pad_y - CUT / 2 - 0.09, dummy_pad_x + CUT / 2, in_pad_y + CUT / 2 + 0.09)
         shapes.side(LI, fx, in_dummy - CUT / 2, in_top - 0.3, in_dummy + CUT / 2, rail)
 
-    # cross-coupled pair, NMOS over PMOS, one gate poly for both, a dummy at
-    # each outer edge
+    # cross-coupled pair, NMOS over PMOS, one gate poly for both
     latch_gate = outer + SD
     latch_dummy = frame["latch_dummy"]
     latch_dummy_gate = outer - SD - latch_l
@@ -684,14 +683,14 @@ def add_sense_amp(shapes, t, sizes):
                 sd_column(shapes, fx(x), bottom_y, top)
         shapes.side(POLY, fx, latch_gate, pl_bottom - 0.13, latch_gate + latch_l, nl_top + 0.13)
 
-    # NMOS dummies share the input dummy's poly and vss
+    # NMOS latch dummies, on the input dummies' poly and vss
     jog_bottom = reset_top + 0.34
     jog_top = jog_bottom + 0.15
     for fx in (same, flip):
         shapes.side(POLY, fx, latch_dummy_gate, nl_bottom - 0.13, outer - SD, in_bottom)
         shapes.side(LI, fx, in_dummy - CUT / 2, nl_top - 0.2, latch_dummy + CUT / 2, in_bottom + 0.2)
 
-    # PMOS dummies: all terminals on vdd, the gate through the reset dummy's
+    # PMOS latch dummies, every terminal on vdd, gate through the reset dummy
     tie_y = (pl_top + pl_bottom) / 2
     for fx in (same, flip):
         shapes.side(POLY, fx, latch_dummy_gate, jog_bottom, outer - SD, pl_top + 0.13)
@@ -699,8 +698,8 @@ def add_sense_amp(shapes, t, sizes):
             cut(shapes, MCON, fx(x), tie_y)
         shapes.side(MET1, fx, latch_dummy - 0.115, tie_y - 0.145, outer + 0.115, tie_y + 0.145)
 
-    # n1 and n2: input drain down to the latch source on li, then on metal 1
-    # outside the dummies to the reset
+    # The inner nodes reach the latch source on li and the resets on metal 1,
+    # which passes outside the latch dummies.
     link_y = (in_bottom + nl_top) / 2
     land_y = reset_top + 0.35
     for fx in (same, flip):
@@ -733,8 +732,7 @@ def add_sense_amp(shapes, t, sizes):
                     flip(inner) + 0.115, wire_y + 0.145)
         cut(shapes, MCON, fx(flip(inner)), wire_y)
 
-    # resets: n1 and outn to vdd on each side, gates on one se poly bar,
-    # and a dummy outside n1 whose gate ties to vdd below the row
+    # resets, gates on one se poly bar, dummy gate to vdd below the row
     reset_gate = outer - SD - RESET_L
     reset_dummy = frame["reset_dummy"]
     reset_dummy_gate = reset_x - SD - RESET_L
