@@ -3,11 +3,13 @@
 .include ../circuits/rowsieve_data_io.sp
 
 * Sense enable runs at 4 ns with its first rising edge at 1 ns. The
-* differential input ramps from -125 mV to +125 mV over 250 cycles, 1 mV a
-* decision, about a common mode 150 mV below vdd. The column is idle:
+* differential input ramps from -250 mV to +250 mV over 250 cycles, 2 mV a
+* decision, about a common mode 150 mV below vdd. The ramp spans about 28
+* sigma of the sized pair and 5 sigma of one drawn at an eighth of its
+* width, so an offset that large is still measured, not lost off the ends. The column is idle:
 * every wordline low, precharge and write driver off, so the amplifier sees
 * its own drawn bitlines and the sixteen cells' access drains.
-.param period=4n first=1n cycles=250 span=0.125 common={vdd-0.15}
+.param period=4n first=1n cycles=250 span=0.5 common={vdd-0.15}
 .param ramp_end={first+cycles*period}
 
 * supplies and sense enable
@@ -46,7 +48,7 @@ meas tran flip_s when v(q)=$half rise=1 from=9n
 
 * offset is the ramp at the rising se edge of the deciding cycle
 let cycle = floor((flip_s - 1e-9)/4e-9)
-let offset_mv = 1000*(-0.125 + 0.25*(1e-9 + cycle*4e-9)/1001e-9)
+let offset_mv = 1000*(-0.25 + 0.5*(1e-9 + cycle*4e-9)/1001e-9)
 print offset_mv
 .endc
 .end
