@@ -165,6 +165,18 @@ def test_missing_sense_device_fails():
         netlist.Column(text).sense_devices()
 
 
+def test_column_behind_an_include_is_read(tmp_path):
+    column = netlist.Column(netlist.expanded(CASES / "cells_included.spice"))
+    assert column.extracted
+    assert column.wire_capacitance("blb") == pytest.approx(5.15e-15)
+    assert {device.name for device in column.sense_devices()} == set(netlist.SENSE_DEVICES)
+
+    missing = tmp_path / "cells.spice"
+    missing.write_text('.include "absent.sp"\n')
+    with pytest.raises(OSError):
+        netlist.expanded(missing)
+
+
 def test_macro_text_drops_its_includes():
     text = netlist.macro_text()
     assert ".include" not in text.lower()

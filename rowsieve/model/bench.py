@@ -163,7 +163,7 @@ def read_path(simulator, corner, column, record, line="blb"):
 # ------------------------------------------------------------------------
 
 def access(corner, record):
-    column = netlist.Column(corner.cells.read_text())
+    column = netlist.Column(netlist.expanded(corner.cells))
     if not column.extracted:
         record.note("the column in cells.spice is its schematic, not the extraction")
     simulator = Simulator(corner.folder / "model")
@@ -207,7 +207,7 @@ def access(corner, record):
 
 
 def failure(corner, record):
-    column = netlist.Column(corner.cells.read_text())
+    column = netlist.Column(netlist.expanded(corner.cells))
     simulator = Simulator(corner.folder / "failure")
 
     timing, _, _, _, splits, sense_s, output_s = read_path(simulator, corner, column, record)

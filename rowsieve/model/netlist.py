@@ -67,6 +67,24 @@ def joined(text):
     return lines
 
 
+def expanded(path, depth=0):
+    """Text of a netlist file with each .include put in its place."""
+    if depth > 8:
+        raise RuntimeError(f"includes nested too deep at {path}")
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include":
+            if len(words) < 2:
+                raise RuntimeError(f"{path}: .include without a file")
+            target = Path(words[1].strip().strip('"\''))
+            lines.append(expanded(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def subckt(text, name):
     body, inside = [], False
     for line in joined(text):

@@ -1,0 +1,2 @@
+* The cells of bench model
+.include "column_extracted.spice"
