@@ -44,10 +44,14 @@ netlists:
 	$(PYTHON) benches/make_benches.py
 
 # ------------------------------------------------------------------------
-# drawn critical column, GDS in build/gds
+# drawn critical column, GDS in build/gds, and its extraction at each
+# corner in build/CORNER, which the models configuration simulates
 # ------------------------------------------------------------------------
 layout:
 	$(PYTHON) layout/rowsieve_column.py
+	$(SIGNOFF) extract signoff/rowsieve_column.toml rowsieve_column
+	$(PYTHON) layout/extract_corners.py rowsieve_column build/gds/rowsieve_column.gds \
+	    --table build/corners/rowsieve_column.csv
 
 # picture of the drawn column, committed as doc/column_layout.png
 layout_png:
