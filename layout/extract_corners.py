@@ -156,8 +156,11 @@ def parse(text):
 # net names
 # ------------------------------------------------------------------------
 
+# Magic numbers the devices of one flat geometry in the same order at every
+# style and whatever the labels, so device n of signoff's LVS-named netlist
+# and device n of this extraction are one device, and their nodes give the
+# names. Any device that differs in model or size stops the run.
 def name_map(magic, reference):
-    """Magic's node names to the reference's, device by device."""
     if len(magic["devices"]) != len(reference["devices"]):
         raise ExtractionError(f"{len(magic['devices'])} devices against the reference's "
                               f"{len(reference['devices'])}")
