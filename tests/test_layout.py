@@ -69,13 +69,25 @@ def test_strap_resistance_refuses_a_changed_card(monkeypatch, tmp_path):
         layout.wordline_ohms()
 
 
-def test_macro_ladder_is_the_drawn_strap_on_the_kit_model():
-    macro = load(ROOT / "circuits" / "make_macro.py", "make_macro")
-    text = macro.macro()
+def test_bank_ladder_is_the_drawn_resistor_pieces():
+    bank = load(ROOT / "circuits" / "make_bank.py", "make_bank")
+    drawn = load(ROOT / "layout" / "rowsieve_bank.py", "rowsieve_bank_layout")
+    text = bank.bank()
     rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("rwl")}
     assert len(rows) == 16 * 16
-    assert rows["rwl15_15"] == ["wl15_14", "wl15_15", "sky130_fd_pr__res_generic_m1", "w=0.28", "l=4.6"]
-    assert rows["rwl0_0"] == ["wl0", "wl0_0", "sky130_fd_pr__res_generic_m1", "w=0.28", "l=2.3"]
+    assert rows["rwl15_15"] == ["wl15_14", "wl15_15", "sky130_fd_pr__res_generic_m1", "w=0.28", "l=0.400"]
+    assert rows["rwl0_0"] == ["wl0", "wl0_0", "sky130_fd_pr__res_generic_m1", "w=0.28", "l=0.400"]
+    pieces = drawn.strap_pieces()
+    assert pieces[0] == (0, 0.15, 0.55)
+    assert pieces[5] == (5, 22.8, 23.2)
+    assert all(x1 - x0 == pytest.approx(0.4) for _, x0, x1 in pieces)
+
+
+def test_bank_strap_spans_follow_the_mirrored_rows():
+    drawn = load(ROOT / "layout" / "rowsieve_bank.py", "rowsieve_bank_layout")
+    assert drawn.strap_span(0) == pytest.approx((0.27, 0.55))
+    assert drawn.strap_span(1) == pytest.approx((3.84 - 0.55, 3.84 - 0.27))
+    assert drawn.strap_span(7) == pytest.approx((15.36 - 0.55, 15.36 - 0.27))
 
 
 def test_sizes_are_read_from_the_param_lines(tmp_path):
