@@ -3,6 +3,7 @@
 # make_benches.py  writes the macro's generated decks
 # ------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 WORDS = 16
@@ -496,6 +497,217 @@ def read_waveform():
 
 
 # ------------------------------------------------------------------------
+# read window, block-sized
+# ------------------------------------------------------------------------
+
+# The control, delay chain, decoder and the drawn column with its data
+# path, without the other 15 columns. The column sits at bit 15, the far
+# end of every wordline. Wire figures are the drawn column's extraction
+# (signoff extract), in fF a column.
+WINDOW_ROWS = (8, 7)
+WINDOW_BIT = CRITICAL_BIT
+LOAD_COLUMNS = BITS - 1
+WORDLINE_WIRE = 1.76
+SPINE_WIRE = {"se": 4.59, "pch_b": 1.66, "wen": 1.11}
+SIZES = HERE.parent / "circuits" / "rowsieve_sizes.sp"
+MACRO = HERE.parent / "circuits" / "rowsieve_macro.sp"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def sizes(text):
+    """Parameters of rowsieve_sizes.sp, in um."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith(".param"):
+            continue
+        words = line[len(".param"):].replace("=", " = ").split()
+        for index, word in enumerate(words):
+            if word == "=":
+                found[words[index - 1]] = float(words[index + 1])
+    for name in ("sa_tail_w", "sa_tail_l"):
+        if name not in found:
+            raise ValueError(f"no {name} in the sizes file")
+    return found
+
+
+def macro_lines(text, pattern):
+    """Lines of the macro level whose first word matches pattern, with its
+    vss as the bench's ground."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and re.fullmatch(pattern, words[0]):
+            words = ["0" if word == "vss" else word for word in words]
+            lines.append(f"{words[0]:<10s}{words[1]:<9s}{words[2]:<9s}" + " ".join(words[3:]))
+    if not lines:
+        raise ValueError(f"no line {pattern} in the macro level")
+    return lines
+
+
+def gate_load(name, net, model, width, length):
+    """One kit device whose gate stands for many, source and drain on its rail."""
+    rail = "0" if model == NFET else "vdd"
+    return (f"{name:<10s} {rail:<4s} {net:<7s}{rail:<4s} {rail:<4s} {model}  w={width:.4g} l={length:g} "
+            f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}")
+
+
+def window_cycles():
+    """Each inner row written opposite to its start, then read back."""
+    writes = [Access(row, True, stored_word(row), False) for row in WINDOW_ROWS]
+    reads = [Access(row, False, [1 - bit for bit in stored_word(row)], False) for row in WINDOW_ROWS]
+    return writes + reads
+
+
+def window_cells(cycles):
+    """Start of the drawn column: read rows opposite to their write, the rest as COMPLEMENT."""
+    return {row: bits[WINDOW_BIT] for row, bits in initial_cells(cycles, COMPLEMENT).items()}
+
+
+def window_stimulus(cycles):
+    pins = ["a0", "a1", "a2", "a3", "we"]
+    tests = ["ta0", "ta1", "ta2", "ta3", "twe"]
+    data = f"d{WINDOW_BIT}"
+    lines = ruled("supplies")
+    lines += ["vvdd   vdd    0  {vdd}", "vload  vddl   0  {vdd}"]
+    lines += ruled("clock and inputs through 1 kOhm")
+    lines += [f"vclk   clk_s  0  {clock(len(cycles))}", "rclk   clk_s  clk  1k"]
+    lines += [f"vten   ten_s  0  {test_enable(cycles)}", "rten   ten_s  ten  1k"]
+    for pin, test in zip(pins, tests):
+        lines += [f"v{pin:<5s} {pin}_s 0 {windowed(cycles, pin, False)}", f"r{pin:<5s} {pin}_s {pin} 1k"]
+        lines += [f"v{test:<5s} {test}_s 0 {windowed(cycles, pin, True)}", f"r{test:<5s} {test}_s {test} 1k"]
+    lines += [f"vd     d_s   0 {windowed(cycles, data, False)}", "rd     d_s   d  1k"]
+    lines += [f"vtd    td_s  0 {windowed(cycles, data, True)}", "rtd    td_s  td 1k"]
+    return lines
+
+
+def window_blocks(size, macro_text):
+    wordlines = " ".join(f"wl{row}" for row in range(WORDS))
+    column = " ".join(f"wl{row}_{WINDOW_BIT}" for row in range(WORDS))
+    lines = ruled("control, delay chain, decoder, the drawn column and its data path")
+    lines += [
+        "xctl   clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe la0 la1 la2 la3",
+        "+      tsel tsel_b lt lt_b pch_b wl_en wen se dly_in dly_out vdd 0 rowsieve_control",
+        "xdly   dly_in dly_out vdd 0 rowsieve_delay_chain",
+        f"xdec   la0 la1 la2 la3 wl_en {wordlines} vdd 0 rowsieve_row_decoder",
+        f"xcol   {column}",
+        "+      bl blb pch_b wen se wd wdb outp outn vdd 0 rowsieve_column",
+        "xio    d td tsel tsel_b lt lt_b outp outn wd wdb q vdd 0 rowsieve_data_io",
+    ]
+    lines += ruled("dout load, 20 fF of routing and a flop input stage")
+    lines += ["cq     q 0 20f",
+              f"xqn    qo q 0    0    {NFET} w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+              f"xqp    qo q vddl vddl {PFET} w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"]
+
+    lines += ruled("wordline straps of every row, as in the macro")
+    lines += macro_lines(macro_text, r"rwl\d+_\d+")
+
+    lines += ruled(f"the other {LOAD_COLUMNS} columns on the read rows")
+    lines += ["* Each column holds a cell of the kit's devices, its bitlines at the",
+              f"* precharge level, and {WORDLINE_WIRE:g} fF of wordline wire, the drawn column's",
+              "* extraction. Rows that are not read keep their straps and wire, while",
+              "* their drivers hold them low, and their cells are left out."]
+    for row in range(WORDS):
+        for bit in range(LOAD_COLUMNS):
+            if row in WINDOW_ROWS:
+                lines.append(f"{f'xl{row}_{bit}':<10s}vdd vdd {f'wl{row}_{bit}':<8s} vdd 0 rowsieve_bitcell")
+            lines.append(f"{f'cl{row}_{bit}':<10s}{f'wl{row}_{bit}':<8s} 0 {WORDLINE_WIRE:g}f")
+
+    tail = size["sa_tail_w"], size["sa_tail_l"]
+    lines += ruled(f"the other {LOAD_COLUMNS} columns on the spines")
+    lines += [f"* One kit device a polarity stands for the {LOAD_COLUMNS} columns' gates on each",
+              "* spine, and a capacitor for their wire, from the drawn column's extraction."]
+    lines += [
+        gate_load("xse_n", "se", NFET, LOAD_COLUMNS * tail[0], tail[1]),
+        gate_load("xse_p", "se", PFET, LOAD_COLUMNS * 4 * 0.42, 0.15),
+        gate_load("xpch_p", "pch_b", PFET, LOAD_COLUMNS * (2 * 0.64 + 0.42), 0.15),
+        gate_load("xwen_n", "wen", NFET, LOAD_COLUMNS * 2 * 1.68, 0.15),
+    ]
+    for net, femtofarads in SPINE_WIRE.items():
+        lines.append(f"{'cs_' + net:<10s}{net:<9s}0 {LOAD_COLUMNS * femtofarads:.4g}f")
+    lines += ["* din latch and select gates of the other data paths"]
+    for net in ("lt", "lt_b", "tsel", "tsel_b"):
+        lines += [gate_load(f"x{net}_n", net, NFET, LOAD_COLUMNS * 0.42, 0.15),
+                  gate_load(f"x{net}_p", net, PFET, LOAD_COLUMNS * 0.42, 0.15)]
+    lines += ["* spine wire to the control, as in the macro"]
+    lines += macro_lines(macro_text, r"cw_\w+")
+    return lines
+
+
+def window_initial(cycles):
+    """The drawn column, the load cells of the read rows and the output latch."""
+    lines = ruled("initial state, each read row opposite to its write")
+    column = window_cells(cycles)
+    values = []
+    for row, value in column.items():
+        values += [f"v(xcol.x{row}_q)={level(value)}", f"v(xcol.x{row}_qb)={level(1 - value)}"]
+    loads = []
+    for row in WINDOW_ROWS:
+        for bit in range(LOAD_COLUMNS):
+            value = stored_word(row)[bit]
+            loads += [f"v(xl{row}_{bit}.q)={level(value)}", f"v(xl{row}_{bit}.qb)={level(1 - value)}"]
+    first = stored_word(WINDOW_ROWS[0])[WINDOW_BIT]
+    values += [f"v(xio.data)={level(1 - first)}", f"v(xio.data_b)={level(first)}"]
+    for group in (values, loads):
+        lines.append(".ic " + " ".join(group[:8]))
+        lines += ["+ " + " ".join(group[i:i + 8]) for i in range(8, len(group), 8)]
+    return lines
+
+
+def window_split_lines(cycles):
+    """Signed split at se in every read, and its worst.
+
+    Each read must raise se in its own high phase, so a read with no se
+    edge leaves its measure undefined and the run gives no figure.
+    """
+    lines = ["", "* signed split of the drawn column when se reaches half supply"]
+    names = []
+    for index, cycle in enumerate(cycles):
+        if cycle.write:
+            continue
+        edge = edge_time(index)
+        tag = f"{index}"
+        sign = "" if stored_word(cycle.address)[WINDOW_BIT] else "-"
+        lines += [
+            f"meas tran se{tag} when v(se)=$&half rise=1 from={edge:g}n to={edge + PERIOD / 2:g}n",
+            f"meas tran bl{tag} find v(bl) at=$&se{tag}",
+            f"meas tran blb{tag} find v(blb) at=$&se{tag}",
+            f"let split{tag} = {sign}(bl{tag} - blb{tag})",
+        ]
+        names.append(f"split{tag}")
+    lines += extreme(names, "worst_split", largest=False)
+    lines.append("let split_mv = 1000*worst_split")
+    return lines
+
+
+def window(size_text=None, macro_text=None):
+    size = sizes(size_text if size_text is not None else SIZES.read_text())
+    macro_text = macro_text if macro_text is not None else MACRO.read_text()
+    cycles = window_cycles()
+    stop = edge_time(len(cycles) - 1) + PERIOD / 2 + 1.0
+    lines = ["* rowsieve read window, control, delay chain, decoder and the drawn column",
+             ".include ../circuits/rowsieve_control.sp",
+             ".include ../circuits/rowsieve_delay_chain.sp",
+             ".include ../circuits/rowsieve_row_decoder.sp",
+             ".include ../circuits/rowsieve_column.sp",
+             ".include ../circuits/rowsieve_data_io.sp"]
+    lines += generated()
+    lines += window_stimulus(cycles)
+    lines += window_blocks(size, macro_text)
+    lines += window_initial(cycles)
+    lines += ruled("analysis")
+    lines.append(SOLVER)
+    rows = " ".join(f"v(wl{row}_{WINDOW_BIT})" for row in WINDOW_ROWS)
+    lines += [f".save v(vdd) v(clk) v(se) v(bl) v(blb) {rows}",
+              READ_TOLERANCE, f".tran {READ_STEP} {stop:g}n", "", ".control", "run", "",
+              "meas tran vsup find v(vdd) at=2n",
+              "let half = vsup/2"]
+    lines += window_split_lines(cycles)
+    lines += ["", "print split_mv", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
 # leakage
 # ------------------------------------------------------------------------
 
@@ -615,5 +827,5 @@ print fail_level
 
 if __name__ == "__main__":
     for name, text in (("pattern", pattern()), ("read", read()), ("read_waveform", read_waveform()),
-                       ("leakage", leakage()), ("bist_cosim", bist_cosim())):
+                       ("window", window()), ("leakage", leakage()), ("bist_cosim", bist_cosim())):
         (HERE / f"{name}.sp").write_text(text)

@@ -386,3 +386,168 @@ def test_read_with_no_output_edge_fails(tmp_path):
 def test_write_that_flips_nothing_fails(tmp_path):
     with pytest.raises(RuntimeError, match="access_ns"):
         run_read(tmp_path, unflipped=(8, 5))
+
+
+# ------------------------------------------------------------------------
+# read window bench
+# ------------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases" / "benches"
+
+
+def test_window_sequence_writes_the_inner_pair_then_reads_it_back():
+    cycles = benches.window_cycles()
+    assert [(cycle.address, cycle.write) for cycle in cycles] == [(8, True), (7, True), (8, False), (7, False)]
+    stored = [benches.stored_word(cycle.address)[15] for cycle in cycles if not cycle.write]
+    assert stored == [1, 0]
+    for cycle in cycles[2:]:
+        assert cycle.data == [1 - bit for bit in benches.stored_word(cycle.address)]
+
+
+def test_window_column_starts_opposite_to_what_it_reads():
+    cells = benches.window_cells(benches.window_cycles())
+    assert cells[8] == 0 and cells[7] == 1
+    assert cells[3] == benches.COMPLEMENT[15] == 0
+    assert len(cells) == 16
+
+
+def test_sizes_are_read_from_the_sizes_file():
+    size = benches.sizes((CASES / "sizes_good.sp").read_text())
+    assert size["sa_tail_w"] == 2.0
+    assert size["sa_tail_l"] == 0.2
+    assert size["sa_in_w"] == 3.0
+
+
+def test_sizes_without_a_tail_or_with_a_garbled_value_fail():
+    with pytest.raises(ValueError, match="sa_tail_w"):
+        benches.sizes((CASES / "sizes_no_tail.sp").read_text())
+    with pytest.raises(ValueError):
+        benches.sizes((CASES / "sizes_garbled.sp").read_text())
+    with pytest.raises(ValueError):
+        benches.sizes("")
+
+
+def test_macro_lines_are_copied_with_the_bench_ground():
+    text = (CASES / "macro_short.sp").read_text()
+    straps = benches.macro_lines(text, r"rwl\d+_\d+")
+    assert [line.split()[:3] for line in straps] == [["rwl3_0", "wl3", "wl3_0"], ["rwl3_1", "wl3_0", "wl3_1"]]
+    spines = benches.macro_lines(text, r"cw_\w+")
+    assert [line.split() for line in spines] == [["cw_se", "se", "0", "1.5f"], ["cw_lt", "lt", "0", "10f"]]
+    with pytest.raises(ValueError, match="no line"):
+        benches.macro_lines(text, r"rwl\d+_\d+x")
+
+
+def test_gate_load_carries_its_junctions_on_its_rail():
+    words = benches.gate_load("xse_n", "se", benches.NFET, 18.6, 0.18).split()
+    assert words[:6] == ["xse_n", "0", "se", "0", "0", benches.NFET]
+    values = dict(word.split("=") for word in words[6:])
+    assert float(values["w"]) == pytest.approx(18.6)
+    assert float(values["ad"]) == pytest.approx(0.29 * 18.6, rel=1e-3)
+    assert float(values["pd"]) == pytest.approx(2 * 18.6 + 0.58, rel=1e-3)
+    assert benches.gate_load("xpch_p", "pch_b", benches.PFET, 25.5, 0.15).split()[1] == "vdd"
+
+
+def window_deck():
+    return benches.window((CASES / "sizes_good.sp").read_text(), benches.MACRO.read_text())
+
+
+def test_window_loads_the_read_rows_with_the_other_columns():
+    deck = window_deck()
+    for row in (8, 7):
+        cells = re.findall(rf"^xl{row}_(\d+)\s+vdd vdd wl{row}_(\d+)\s+vdd 0 rowsieve_bitcell$", deck, re.M)
+        assert sorted(int(bit) for bit, _ in cells) == list(range(15))
+        assert all(bit == node for bit, node in cells)
+    assert not re.search(r"^xl3_", deck, re.M)
+    assert len(re.findall(r"^cl\d+_\d+\s+wl\d+_\d+\s+0 1\.76f$", deck, re.M)) == 16 * 15
+    assert re.search(r"^xcol\s+wl0_15 wl1_15 .* wl15_15$", deck, re.M)
+    assert len(re.findall(r"^rwl\d+_\d+\s", deck, re.M)) == 16 * 16
+
+
+def test_window_spine_loads_scale_with_the_sizes():
+    deck = window_deck()
+    tail = re.search(r"^xse_n\s.*w=([0-9.]+) l=([0-9.]+)", deck, re.M)
+    assert float(tail[1]) == pytest.approx(15 * 2.0)
+    assert float(tail[2]) == pytest.approx(0.2)
+    assert re.search(r"^cs_se\s+se\s+0 68\.85f$", deck, re.M)
+    assert re.search(r"^cw_se\s+se\s+0\s+1\.5f$", deck, re.M)
+
+
+def test_window_initial_state_of_the_column_and_the_load_cells():
+    deck = window_deck().replace("\n+ ", " ")
+    assert "v(xcol.x8_q)=0 v(xcol.x8_qb)={vdd}" in deck
+    assert "v(xcol.x7_q)={vdd} v(xcol.x7_qb)=0" in deck
+    assert "v(xl8_0.q)={vdd} v(xl8_0.qb)=0" in deck
+    assert "v(xl7_0.q)=0 v(xl7_0.qb)={vdd}" in deck
+    assert "v(xio.data)=0 v(xio.data_b)={vdd}" in deck
+
+
+# ------------------------------------------------------------------------
+# window check, run by ngspice on ideal stand-in waveforms
+# ------------------------------------------------------------------------
+
+def window_stand_in(drops=None, wrong_line=None, missing_se=None, se_in_write=False):
+    """Ideal se, bl and blb for the window deck.
+
+    drops maps a read's cycle to the low line's fall (0.3 V elsewhere),
+    wrong_line lets the high line fall in that cycle instead, missing_se
+    leaves se low in that cycle, and se_in_write fires se in the first write.
+    """
+    drops = drops or {}
+    body = lambda points: "pwl(" + " ".join(f"{t:.4f}n {v:g}" for t, v in points) + ")"
+    se, bl, blb = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, VDD)]
+    for index, cycle in enumerate(benches.window_cycles()):
+        edge = benches.edge_time(index)
+        if cycle.write:
+            if se_in_write and index == 0:
+                se += [(edge + 1.45, 0.0), (edge + 1.55, VDD), (edge + 8.95, VDD), (edge + 9.05, 0.0)]
+            continue
+        if missing_se != index:
+            se += [(edge + 1.45, 0.0), (edge + 1.55, VDD), (edge + 8.95, VDD), (edge + 9.05, 0.0)]
+        low = blb if benches.stored_word(cycle.address)[15] else bl
+        if wrong_line == index:
+            low = bl if low is blb else blb
+        drop = drops.get(index, 0.3)
+        low += [(edge + 0.5, VDD), (edge + 1.0, VDD - drop), (edge + 11.0, VDD - drop), (edge + 11.5, VDD)]
+    return [f"vse se 0 {body(se)}", f"vbl bl 0 {body(bl)}", f"vblb blb 0 {body(blb)}"]
+
+
+def run_window(tmp_path, **stand_in):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = window_deck().split("\n")
+    start = next(i for i, line in enumerate(deck) if line.startswith("* control, delay chain")) - 1
+    end = next(i for i, line in enumerate(deck) if line == "* analysis") - 1
+    kept = [line for line in deck[:start] if not line.startswith(".include")] + window_stand_in(**stand_in)
+    kept += deck[end:]
+    kept.insert(1, f".param vdd={VDD}")
+    path = tmp_path / "window.sp"
+    path.write_text("\n".join(kept))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
+    figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
+    if "split_mv" not in figures:
+        raise RuntimeError("no split_mv in ngspice output:\n" + result.stdout[-2000:])
+    return {name: float(value) for name, value in figures.items()}
+
+
+def test_window_split_of_a_good_run(tmp_path):
+    assert run_window(tmp_path)["split_mv"] == pytest.approx(300, abs=2)
+
+
+def test_window_split_is_the_worst_read_in_either_order(tmp_path):
+    assert run_window(tmp_path, drops={2: 0.25, 3: 0.12})["split_mv"] == pytest.approx(120, abs=2)
+    assert run_window(tmp_path, drops={2: 0.12, 3: 0.25})["split_mv"] == pytest.approx(120, abs=2)
+
+
+def test_window_split_is_negative_when_the_high_line_falls(tmp_path):
+    assert run_window(tmp_path, wrong_line=3)["split_mv"] == pytest.approx(-300, abs=2)
+    assert run_window(tmp_path, wrong_line=2, drops={2: 0.2})["split_mv"] == pytest.approx(-200, abs=2)
+
+
+def test_window_read_with_no_se_edge_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="split_mv"):
+        run_window(tmp_path, missing_se=3)
+
+
+def test_window_se_edge_in_a_write_does_not_stand_for_a_read(tmp_path):
+    with pytest.raises(RuntimeError, match="split_mv"):
+        run_window(tmp_path, missing_se=2, se_in_write=True)
