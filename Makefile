@@ -4,11 +4,23 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Each macro run holds about 2.5 GB while ngspice expands the kit's devices,
-# so at most 7 run at once to stay within 24 GB.
-JOBS    ?= $(shell n=$$(nproc); [ $$n -gt 7 ] && n=7; echo $$n)
+# The configurations run side by side, the macro's first because it runs
+# longest. Each of the others takes SIDE_JOBS cores and the macro's takes
+# the rest, as far as memory holds 2.5 GB a macro run after SIDE_GB for the
+# others, because ngspice holds that much while it expands the kit's devices.
+MACRO_CONFIG := signoff/rowsieve.toml
+CONFIGS      := $(MACRO_CONFIG) $(filter-out $(MACRO_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_JOBS    ?= 1
+SIDE_GB      ?= 2
+RUN_GB       := 2.5
+JOBS         ?= $(shell awk -v cores=$$(nproc) -v side=$(words $(wordlist 2,99,$(CONFIGS))) \
+                    -v side_jobs=$(SIDE_JOBS) -v side_gb=$(SIDE_GB) -v run_gb=$(RUN_GB) \
+                    '/^MemTotal:/ { by_cores = cores - side * side_jobs; \
+                                    by_memory = int(($$2 / 1048576 - side_gb) / run_gb); \
+                                    jobs = by_cores < by_memory ? by_cores : by_memory; \
+                                    print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
+SIGNOFF_LOGS := build/signoff_logs
 
 .PHONY: all layout layout_png pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap pattern_tolerance
 
@@ -28,12 +40,28 @@ build: netlists layout
 unit:
 	$(PYTHON) -m pytest -q
 
+# each configuration's output goes to its own log, printed whole at the end
 signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	@mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+	    name=$$(basename $$config .toml); jobs=$(SIDE_JOBS); \
+	    [ $$config = $(MACRO_CONFIG) ] && jobs=$(JOBS); \
+	    echo "signoff run $$config -j $$jobs, log in $(SIGNOFF_LOGS)/$$name.log"; \
+	    rm -f $(SIGNOFF_LOGS)/$$name.status; \
+	    ( $(SIGNOFF) run $$config -j $$jobs > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	      echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo; echo "==== $$config"; \
+	    cat $(SIGNOFF_LOGS)/$$name.log; \
+	    [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || { echo "$$config failed"; status=1; }; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------
 # generated netlists and decks
