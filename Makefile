@@ -80,20 +80,20 @@ layout:
 	$(PYTHON) layout/rowsieve_column.py
 	$(PYTHON) layout/rowsieve_bank.py
 	$(SIGNOFF) extract signoff/rowsieve_column.toml rowsieve_column
+	$(PYTHON) layout/pair_imbalance.py
 	$(PYTHON) layout/extract_corners.py rowsieve_column build/gds/rowsieve_column.gds \
 	    --table build/corners/rowsieve_column.csv
 	$(SIGNOFF) extract signoff/rowsieve_bank.toml rowsieve_bank
 	$(PYTHON) layout/extract_corners.py rowsieve_bank build/gds/rowsieve_bank.gds \
 	    --table build/corners/rowsieve_bank.csv
 
-# picture of the drawn column, committed as doc/column_layout.png
+# picture of the drawn column and the bank's edge, committed as
+# doc/column_layout.png
 layout_png:
-	$(PYTHON) layout/rowsieve_column.py --png
+	$(PYTHON) layout/rowsieve_bank.py --png
 
 # wire capacitance of each matched pair, from the column's extraction
 pair_imbalance: layout
-	$(SIGNOFF) extract signoff/rowsieve_column.toml rowsieve_column
-	$(PYTHON) layout/pair_imbalance.py
 
 # column characterisation at the typical corner
 column: layout

@@ -282,10 +282,11 @@ def extreme(names, result, largest):
 # which splits 13 to 15% less. Rows 15 and 8 hold WORD and rows 0 and 7
 # its complement, and the reads alternate, so every bit of q moves in
 # every read. Every read therefore reads WORD or its complement, and WORD
-# carries both neighbour patterns: bits 0 to 7 alternate, and bits 8 to 15
-# are alike, which in the stepped bank puts a falling bitline beside the
-# line that must stay high in columns 9 to 15. Bit 15 is the column
-# farthest from the decoder.
+# carries both neighbour patterns: bits 0 to 7 alternate and bits 8 to 15
+# are alike. Alike neighbours put a falling bitline beside the line that
+# must stay high at every column edge, the worse case for the bank, so
+# columns 9 to 14 meet it on both sides. Bit 15 is the column farthest from
+# the decoder.
 CRITICAL_BIT = BITS - 1
 ALTERNATING = range(0, 8)
 ALIKE = range(8, BITS)

@@ -140,11 +140,56 @@ def draw_bank(sizes):
     return bank, [bank] + cells, tops
 
 
+# ------------------------------------------------------------------------
+# picture
+# ------------------------------------------------------------------------
+def draw_picture(bank, tops, path=PICTURE):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Patch, Polygon
+
+    flat = bank.copy("rowsieve_bank_flat").flatten()
+    (_, bottom), (_, ceiling) = flat.bounding_box()
+    figure, axes = plt.subplots(1, 4, figsize=(9.6, 6.4), dpi=100,
+                                gridspec_kw={"width_ratios": [1, 2.1, 1, 1]})
+    column.draw_view(axes[0], flat, bottom - 0.3, ceiling + 0.3, "whole column", labels=False)
+    for name, y in tops.items():
+        if name != "bottom":
+            axes[0].annotate(name.replace("_", " "), (PITCH + 0.4, y - 0.8), fontsize=5,
+                             annotation_clip=False)
+    axes[0].annotate("array", (PITCH + 0.4, WORDS * column.HEIGHT / 2), fontsize=5, annotation_clip=False)
+
+    column.draw_view(axes[1], flat, -0.3, 4 * column.HEIGHT + 0.3, "bank edge, columns 0 and 1, rows 0 to 3")
+    layer, datatype = MET1_RESISTOR
+    for polygon in flat.get_polygons(layer=layer, datatype=datatype):
+        if polygon.points[:, 1].max() < 4 * column.HEIGHT + 0.3 and polygon.points[:, 0].max() < 2 * PITCH + 0.3:
+            axes[1].add_patch(Polygon(polygon.points, closed=True, facecolor="#000000", alpha=0.8))
+    axes[1].set_xlim(-0.5, 2 * PITCH + 0.5)
+
+    column.draw_view(axes[2], flat, tops["write_driver"] - 0.3, 2 * column.HEIGHT + 0.3,
+                     "cells 0 and 1, precharge")
+    column.draw_view(axes[3], flat, tops["bottom"] - 0.3, tops["sense_amp"] + 0.3, "sense amplifier")
+    axes[0].set_ylabel("y (um)", fontsize=7)
+    for axis in axes:
+        axis.set_xlabel("x (um)", fontsize=7)
+    handles = [Patch(label=name, facecolor="none" if hatch else colour, edgecolor=colour, hatch=hatch, alpha=0.45)
+               for name, _, colour, hatch in column.PICTURE_LAYERS]
+    handles.append(Patch(label="metal-1 resistor", facecolor="#000000", alpha=0.8))
+    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=6, frameon=False)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def main():
     import gdstk
 
     parser = argparse.ArgumentParser(description="Draw the rowsieve bank of 16 columns.")
-    parser.parse_args()
+    parser.add_argument("--png", action="store_true", help=f"also write {PICTURE.relative_to(ROOT)}")
+    args = parser.parse_args()
 
     sizes = column.read_sizes()
     bank, cells, tops = draw_bank(sizes)
@@ -161,6 +206,9 @@ def main():
           f"{width * height / (WORDS * BITS):.2f} um2 a bit")
     marked = [x1 - x0 for _, x0, x1 in strap_pieces()]
     print(f"strap resistors {strap_width():g} um wide and {marked[0]:.2f} um long at every column edge")
+    if args.png:
+        draw_picture(bank, tops)
+        print(f"wrote {PICTURE.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

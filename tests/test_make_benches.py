@@ -207,6 +207,17 @@ def test_read_sequence_writes_then_reads_the_end_rows_and_the_inner_pair():
         assert all(a != b for a, b in zip(first, second))
 
 
+def test_read_word_holds_both_neighbour_patterns():
+    word = benches.WORD
+    assert [word[bit] for bit in range(8)] == [1, 0, 1, 0, 1, 0, 1, 0]
+    assert [word[bit] for bit in range(8, 16)] == [1] * 8
+    assert benches.COMPLEMENT == [1 - bit for bit in word]
+    inner_alike = [bit for bit in range(1, 15) if word[bit - 1] == word[bit] == word[bit + 1]]
+    inner_alternating = [bit for bit in range(1, 15) if word[bit - 1] != word[bit] != word[bit + 1]]
+    assert inner_alike == list(range(9, 15))
+    assert inner_alternating == list(range(1, 8))
+
+
 def test_every_written_cell_starts_opposite_to_its_first_write():
     cycles = benches.read_cycles()
     cells = benches.initial_cells(cycles, benches.COMPLEMENT)
