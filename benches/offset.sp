@@ -9,7 +9,7 @@
 * width, so an offset that large is still measured, not lost off the ends. The column is idle:
 * every wordline low, precharge and write driver off, so the amplifier sees
 * its own drawn bitlines and the sixteen cells' access drains.
-.param period=4n first=1n cycles=250 span=0.5 common={vdd-0.15}
+.param period=4n first=1n cycles=250 span=0.25 common={vdd-0.15}
 .param ramp_end={first+cycles*period}
 
 * supplies and sense enable

@@ -13,11 +13,12 @@ second review of its clean-clone run and of the parts not yet built added
 R10 to R17. A third review, of the built macro's waveforms, its drawn column
 and the sequencer against faults written apart from the project, added R18
 to R24, and a reading of the change that follows from them added R25 to R29.
-The table in section 2 records each serious finding, its severity, the fix
-now in the design, and the test or run that covers it. R19, R23, R25, R27
-and R29 concern the 16 columns drawn side by side (rowsieve_bank), which is
-not drawn yet, so their rows give the rule that the bank must follow and
-are open.
+A fourth review, of the read path's worst case, added R30 to R35, and a
+reading of the plan for the drawn macro added R36 to R40. The table in
+section 2 records each serious finding up to R29 and R35, its severity, the
+fix now in the design, and the test or run that covers it. R30 to R34 and
+R36 to R40 belong to the periphery and the whole macro, which are not drawn
+yet.
 
 2. Findings
 ===========
@@ -147,8 +148,8 @@ The findings and their coverage are listed below.
    * - R19
      - Each bitline runs 0.8 um from the next column's opposite bitline on metal 2 with no shield (2.11 fF), and the macro simulated every column alone.
      - Serious
-     - Open. Rule: the 16 columns are drawn side by side as the macro places them (rowsieve_bank), and every macro run simulates the bank's extraction, with the split taken as the worst over all 16 columns.
-     - Not yet covered. The read bench already takes the split over all 16 columns (R20).
+     - The 16 columns are drawn side by side as rowsieve_bank (layout/rowsieve_bank.py), with a vss shield on metal 2 along every column edge, and every macro run simulates the bank's extraction at the corner's wire capacitance. Unshielded, an inner column split 351 mV with its neighbours alike against 437 mV alternating at ss_cold, and 365 against 370 mV shielded (bank bench, signoff sim, nominal extraction).
+     - The split row at every corner on the bank's extraction, with the worst over all 16 columns of four reads, and the bank's own row bank_coupling in signoff/rowsieve_bank.toml.
    * - R20
      - The read bench read rows 15 and 0 only, which have no mirrored partner wordline, and no cell had an initial condition, so 63 of 256 cells started metastable at tt and at ss 125 C the writes flipped nothing.
      - Serious
@@ -167,8 +168,8 @@ The findings and their coverage are listed below.
    * - R23
      - The column's supply rails were not mirrored about the bitline pair, the amplifier's pairs had no dummies, and its tail drain sat on one side.
      - Serious
-     - Open. Rule: the rails run as mirror images about the pair, the matched pairs carry dummies at their outer edges, the tail sits on the centre line, and the imbalance of each pair is printed from the extraction.
-     - Not yet covered. The column's offset rows (sense_offset and column_offset) hold today's drawing.
+     - vdd runs as two metal-2 trunks at 1.75 and 2.85 um and vss on the centre line, in every block. Every matched pair of the amplifier has a dummy gate at its outer edge, and the tail's gate runs along the centre line with its drain meeting the input pair's shared source there. layout/pair_imbalance.py prints each pair's capacitance from the extraction in every `make layout`: bl and blb now differ by 0.002 fF to vdd and 0.008 fF to vss, against 1.62 and 1.61 fF before.
+     - The column's offset rows sense_offset and column_offset, and the imbalance table printed by `make layout` in the CI log.
    * - R24
      - Each row is one word, so with all-zero and all-one words March C- never writes two bits of a word differently and misses coupling and bridges between them. The bench's 17 faults were all between words.
      - Serious
@@ -177,8 +178,8 @@ The findings and their coverage are listed below.
    * - R25
      - Abutted columns merge their metal-1 straps, so a drawn bank has one net a wordline and the far-end probe and the ladder lose their nodes.
      - Serious
-     - Open. Rule: each column's strap segment is drawn with the kit's metal-1 resistor marker (or the bank is extracted with resistance), so the bank keeps a wordline node at every column and wordline_far_end still probes bit 15.
-     - Not yet covered. Today's ladder is placed by circuits/make_macro.py on the kit's metal-1 resistor model.
+     - 0.4 um of every column's strap at the column edge is drawn with the kit's metal-1 resistor marker (68/13), which Magic extracts as res_generic_m1, so the bank keeps a wordline node in every column (wl<row>_<bit>, labelled in the bank's top cell). Marking the whole strap left 40% of a row's load on floating nets (doc/failures.rst, entry 18). The wordline poly stops 0.105 um inside each column edge, so no poly joins two columns.
+     - wordline_far_end at every corner on the bank's extraction, which probes bit 15's node; the bank's LVS.
    * - R26
      - Five backgrounds add state and reset loads to the thinnest setup path (bist_start through the synchronous reset), and the kit's ss_n40C_1v60 library, 5 to 24% slower on rising delays, was never timed.
      - Serious
@@ -187,7 +188,7 @@ The findings and their coverage are listed below.
    * - R27
      - With the bank the CI run cannot reach 25 minutes: the pattern at the fast corner alone takes about 960 s.
      - Serious
-     - Open. Rule: CI aims at the specification's 30 minutes, the configurations run side by side within the machine's memory (about 2.5 GB a macro run), and the run is repriced from the clean-clone CI run. Without the bank, the clean-clone CI run of commit f095dbf already took 43 minutes (199 CPU minutes), set by the pattern at ff_cold and the timing fault's five reads.
+     - The configurations run side by side within the machine's memory, the macro's first with the most jobs, and the timing fault is aimed at the block-sized window bench in place of five macro reads. The run is repriced from the clean-clone CI run in doc/ci_budget.rst.
      - doc/ci_budget.rst.
    * - R28
      - Closing the wordline before se does not lower the read energy by itself, and se moves later by about the wordline's fall time.
@@ -197,8 +198,14 @@ The findings and their coverage are listed below.
    * - R29
      - A row on the bank's absolute split cannot fail, because an inner column splits 400 mV or more with the bench's own se.
      - Moderate
-     - Open. Rule: the bank's row is the ratio of an inner column's split with both neighbours holding opposite data to its split with them holding the same data, at the same se, with a limit derived from the macro's worst split margin and stated with its derivation.
-     - Not yet covered.
+     - The bank's row is the worse over the better of an inner column's split with its neighbours alike and alternating, at the same se, so it cannot pass on the easy pattern whichever way the columns are drawn. Its limit of 0.35 is derived in signoff/rowsieve_bank.toml from the macro's worst split (279.6 mV at ss_cold) and the specification's 100 mV.
+     - bank_coupling at tt, ss_cold and ff_cold in signoff/rowsieve_bank.toml.
+
+   * - R35
+     - The read bench read only alternating data, which the neighbours' coupling spares, so an inner column's worst case was never read (435 against 537 mV on row 7 at ss_cold in the review's run).
+     - Serious
+     - Every read must move every bit of q, so all four reads take one word or its complement. That word carries both patterns, bits 0 to 7 alternating and 8 to 15 alike, so the inner rows 8 and 7 and the end rows 15 and 0 are each read with inner columns on both, and the split row takes the worst. With the shields the alike data stays the worse by about 1%.
+     - The split row at every corner, the read bench's generator tests (tests/test_make_benches.py), and the wirecap record at the kit's high capacitance.
 
 3. Rules of the sequencer and the model
 =======================================

@@ -201,3 +201,69 @@ at ss_n40C_1v60 and 0.075 ns at ss_100C_1v60 with the 5% derate and the
 within its 1.5 ns setup. The pin now loads only ten and a registered copy,
 every other register is cleared from the copy, and the worst setup slack is
 0.253 ns at ss_n40C_1v60.
+
+17. Supply lost on a bank instance of more than 100 nodes
+==========================================================
+
+rowsieve_bank, bank bench at tt and read bench at ss_cold (signoff sim,
+extracted bank). With its bitlines as ports the bank had 117 ports. In
+every run the bank's whole vdd net floated: precharge restored the
+bitlines to only 1.16 V, stored ones decayed to 0.9 V, no read moved q and
+the read split was -10 mV. ngspice 45 reads a node token beyond the 100th
+node of an instance line as an expression when a .param of that name
+exists, and signoff sets .param vdd, so the instance's vdd became a new
+node {vdd}. A test subcircuit with 101 ports and a resistor on vdd drew no
+current, and one with 100 ports did. The bank keeps its bitlines inside and
+has 85 ports.
+
+18. Whole straps marked as resistors float the wordline's wire
+================================================================
+
+rowsieve_bank, first drawing, with the metal-1 resistor marker over each
+column's strap from one poly contact to the next. Magic put each marked
+body's capacitance on a floating net of its own (0.85 fF a column, 217 fF
+over the bank), so every wordline node kept 0.82 fF of its 1.76 fF of wire,
+and a real row lost about 40% of its load. The read bench at ss_cold
+(signoff sim, nominal extraction) gave a far-end wordline rise of
+0.333 ns, where the same bank with short markers gives 0.388 ns. Only
+0.4 um of strap at each column edge is now marked, which floats 0.06 fF a
+column. The marked piece simulates 0.2 Ohm where the whole strap is
+2.37 Ohm, which moves the far end by about 1 ps (38 Ohm across a 33 fF
+row).
+
+19. Neighbouring columns took 21% of an inner column's split
+==============================================================
+
+rowsieve_bank, stepped columns without shields, bank bench at ss_cold
+(signoff sim, nominal extraction). An inner column split 351 mV with its
+neighbours holding the same data and 437 mV with alternating data (ratio
+0.79), because bl of each column faces blb of the next across 0.8 um of
+metal 2 (2.1 fF), and with alike data the falling line sits beside the one
+that must stay high. The macro's read at ss_cold gave 524 mV. A vss shield
+on metal 2 along every column edge gave 365 and 370 mV (0.97) and 544 mV
+on the macro, for 0.26 um of bank width. Mirroring every second column
+would only move the worse case to alternating data.
+
+20. Offset ramp too short for a narrow input pair
+==================================================
+
+benches/offset.sp on a copy with the input pair at 0.42 um (the sizes
+slip), extracted column with the amplifier's dummies. 2 of 40 samples
+had offsets beyond the ramp's -125 to +125 mV, so those runs gave no value
+and the sense_offset row was not measured instead of failing on its sigma.
+The ramp now spans -250 to +250 mV in the same 250 cycles (2 mV a
+decision), about 5 sigma of that pair.
+
+21. Drawing the column's matching
+==================================
+
+rowsieve_column, DRC and LVS in signoff/rowsieve_column.toml while the
+rails were mirrored and the amplifier got its dummies. LVS first found the
+dummies' sources floating, because the li from the vss rail stopped
+0.01 um short of their contacts. DRC then found an input-gate pad 0.165 um
+from the tail's drain li (li.3), three metal-1 pads with too little
+enclosure of their mcon (m1.5), and small li notches beside the dummy pads
+(li.3). The li was extended, the pad lowered by 0.02 um, the metal-1 pads
+widened and each li join drawn at the pad's full height. The n1 and n2
+routes to the resets, which crossed the latch dummies on li, moved to
+metal 1.
