@@ -817,59 +817,147 @@ there.
 
 .. image:: shmoo.png
 
-8. Critical column
+8. Column and bank
 ==================
 
-The critical column is drawn by one gdstk script, layout/rowsieve_column.py
-(`make layout`, GDS in build/gds). Sixteen cells of 4.6 by 1.92 um are
-stacked along the bitlines and mirrored in pairs, so neighbours share their
-bitline, ground and tap contacts. Each pair of cells has its own well and
-substrate taps. The wordline crosses each cell in poly and is strapped by a
-0.28 um metal-1 line across the whole pitch, with a poly contact in every
-cell. The bitlines, vdd and vss run the whole column on metal 2. Below the
-array sit the precharge and equalizer, the write driver and the sense
-amplifier, whose pairs are mirror images about the column's centre line.
-Every amplifier device is one unfolded finger with its width along the
-column, so the drawn mismatch is that of the sized device.
+The column is drawn by one gdstk script, layout/rowsieve_column.py, and the
+bank of 16 columns side by side by layout/rowsieve_bank.py (`make layout`,
+GDS in build/gds). Sixteen cells of 4.6 by 1.92 um are stacked along the
+bitlines and mirrored in pairs, so neighbours share their bitline, ground
+and tap contacts. The wordline crosses each cell in poly, which stops
+0.105 um inside the column's edges, and is strapped by a 0.28 um metal-1
+line across the whole pitch, with a poly contact in every cell. The
+bitlines run the whole column on metal 2 with vdd as two trunks at 1.75 and
+2.85 um and vss on the centre line, so each rail is a mirror image about
+the bitline pair. Below the array sit the precharge and equalizer, the
+write driver and the sense amplifier. Each of the amplifier's matched pairs
+is drawn as mirror images about the centre line with a dummy gate at its
+outer edge, and the tail's gate runs along the centre line, with its drain
+meeting the input pair's shared source there. Every amplifier device is one
+unfolded finger, so the drawn mismatch is that of the sized device.
+
+In the bank the columns are stepped, every one drawn the same way up, and a
+0.14 um vss shield on metal 2 runs along every column edge between one
+column's bl and the next column's blb, tied to the array's vss rail at every
+pair of rows. 0.4 um of each strap at every column edge is marked as the
+kit's metal-1 resistor, so the extraction keeps one wordline node in every
+column (wl<row>_<bit>). The tap rails of the periphery are joined across the
+column edges. The picture below shows the whole column, the bank's left
+edge with columns 0 and 1, and the column's periphery.
 
 .. image:: column_layout.png
 
-The column's figures are listed below. DRC, LVS, area and offset come from
-signoff/rowsieve_column.toml in the same CI run, the device and port counts
-and the bitline wiring from `signoff extract` of the same layout, and the
-strap resistance from the script's own geometry.
+The figures of the column and the bank are listed below. DRC, LVS, area and
+the two rows come from signoff/rowsieve_column.toml and
+signoff/rowsieve_bank.toml in the CI run of section 5, the wiring and the
+pair imbalances from `make layout` on the same layout (signoff extract and
+layout/pair_imbalance.py), and the strap resistance from the script's own
+geometry.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - Width by height
-     - 4.60 by 53.57 um, bounding box (array 30.72 um and periphery 22.58 um at their pitches)
-   * - Area of the drawn column
-     - 246.4 um2
-   * - Area per bit, column with its periphery
-     - 15.4 um2
+     - Column
+     - Bank
+   * - Width by height, bounding box
+     - 4.60 by 53.29 um
+     - 73.86 by 53.29 um
+   * - Area
+     - 245.1 um2
+     - 3935.6 um2
+   * - Area per bit, with the column periphery
+     - 15.3 um2
+     - 15.37 um2
    * - DRC, KLayout deck and Magic full rules
      - no error
-   * - LVS against circuits/rowsieve_column.sp
-     - match, 114 devices, 27 ports
-   * - Extracted wiring, bl and blb
-     - 8.15 and 8.21 fF
-   * - Wordline strap, one column
-     - 2.37 Ohm typical at 27 C, 4.00 Ohm high at 125 C, 1.43 Ohm low at -40 C, as the kit's metal-1 resistor simulates it
-   * - Offset inside the extracted column, mean plus and minus 3 sigma of 40 at tt
-     - -24.2 to 28.4 mV (limit within -45 to 45 mV)
+     - no error
+   * - LVS
+     - match, 120 devices, 27 ports
+     - match, 2176 devices (256 of them strap resistors), 85 ports
+   * - Extracted wiring, bl and blb of one column
+     - 8.27 and 8.31 fF
+     - 10.13 and 10.17 fF (column 7), 13.05 and 13.07 fF with the kit's high capacitance
+   * - Coupling of bl to the next column's blb
+     - none (column alone)
+     - 0.26 fF across the shield, 2.11 fF without it
+   * - Strap resistance across one column
+     - 2.37 Ohm typical at 27 C, 4.00 Ohm high at 125 C, 1.43 Ohm low at -40 C
+     - 0.2 Ohm marked at each edge, the rest extracted as wire
+   * - Own row
+     - column_offset, mean plus and minus 3 sigma of 40 at tt, within -45 and 45 mV
+     - bank_coupling, worse over better split of an inner column, at least 0.35
+
+The column's pair imbalances, each side's total in the extraction, are
+listed below before and after the rails were mirrored and the dummies added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before (fF)
+     - Imbalance
+     - Now (fF)
+     - Imbalance
+   * - bl, blb to vdd
+     - 0.332 / 1.952
+     - -141.9%
+     - 1.987 / 1.989
+     - -0.1%
+   * - bl, blb to vss
+     - 4.675 / 3.068
+     - +41.5%
+     - 3.035 / 3.043
+     - -0.3%
+   * - bl, blb to the tail
+     - 0.057 / 0.076
+     - -28.1%
+     - 0.087 / 0.087
+     - 0.0%
+   * - bl, blb total
+     - 8.152 / 8.213
+     - -0.8%
+     - 8.269 / 8.309
+     - -0.5%
+   * - outp, outn total
+     - 2.850 / 2.845
+     - +0.2%
+     - 2.757 / 2.752
+     - +0.2%
+   * - outp, outn to vdd
+     - 0.744 / 0.740
+     - +0.6%
+     - 0.915 / 0.937
+     - -2.3%
+   * - outp, outn to vss
+     - 0.443 / 0.449
+     - -1.3%
+     - 0.307 / 0.291
+     - +5.7%
+   * - n1, n2 total
+     - 1.499 / 1.495
+     - +0.3%
+     - 2.508 / 2.505
+     - +0.1%
+
+The bitlines' difference to each rail fell from about 1.6 fF to under
+0.01 fF, so supply bounce no longer becomes a bitline differential. outp
+and outn stay balanced in total but differ by 0.02 fF to each rail, because
+the crossed latch wires pass the NMOS dummies' ends on one side and the
+PMOS dummies' ends on the other. The dummies and the metal-1 routes of n1
+and n2 add about 1 fF to each inner node, which raised the read energy at tt
+by about 0.35 pJ and the amplifier's resolve time at tt from 105 to 113 ps
+(column bench, signoff sim).
 
 The kit's 1 kbyte OpenRAM macro takes 23.3 um2 per bit with its periphery.
-The 15.4 um2 of this column covers the cells, precharge, write driver and
+The 15.37 um2 of the bank covers the cells, precharge, write driver and
 sense amplifier, but not the decoder, control and data path, so the two
-figures are not alike. The strap resistance is what the kit's metal-1
-resistor card gives in ngspice, which the layout script reads from the kit.
-The card narrows the drawn 0.28 um to 0.241 um at the typical corner, and
-ngspice drops the card's 30 C reference temperature, so its temperature
-coefficients act about 27 C. The macro places each column's strap on that
-resistor between the columns, because the extraction carries no resistance.
+figures are not alike. The strap resistance of a whole column is what the
+kit's metal-1 resistor card gives in ngspice, which the layout script reads
+from the kit. Only 0.4 um of it is marked, because Magic puts a marked
+body's capacitance on a floating net of its own (doc/failures.rst, entry
+18), and the 38 Ohm of a whole row against its 33 fF moves the far end by
+about 1 ps.
 
 9. Bitcell and sense amplifier
 ==============================
