@@ -11,7 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "circuits" / "rowsieve_sizes.sp"
 GDS_DIR = ROOT / "build" / "gds"
-PICTURE = ROOT / "doc" / "column_layout.png"
 
 WORDS = 16
 PITCH = 4.6
@@ -876,40 +875,6 @@ def draw_view(axes, flat, low, high, title, labels=True):
     axes.tick_params(labelsize=6)
 
 
-def draw_picture(top, tops, path=PICTURE):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.patches import Patch
-
-    flat = top.copy(top.name + "_flat").flatten()
-    (_, bottom), (_, ceiling) = flat.bounding_box()
-    figure, axes = plt.subplots(1, 3, figsize=(7.6, 6.4), dpi=100,
-                                gridspec_kw={"width_ratios": [1, 1, 1]})
-    draw_view(axes[0], flat, bottom - 0.3, ceiling + 0.3, "whole column", labels=False)
-    for name, y in tops.items():
-        if name != "bottom":
-            axes[0].annotate(name.replace("_", " "), (PITCH + 0.4, y - 0.8), fontsize=5,
-                             annotation_clip=False)
-    axes[0].annotate("array", (PITCH + 0.4, WORDS * HEIGHT / 2), fontsize=5, annotation_clip=False)
-    draw_view(axes[1], flat, tops["write_driver"] - 0.3, 2 * HEIGHT + 0.3,
-              "cells 0 and 1, precharge")
-    draw_view(axes[2], flat, tops["bottom"] - 0.3, tops["sense_amp"] + 0.3, "sense amplifier")
-    axes[0].set_ylabel("y (um)", fontsize=7)
-    for axis in axes:
-        axis.set_xlabel("x (um)", fontsize=7)
-    handles = []
-    for name, _, colour, hatch in PICTURE_LAYERS:
-        handles.append(Patch(label=name, facecolor="none" if hatch else colour, edgecolor=colour,
-                             hatch=hatch, alpha=0.45))
-    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=6, frameon=False)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-
-
 # ------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------
@@ -919,7 +884,6 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the rowsieve critical column.")
     parser.add_argument("--cell", default="rowsieve_column",
                         choices=["rowsieve_column", "rowsieve_bitcell", "array"])
-    parser.add_argument("--png", action="store_true", help=f"also write {PICTURE.relative_to(ROOT)}")
     args = parser.parse_args()
 
     sizes = read_sizes()
@@ -949,11 +913,6 @@ def main():
     for corner, temp in [("typical", 27), ("high", 125), ("low", -40)]:
         print(f"wordline strap {corner:<7s} {temp:>4d} C: {wordline_ohms(corner, temp):.2f} Ohm a column "
               f"on the kit's res_generic_m1, tap to poly {wordline_tap_ohms(corner):.0f} Ohm a cell")
-    if args.png:
-        if tops is None:
-            parser.error("--png draws the whole column")
-        draw_picture(top, tops)
-        print(f"wrote {PICTURE.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
