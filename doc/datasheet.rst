@@ -1039,14 +1039,14 @@ read figures come from the read deck at its earlier 0.1 ns step. The passive
 crossings gave the same figures as the transistor crossings, because the
 extracted wire capacitance does not follow the corner.
 
-The column's wire capacitors were therefore scaled to the kit's high and low
-capacitance corners (x1.37 and x0.79, from the Magic extraction styles of
-the kit's tech file) and the column and read benches run again at each
-crossing and at ss_hot and ff_cold (`make wirecap`, runs/crossings/wirecap/,
-extracted column scaled, the present control and read bench). The read
-figures are listed below. The crossings' read runs of `make crossings`
-predate the present control and read bench, and this record stands in for
-them.
+The column's and the bank's wire capacitors were then scaled to the kit's
+high and low capacitance corners (x1.37 and x0.79, the envelope of the
+changes that the kit's Magic extraction styles give) and the column and
+read benches run again at each crossing and at ss_hot and ff_cold (`make
+wirecap`, runs/crossings/wirecap/, drawn bank and column scaled, the present
+control and read bench). The read figures are listed below. The crossings'
+read runs of `make crossings` predate the present control, read bench and
+bank, and this record stands in for them.
 
 .. list-table::
    :header-rows: 1
@@ -1056,47 +1056,49 @@ them.
      - Access (ns)
      - Split (mV)
      - Far-end wordline (ns)
-     - Wordline at the kickback (% of vdd)
+     - Read energy (pJ)
    * - ff 1.62 V 125 C, res and cap high
      - 1.37
-     - 1.590
-     - 472.5
-     - 0.307
-     - 0.13
+     - 1.615
+     - 455.6
+     - 0.301
+     - 6.61
    * - ss 1.98 V -40 C, res and cap low
      - 0.79
-     - 1.426
-     - 1272.3
-     - 0.240
-     - -0.01
+     - 1.443
+     - 1206.7
+     - 0.237
+     - 7.92
    * - ss 1.62 V -40 C, res and cap high (ss_cold)
      - 1.37
-     - 2.309
-     - 232.3
-     - 0.442
-     - -0.04
+     - 2.339
+     - 237.5
+     - 0.432
+     - 5.64
    * - ff 1.62 V 125 C, res and cap low
      - 0.79
-     - 1.518
-     - 1004.6
-     - 0.263
-     - -0.10
+     - 1.536
+     - 939.5
+     - 0.260
+     - 6.18
    * - ss 1.62 V 125 C, res and cap high
      - 1.37
-     - 2.240
-     - 537.9
-     - 0.400
-     - 0.16
+     - 2.276
+     - 504.5
+     - 0.393
+     - 6.14
    * - ff_cold
      - 0.79
-     - 1.048
-     - 1198.1
-     - 0.190
-     - -0.06
+     - 1.059
+     - 1146.9
+     - 0.187
+     - 7.99
 
 Every read was correct and every figure stayed within its sign-off limit.
 The smallest margin is the split at ss_cold with high wire capacitance,
-232.3 mV against 100 mV, on the inner rows 8 and 7. signoff takes one
-extraction a cell for every corner, so the sign-off rows at ss_cold and
-ff_cold simulate the nominal wire capacitance, and the pending list keeps
-that item with this run standing in.
+237.5 mV against 100 mV, where the column alone gave 232.3 mV in the
+earlier record. The sign-off rows at ss_cold and ff_cold now simulate the
+column and the bank at their corner's own Magic style, which is milder than
+the x1.37 and x0.79 envelope, so this record is the harsher of the two. The
+costliest reads at ff_cold and at ss 1.98 V -40 C, 7.99 and 7.92 pJ, lie just
+under 8 pJ, although the specification sets read energy at tt only.
