@@ -6,9 +6,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 
 # The configurations run side by side, the macro's first because it runs
-# longest. Each of the others takes SIDE_JOBS cores and the macro's takes
-# the rest, as far as memory holds 2.5 GB a macro run after SIDE_GB for the
-# others, because ngspice holds that much while it expands the kit's devices.
+# longest. Each of the others takes SIDE_JOBS cores, and the macro's takes
+# all but one such share, because the bank's finishes within minutes and
+# the column's long before the macro's. Memory must hold 2.5 GB a macro run
+# after SIDE_GB for the others, because ngspice holds that much while it
+# expands the kit's devices.
 MACRO_CONFIG := signoff/rowsieve.toml
 CONFIGS      := $(MACRO_CONFIG) $(filter-out $(MACRO_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIDE_JOBS    ?= 1
@@ -16,7 +18,7 @@ SIDE_GB      ?= 2
 RUN_GB       := 2.5
 JOBS         ?= $(shell awk -v cores=$$(nproc) -v side=$(words $(wordlist 2,99,$(CONFIGS))) \
                     -v side_jobs=$(SIDE_JOBS) -v side_gb=$(SIDE_GB) -v run_gb=$(RUN_GB) \
-                    '/^MemTotal:/ { by_cores = cores - side * side_jobs; \
+                    '/^MemTotal:/ { by_cores = cores - (side > 0) * side_jobs; \
                                     by_memory = int(($$2 / 1048576 - side_gb) / run_gb); \
                                     jobs = by_cores < by_memory ? by_cores : by_memory; \
                                     print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
