@@ -175,6 +175,51 @@ bitlines keep discharging through the wordline's own fall.
      - -107
      - 230
 
+Drawing the bank moved the read figures as listed below, all from the
+present read bench through `signoff sim`, one run at each corner. The
+column alone is the clean-clone CI run of commit f095dbf, in which every
+column of the macro was the drawn column's extraction with no neighbour.
+The two bank columns are on the nominal extraction, first without shields
+and the column's earlier matching, then as drawn now. The last column is
+the bank at the corner's own wire capacitance, as the sign-off run
+simulates it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_cold
+     - Column alone
+     - Bank, no shields
+     - Bank as drawn
+     - Bank, corner capacitance
+   * - Read access (ns)
+     - 2.211
+     - 2.214
+     - 2.232
+     - 2.327
+   * - Worst signed split (mV)
+     - 547
+     - 524
+     - 528
+     - 280
+   * - Read energy, costliest read (pJ)
+     - 5.04
+     - 5.09
+     - 5.45
+     - 5.59
+   * - Far-end wordline (ns)
+     - 0.398
+     - 0.388
+     - 0.391
+     - 0.427
+
+On the column's earlier matching the shields raised the worst split from
+524 to 544 mV, and the mirrored rails and the amplifier's dummies (section
+8) then took it to 528 mV and the costliest read from 5.13 to 5.45 pJ. At tt
+the bank
+as drawn gives 1.515 ns, 822 mV and 7.00 pJ against the column's 1.496 ns,
+877 mV and 6.52 pJ.
+
 The pattern prints the peak of every unselected wordline (section 5). It
 comes from the selected wordline's rise and fall coupled into its mirrored
 partner row, which shares the cells' contacts. In a scratch run of the read

@@ -28,43 +28,45 @@ Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of h
 
 ## 2. Results
 
-The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit f095dbf, which ended SIGNOFF PASS for both signoff/rowsieve.toml and signoff/rowsieve_column.toml. Each is the worst over the corners and samples that its row names. The critical column is drawn and every one of the 16 columns of the macro simulates its capacitance-only extraction. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the column are schematics, while the run's cells.spice holds the column as its Magic extraction.
+The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit fee2b65, which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml and signoff/rowsieve_bank.toml. Each is the worst over the corners and samples that its row names. The column and the bank of 16 columns side by side are drawn. Every macro run simulates the bank's capacitance-only extraction at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the bank are schematics, while each run's cells.spice includes the bank and the column as their Magic extractions.
 
 | Row | Figure | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
-| function_tt | pattern.bits_correct | 512 of 512 | tt | exactly 512 | met, extracted column |
-| function | pattern.bits_correct | 512 of 512 | every corner | exactly 512 | met, extracted column |
-| access | read.access_ns, latest bit of four reads | 2.21 ns | ss_cold | at most 5.0 ns | met, extracted column |
-| split | read.split_mv, signed by the stored bit, worst column of four reads | 547 mV | ss_cold | at least 100 mV | met, extracted column |
-| read_energy | read.energy_pj, costliest of four reads | 6.52 pJ | tt | at most 8.0 pJ | met, extracted column |
+| function_tt | pattern.bits_correct | 512 of 512 | tt | exactly 512 | met, extracted bank |
+| function | pattern.bits_correct | 512 of 512 | every corner | exactly 512 | met, extracted bank |
+| access | read.access_ns, latest bit of four reads | 2.33 ns | ss_cold | at most 5.0 ns | met, extracted bank |
+| split | read.split_mv, signed by the stored bit, worst column of four reads | 279.6 mV | ss_cold | at least 100 mV | met, extracted bank |
+| read_energy | read.energy_pj, costliest of four reads | 7.00 pJ | tt | at most 8.0 pJ | met, extracted bank |
 | read_snm | butterfly.snm_mv, mean - 3 sigma of 30 | 173.7 mV | sf process, 125 C, 1.62 V | at least 80 mV | met, schematic |
 | write_margin | write_margin.margin_mv, mean - 3 sigma of 30 | 366.6 mV | fs process, 125 C, 1.62 V | at least 200 mV | met, schematic |
-| sense_offset | offset.offset_mv, sigma of 40 | 8.76 mV | tt | at most 15 mV | met, extracted column |
-| model_access | model.access_error_pct | 1.25% | ff_cold | at most 10% | met, model against the extracted column |
-| access_tt (stretch) | read.access_ns | 1.50 ns | tt | at most 3.0 ns | met, extracted column |
+| sense_offset | offset.offset_mv, sigma of 40 | 8.97 mV | tt | at most 15 mV | met, extracted column |
+| model_access | model.access_error_pct | 1.13% | ff_cold | at most 10% | met, model against the extracted bank |
+| access_tt (stretch) | read.access_ns | 1.51 ns | tt | at most 3.0 ns | met, extracted bank |
 | bit_fail (stretch) | failure.bit_fail_probability | 5.0e-19 | sf process, 1.62 V, 125 C | at most 1e-6 | met, model |
-| standby_leakage (stretch) | leakage.standby_ua | 30.6 uA | ff process at 125 C, 1.98 V | reported | extracted column |
-| column_area (stretch) | area of the drawn column | 246.4 um2 (15.4 um2 a bit) | bounding box | reported | drawn |
+| standby_leakage (stretch) | leakage.standby_ua | 32.7 uA | ff process at 125 C, 1.98 V | reported | extracted bank |
+| column_area (stretch) | area of the drawn column | 245.1 um2 (15.3 um2 a bit) | bounding box | reported | drawn |
 | bist_bench | bist.failures | 0 of 49 tests failed, 40 of 45 faults detected, 5 listed misses that March C- does not guarantee | Icarus | 0 | met, RTL |
 | bist_reset | reset.unknown_outputs | 0 | Icarus | 0 | met, RTL |
 | flow_violations | flow.violations | 0 | routed sequencer | 0 | met |
 | slow_setup, slow_hold | flow slacks, 5% derate, worse of ss_100C_1v60 and ss_n40C_1v60 | 0.253 and 0.688 ns | ss_n40C_1v60 setup, ss_100C_1v60 hold | at least 0 | met, routed sequencer |
 | fast_setup, fast_hold | flow slacks, 5% derate | 1.033 and 0.111 ns | ff_n40C_1v95 | at least 0 | met, routed sequencer |
-| wordline_far_end (own) | read.wl_far_ns, wl_en to bit 15's wordline | 0.398 ns | ss_cold | at most 0.6 ns | met, extracted column |
-| wordline_at_kickback (own) | read.wl_kick_pct, read wordline when the high bitline has fallen 20 mV after se | 0.18% of vdd | fs_hot | at most 10% | met, extracted column |
-| write_after_precharge (own) | read.wen_margin_ps, wen at half supply after pch_b at 90% | 95.5 ps | ff_cold | at least 0 ps | met, extracted column |
-| model_offset (own) | model.offset_sigma_mv | 10.75 mV | tt | at most 15 mV | met, model |
-| column_offset (own, drawn column) | offset.offset_mv, mean -+ 3 sigma of 40 | -24.2 to 28.4 mV | tt | within -45 and 45 mV | met, extracted column |
+| wordline_far_end (own) | read.wl_far_ns, wl_en to bit 15's wordline | 0.427 ns | ss_cold | at most 0.6 ns | met, extracted bank |
+| wordline_at_kickback (own) | read.wl_kick_pct, read wordline when the high bitline has fallen 20 mV after se | 0.14% of vdd | fs_hot | at most 10% | met, extracted bank |
+| write_after_precharge (own) | read.wen_margin_ps, wen at half supply after pch_b at 90% | 97.5 ps | ff_cold | at least 0 ps | met, extracted bank |
+| window_split (own) | window.split_mv, rows 8 and 7 of the drawn column on the control, chain and decoder | 471.1 mV | ss_cold | at least 100 mV | met, extracted column |
+| model_offset (own) | model.offset_sigma_mv | 9.83 mV | tt | at most 15 mV | met, model |
+| column_offset (own, drawn column) | offset.offset_mv, mean -+ 3 sigma of 40 | -26.9 to 27.0 mV | tt | within -45 and 45 mV | met, extracted column |
+| bank_coupling (own, drawn bank) | bank.coupling_ratio, worse over better split of an inner column | 0.962 | ff_cold | at least 0.35 | met, extracted bank at nominal wire capacitance |
 
-The four planted faults (tests/faults/), held by five fault entries, were caught in the same run. The timing fault, the wordline cut gate fed from the delay chain's input, closes the read rows before the cells have discharged, and took the split to 27.7 mV at ss_cold, 63.7 mV at sf_cold and 98.7 mV at fs_hot. At ff_cold and sf_cold the inner rows' far-end wordline never reached half supply under it, so those two runs gave no far-end figure, which signoff names first. The sizes fault, the input pair's width overwritten with 0.42 um in circuits/rowsieve_sizes.sp, raised the extracted Monte Carlo offset sigma to 46.3 mV and the model's to 54.6 mV. The logic fault, down(r0,w1) run upward, failed 5 of the bist bench's tests. The layout fault, a metal-3 spur on one amplifier output, moved the column's offset to -59.7 to -6.8 mV.
+The four planted faults (tests/faults/), held by five fault entries, were caught in the same run. The timing fault, the wordline cut gate fed from the delay chain's input, closes the read rows before the cells have discharged. It is judged on the block-sized window bench, where it took the split to 19.9 mV at ss_cold, with 3 of the 5 corners below 100 mV. The sizes fault, the input pair's width overwritten with 0.42 um in circuits/rowsieve_sizes.sp, raised the extracted Monte Carlo offset sigma to 54.0 mV and the model's to 53.8 mV. The logic fault, down(r0,w1) run upward, failed 5 of the bist bench's tests. The layout fault, a metal-3 spur on one amplifier output, moved the column's offset to -47.6 to 7.6 mV, 2.6 mV past the limit.
 
-The standby current at 125 C was 3.90 uA at tt, 0.70 uA at ss_cold, 0.95 uA at sf_cold and 9.96 uA at fs_hot. The pattern printed an unselected-wordline peak of 23.7 to 56.6 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles. The model's access agreed with the two-cycle transistor read within 1.25% at every corner, and its noise figure, 422 to 704 uV rms input-referred, is an estimate from .noise with the latch held open. A 200-sample run of the offset bench at tt gave 11.27 mV of offset sigma, so the row's 40 samples (8.76 mV) were a low draw and the limit is held with about 3.7 mV of margin (datasheet, section 7, scratch run).
+The bank's shields and the read bench's word were chosen by simulation. The read bench's word holds alternating data in bits 0 to 7 and alike data in bits 8 to 15, because every read must move every bit of q, and its worst split at ss_cold, 279.6 mV, lies on row 8 in columns 10 to 14 with their neighbours alike, against 285.8 mV for the worst alternating column. On the nominal extraction the bank gives 528.4 mV at ss_cold where the column alone gave 547 mV in the clean-clone run of commit f095dbf, and 523.6 mV without its shields (signoff sim at ss_cold). The sign-off rows at ss_cold now see the kit's high wire capacitance, which is why the worst split there fell to 279.6 mV and the far-end wordline rose to 0.427 ns.
 
-In a read the delay chain now ends the wordline and se fires behind a copy of the wordline's fall path. Against the earlier control on the same read bench, the access at tt grew from 1.05 to 1.50 ns, the worst split from 355 to 877 mV and the costliest read from 6.21 to 6.52 pJ, and the wordline at the kickback fell from 85% of vdd to zero (datasheet, section 4, runs through signoff sim).
+SUMMARY_PLACEHOLDER
 
-The column's read with its wire capacitance scaled to the kit's high and low capacitance corners (`make wirecap`, runs/crossings/wirecap/, present control and read bench) kept every figure within its limit, with a smallest split of 232.3 mV at ss_cold with high capacitance. The pattern at ss_cold gave the same 512 bits and an unselected-wordline peak within 0.03 mV at trtol=1 as at the default tolerance (`make pattern_tolerance`, runs/pattern_tolerance/).
+The column's and the bank's read with their wire capacitance scaled to the kit's high and low capacitance corners (`make wirecap`, runs/crossings/wirecap/, drawn bank, present control and read bench) kept every figure within its limit, with a smallest split of 237.5 mV at ss_cold with high capacitance. The pattern at ss_cold gave the same 512 bits and an unselected-wordline peak within 0.03 mV at trtol=1 as at the default tolerance (`make pattern_tolerance`, runs/pattern_tolerance/, run on the column alone before the bank was drawn).
 
-The mixed-signal March C- (`make bist_cosim`, runs/bist_cosim/) drove the transistor macro with the extracted column from the sequencer in Icarus through d_cosim, with one data background, and passed at ss_cold and ff_cold with bist_done high and bist_fail low after 161 cycles (run on commit f095dbf).
+The mixed-signal March C- (`make bist_cosim`, runs/bist_cosim/) drove the transistor macro with the extracted column from the sequencer in Icarus through d_cosim, with one data background, and passed at ss_cold and ff_cold with bist_done high and bist_fail low after 161 cycles (run on commit f095dbf, before the bank was drawn; not rerun).
 
 The sizing run chose the bitcell and sense amplifier below (runs/sizing/, schematic). It evaluated 400 candidates in 20 generations and ran Monte Carlo 62 times (3,472 samples) where Monte Carlo on every candidate would take 400 runs (22,400 samples), which saves 84.5% of both. On the first generation's 20 candidates the clustered front lay 0.043 points of yield from full 500-sample Monte Carlo (equation 4 of the yield paper), with 6 Monte Carlo runs (336 samples) against 19 (9,500 samples), a saving of 68.4% of the runs and 96.5% of the samples (`make sizing_compare`, runs/sizing/comparison.csv, schematic).
 
