@@ -240,10 +240,12 @@ the floating bitlines, which precharge restores in the low phase.
 
 The figures below are the worst over the five sign-off corners (tt 1.80 V
 27 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C, sf_cold 1.62 V -40 C, fs_hot
-1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit f095dbf.
-Every column of the macro is the drawn column's extraction, and the other
-blocks are schematics with estimated wire loads. The bitcell rows come from
-the bitcell's schematic, and the model rows from the model.
+1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit fee2b65.
+Every macro run simulates the drawn bank's extraction at the corner's own
+wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at
+ff_cold), and the other blocks are schematics with estimated wire loads. The
+offset rows simulate the drawn column's extraction, the bitcell rows the
+bitcell's schematic, and the model rows the model.
 
 .. list-table::
    :header-rows: 1
@@ -257,42 +259,47 @@ the bitcell's schematic, and the model rows from the model.
      - 512 correct
      - every corner
      - 512
-     - extracted column
+     - extracted bank
    * - Read access from clk, latest bit of four reads
-     - 2.21 ns
+     - 2.33 ns
      - ss_cold
      - 5.0 ns
-     - extracted column
+     - extracted bank
    * - Read access, typical
-     - 1.50 ns
+     - 1.51 ns
      - tt
      - 3.0 ns (stretch)
-     - extracted column
+     - extracted bank
    * - Bitline split at sense enable, signed by the stored bit, worst column of four reads
-     - 547 mV
+     - 280 mV
      - ss_cold
      - 100 mV
+     - extracted bank
+   * - Bitline split at sense enable, window bench, rows 8 and 7 of the drawn column
+     - 471 mV
+     - ss_cold
+     - 100 mV (own row)
      - extracted column
    * - Wordline rise at bit 15 from wl_en
-     - 0.398 ns
+     - 0.427 ns
      - ss_cold
      - 0.6 ns (own row)
-     - extracted column
+     - extracted bank
    * - Read wordline when the high bitline has fallen 20 mV after se
-     - 0.18% of vdd
+     - 0.14% of vdd
      - fs_hot
      - 10% (own row)
-     - extracted column
+     - extracted bank
    * - wen at half supply after pch_b at 90%
-     - 95.5 ps
+     - 97.5 ps
      - ff_cold
      - 0 ps (own row)
-     - extracted column
+     - extracted bank
    * - Read energy, costliest of four reads
-     - 6.52 pJ
+     - 7.00 pJ
      - tt
      - 8.0 pJ
-     - extracted column
+     - extracted bank
    * - Read static noise margin, mean - 3 sigma of 30
      - 173.7 mV
      - sf process, 125 C, 1.62 V
@@ -304,17 +311,27 @@ the bitcell's schematic, and the model rows from the model.
      - 200 mV
      - schematic
    * - Sense amplifier offset inside the column, sigma of 40
-     - 8.76 mV
+     - 8.97 mV
      - tt
      - 15 mV
      - extracted column
+   * - Sense amplifier offset inside the column, mean -+ 3 sigma of 40
+     - -26.9 to 27.0 mV
+     - tt
+     - within 45 mV (own row, column configuration)
+     - extracted column
+   * - Inner column's split, neighbours on the worse data over the better
+     - 0.962
+     - ff_cold
+     - 0.35 (own row, bank configuration)
+     - extracted bank, nominal wire capacitance
    * - Model access against the transistor read
-     - 1.25%
+     - 1.13%
      - ff_cold
      - 10%
-     - model and extracted column
+     - model and extracted bank
    * - Offset sigma from the model's sensitivities
-     - 10.75 mV
+     - 9.83 mV
      - tt
      - 15 mV (own row)
      - model
@@ -324,10 +341,10 @@ the bitcell's schematic, and the model rows from the model.
      - 1e-6 (stretch)
      - model
    * - Standby current, clock stopped, 125 C
-     - 30.6 uA
+     - 32.7 uA
      - ff process, 1.98 V
      - reported
-     - extracted column
+     - extracted bank
    * - Self-test bench failures, reset test unknown outputs
      - 0 and 0
      - Icarus
@@ -357,59 +374,64 @@ is the earliest change of any dout bit after the edge that ends a read.
      - Energy (pJ)
      - Standby at 125 C (uA)
    * - tt
-     - 1.496
-     - 1.490
-     - 877
-     - 0.264
+     - 1.515
+     - 1.507
+     - 822
+     - 0.260
      - 143
-     - 1.385
-     - 6.52
-     - 3.90
+     - 1.401
+     - 7.00
+     - 3.88
    * - ss_cold
-     - 2.211
-     - 2.200
-     - 547
-     - 0.398
-     - 230
-     - 2.030
-     - 5.04
-     - 0.70
+     - 2.327
+     - 2.311
+     - 280
+     - 0.427
+     - 227
+     - 2.147
+     - 5.59
+     - 0.67
    * - ff_cold
-     - 1.067
-     - 1.064
-     - 891
-     - 0.204
-     - 96
-     - 0.987
-     - 7.68
-     - 30.6
+     - 1.068
+     - 1.065
+     - 1087
+     - 0.188
+     - 97
+     - 0.988
+     - 8.14
+     - 32.68
    * - sf_cold
-     - 1.977
-     - 1.964
-     - 602
-     - 0.367
-     - 187
-     - 1.802
-     - 4.86
-     - 0.95
-   * - fs_hot
-     - 1.847
-     - 1.836
-     - 733
-     - 0.309
+     - 1.998
+     - 1.984
+     - 588
+     - 0.361
      - 186
-     - 1.718
-     - 5.91
-     - 9.96
+     - 1.829
+     - 5.27
+     - 1.15
+   * - fs_hot
+     - 1.872
+     - 1.859
+     - 687
+     - 0.304
+     - 185
+     - 1.741
+     - 6.31
+     - 10.00
 
 The read energy row is set at tt. At ff_cold the costliest read takes
-7.68 pJ. The wordline at the kickback lay between -0.12 and 0.18% of vdd at
-every corner. The pattern's peak on any unselected wordline was 23.7 to
-56.6 mV over the corners (largest at fs_hot), and every word's own wordline
-was the only one above half supply in its write and read cycles. The read
-bench's access is taken on its own 8-cycle run and the model's transistor
-read on a separate two-cycle run of row 15, so the two transistor figures
-differ slightly.
+8.14 pJ, above the 8 pJ that the specification sets at tt, and
+the read at ss_cold with the kit's high wire capacitance takes
+5.59 pJ. The wordline at the kickback lay between -0.10 and
+0.14% of vdd at every corner. The pattern's peak on any unselected wordline
+was 18.5 to 53.9 mV over the corners (largest at fs_hot), and every word's
+own wordline was the only one above half supply in its write and read
+cycles. The worst split lies on an inner row (8, or 7 at sf_cold) in the
+columns whose neighbours hold the same data, 2 to 3% below the worst
+column with alternating neighbours at every corner. The read bench's access
+is taken on its own 8-cycle run and the model's transistor read on a
+separate two-cycle run of row 15, so the two transistor figures differ
+slightly.
 
 6. Self-test
 ============
@@ -646,9 +668,10 @@ is not a measured figure, because ngspice has no periodic noise analysis and
 the StrongARM's loop gain exceeds one once it resolves.
 
 The bench also runs a two-cycle read of the whole macro on transistors with
-the extracted column and prints the error of the model's access time
-against it. The figures at each corner are listed below, from the sign-off
-run of section 5 (model, with the extracted column in every block run).
+the extracted bank and prints the error of the model's access time against
+it. The figures at each corner are listed below, from the sign-off run of
+section 5 (model, with the extracted column in every block run, each at its
+corner's wire capacitance).
 
 .. list-table::
    :header-rows: 1
@@ -660,23 +683,23 @@ run of section 5 (model, with the extracted column in every block run).
      - sf_cold
      - fs_hot
    * - Access, model (ns)
-     - 1.490
-     - 2.200
-     - 1.064
-     - 1.964
-     - 1.836
+     - 1.507
+     - 2.311
+     - 1.065
+     - 1.984
+     - 1.859
    * - Access, transistor read (ns)
-     - 1.501
-     - 2.213
+     - 1.520
+     - 2.330
      - 1.077
-     - 1.977
-     - 1.844
+     - 1.999
+     - 1.870
    * - Error (%), row model_access at most 10
-     - 0.71
+     - 0.86
+     - 0.81
+     - 1.13
+     - 0.74
      - 0.58
-     - 1.25
-     - 0.62
-     - 0.47
    * - t_clock, clk pin to chain input (ns)
      - 0.176
      - 0.242
@@ -690,91 +713,96 @@ run of section 5 (model, with the extracted column in every block run).
      - 0.122
      - 0.149
    * - t_se_buffer, through the copy of the fall path (ns)
-     - 0.711
-     - 1.049
-     - 0.521
-     - 0.961
-     - 0.844
+     - 0.712
+     - 1.078
+     - 0.517
+     - 0.962
+     - 0.845
    * - t_wordline, chain input to far-end rise (ns)
      - 0.279
-     - 0.413
-     - 0.215
+     - 0.455
+     - 0.205
      - 0.381
      - 0.326
    * - t_wordline_end, chain input to far-end fall (ns)
-     - 0.522
-     - 0.740
-     - 0.365
+     - 0.521
+     - 0.731
+     - 0.367
      - 0.619
      - 0.680
    * - Window (ns)
      - 0.243
-     - 0.327
-     - 0.150
+     - 0.276
+     - 0.162
      - 0.238
      - 0.354
    * - I_cell (uA)
-     - 75.8
-     - 42.2
-     - 125.1
-     - 61.0
-     - 44.4
+     - 75.9
+     - 27.0
+     - 138.6
+     - 60.9
+     - 44.5
    * - C_BL, wire and devices (fF)
-     - 16.77
-     - 17.20
-     - 16.24
-     - 16.27
-     - 17.68
+     - 16.9
+     - 19.9
+     - 14.9
+     - 16.4
+     - 17.8
    * - Split, model (mV)
-     - 1097
-     - 803
-     - 1153
-     - 893
-     - 889
+     - 1093
+     - 374
+     - 1505
+     - 888
+     - 886
    * - Split, transistor read (mV)
-     - 945
-     - 672
-     - 974
-     - 728
-     - 784
+     - 894
+     - 326
+     - 1093
+     - 700
+     - 737
    * - t_sense (ns)
-     - 0.155
-     - 0.227
-     - 0.097
-     - 0.175
-     - 0.241
+     - 0.169
+     - 0.280
+     - 0.103
+     - 0.191
+     - 0.263
    * - t_output (ns)
-     - 0.336
-     - 0.533
+     - 0.337
+     - 0.561
      - 0.238
-     - 0.499
-     - 0.380
+     - 0.501
+     - 0.381
    * - Offset sigma (mV)
-     - 10.75
-     - 9.69
-     - 10.29
-     - 9.96
-     - 10.24
+     - 9.83
+     - 8.78
+     - 9.68
+     - 9.00
+     - 9.43
    * - Noise, estimate, input-referred rms (uV)
-     - 606
-     - 422
-     - 509
-     - 437
-     - 704
+     - 579
+     - 404
+     - 487
+     - 418
+     - 670
    * - Noise bandwidth of the estimate (GHz)
-     - 3.23
-     - 2.21
-     - 5.15
-     - 2.85
-     - 2.08
+     - 2.95
+     - 1.79
+     - 4.86
+     - 2.61
+     - 1.90
 
-The model's split runs 13 to 23% above the transistor read's at these
-swings of 0.7 to 1 V, because the cell current falls as its bitline falls
-while the model holds the mean current of the window's start. The error
-enters the access only through t_sense, which changes little above a few
-hundred millivolts, so the access agrees within 1.25%.
+The model's split runs 15 to 38% above the transistor read's, because the
+cell current falls as its bitline falls while the model holds the mean
+current of the window's start, and because the model's block runs take the
+column alone, whose bitlines carry 8.3 fF of wire against 10.1 fF in the
+bank with its shields. The error enters the access only through t_sense,
+which changes little above a few hundred millivolts, so the access agrees
+within 1.13%.
 
-The model's offset sigma of 10.75 mV at tt agrees with the extracted Monte
+On the column as drawn now the model's offset sigma at tt is 9.83 mV and
+the 40-sample row 8.97 mV (sign-off run of section 5). The figures that
+follow come from the column before its mirrored rails and dummies. The
+model's offset sigma of 10.75 mV at tt then agreed with the extracted Monte
 Carlo. A 200-sample run of the sense_offset bench at tt (benches/offset.sp
 on the drawn column's extraction, seeds 1 to 200, a scratch run through
 `signoff sim`) gives 11.27 mV with a standard error of 0.56 mV. Its first 40

@@ -62,7 +62,7 @@ The four planted faults (tests/faults/), held by five fault entries, were caught
 
 The bank's shields and the read bench's word were chosen by simulation. The read bench's word holds alternating data in bits 0 to 7 and alike data in bits 8 to 15, because every read must move every bit of q, and its worst split at ss_cold, 279.6 mV, lies on row 8 in columns 10 to 14 with their neighbours alike, against 285.8 mV for the worst alternating column. On the nominal extraction the bank gives 528.4 mV at ss_cold where the column alone gave 547 mV in the clean-clone run of commit f095dbf, and 523.6 mV without its shields (signoff sim at ss_cold). The sign-off rows at ss_cold now see the kit's high wire capacitance, which is why the worst split there fell to 279.6 mV and the far-end wordline rose to 0.427 ns.
 
-SUMMARY_PLACEHOLDER
+The standby current at 125 C was 3.88 uA at tt, 0.67 uA at ss_cold, 1.15 uA at sf_cold and 10.00 uA at fs_hot. The pattern printed an unselected-wordline peak of 18.5 to 53.9 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles. The model's access agreed with the two-cycle transistor read within 1.13% at every corner, and its noise figure, 404 to 670 uV rms input-referred, is an estimate from .noise with the latch held open. The model's block runs take the column alone, so its split reads 15 to 38% above the transistor read's (datasheet, section 7). The costliest read at ff_cold took 8.14 pJ, above the 8 pJ that the specification sets at tt only. A 200-sample run of the offset bench at tt on the column before its dummies gave 11.27 mV of offset sigma against 8.76 mV for its first 40 samples (datasheet, section 7, scratch run), so the row's 40 samples, 8.97 mV on the column as drawn now, may again be a low draw, and the limit is held with less margin than the row shows.
 
 The column's and the bank's read with their wire capacitance scaled to the kit's high and low capacitance corners (`make wirecap`, runs/crossings/wirecap/, drawn bank, present control and read bench) kept every figure within its limit, with a smallest split of 237.5 mV at ss_cold with high capacitance. The pattern at ss_cold gave the same 512 bits and an unselected-wordline peak within 0.03 mV at trtol=1 as at the default tolerance (`make pattern_tolerance`, runs/pattern_tolerance/, run on the column alone before the bank was drawn).
 
