@@ -189,7 +189,7 @@ The findings and their coverage are listed below.
      - With the bank the CI run cannot reach 25 minutes: the pattern at the fast corner alone takes about 960 s.
      - Serious
      - The configurations run side by side within the machine's memory, the macro's first with the most jobs, and the timing fault is aimed at the block-sized window bench in place of five macro reads. The run is repriced from the clean-clone CI run in doc/ci_budget.rst.
-     - doc/ci_budget.rst.
+     - Not met. The clean-clone CI run of commit fee2b65 took 37 minutes and about 225 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, set by the pattern at ff_cold and by signoff running each fault's rows at one job after the spec check (doc/ci_budget.rst, section 3).
    * - R28
      - Closing the wordline before se does not lower the read energy by itself, and se moves later by about the wordline's fall time.
      - Moderate
