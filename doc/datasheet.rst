@@ -16,8 +16,9 @@ second set of inputs (the test port) is selected inside the input latches
 and is driven by the self-test sequencer rowsieve_bist, which is
 synthesisable SystemVerilog hardened on sky130hd.
 
-The critical column (bit 15, farthest from the decoder) is drawn, and every
-column of the macro is simulated from its capacitance-only extraction. The
+The column and the bank of 16 columns side by side, with a vss shield
+along every column edge, are drawn, and the macro is simulated with the
+bank's capacitance-only extraction at each corner's wire capacitance. The
 decoder, control, delay chain and data path are simulated from their
 schematics with estimated wire loads. A Python model (rowsieve.model) gives
 the access time, the bitline split, the offset, a noise estimate and the
