@@ -103,10 +103,8 @@ def ruled(title):
     return ["", "* " + "-" * 72, f"* {title}", "* " + "-" * 72]
 
 
-def stimulus(cycles):
-    """Sources, 1 kOhm source resistors, the macro and its dout loads."""
-    pins = ["a0", "a1", "a2", "a3", "we"] + [f"d{i}" for i in range(BITS)]
-    tests = ["ta0", "ta1", "ta2", "ta3", "twe"] + [f"td{i}" for i in range(BITS)]
+def sources(cycles, pins, tests):
+    """Supplies, the clock and ten, and each pin and its test twin through 1 kOhm."""
     lines = ruled("supplies")
     lines += [
         "vvdd   vdd    0  {vdd}",
@@ -118,6 +116,14 @@ def stimulus(cycles):
     for pin, test in zip(pins, tests):
         lines += [f"v{pin:<5s} {pin}_s 0 {windowed(cycles, pin, False)}", f"r{pin:<5s} {pin}_s {pin} 1k"]
         lines += [f"v{test:<5s} {test}_s 0 {windowed(cycles, pin, True)}", f"r{test:<5s} {test}_s {test} 1k"]
+    return lines
+
+
+def stimulus(cycles):
+    """Sources, 1 kOhm source resistors, the macro and its dout loads."""
+    pins = ["a0", "a1", "a2", "a3", "we"] + [f"d{i}" for i in range(BITS)]
+    tests = ["ta0", "ta1", "ta2", "ta3", "twe"] + [f"td{i}" for i in range(BITS)]
+    lines = sources(cycles, pins, tests)
     lines += ruled("macro")
     lines += [
         "xm     clk ten a0 a1 a2 a3 we " + " ".join(f"d{i}" for i in range(BITS)),
@@ -586,14 +592,7 @@ def window_stimulus(cycles):
     pins = ["a0", "a1", "a2", "a3", "we"]
     tests = ["ta0", "ta1", "ta2", "ta3", "twe"]
     data = f"d{WINDOW_BIT}"
-    lines = ruled("supplies")
-    lines += ["vvdd   vdd    0  {vdd}", "vload  vddl   0  {vdd}"]
-    lines += ruled("clock and inputs through 1 kOhm")
-    lines += [f"vclk   clk_s  0  {clock(len(cycles))}", "rclk   clk_s  clk  1k"]
-    lines += [f"vten   ten_s  0  {test_enable(cycles)}", "rten   ten_s  ten  1k"]
-    for pin, test in zip(pins, tests):
-        lines += [f"v{pin:<5s} {pin}_s 0 {windowed(cycles, pin, False)}", f"r{pin:<5s} {pin}_s {pin} 1k"]
-        lines += [f"v{test:<5s} {test}_s 0 {windowed(cycles, pin, True)}", f"r{test:<5s} {test}_s {test} 1k"]
+    lines = sources(cycles, pins, tests)
     lines += [f"vd     d_s   0 {windowed(cycles, data, False)}", "rd     d_s   d  1k"]
     lines += [f"vtd    td_s  0 {windowed(cycles, data, True)}", "rtd    td_s  td 1k"]
     return lines
