@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# read_waveform.py  read at tt on the extracted column
+# read_waveform.py  read at tt on the extracted bank
 # ------------------------------------------------------------------------
 
 import subprocess
@@ -46,7 +46,7 @@ def plot(time, traces):
         axis.legend(loc="right", fontsize=8)
         axis.grid(alpha=0.3)
     axes[2].set_xlabel("time (ns)")
-    figure.suptitle("Read of bit 15, tt 1.80 V 27 C, extracted column (transistors)", fontsize=10)
+    figure.suptitle("Read of bit 15, tt 1.80 V 27 C, extracted bank (transistors)", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUTPUT, dpi=90)
 
