@@ -230,7 +230,7 @@ storage node of row 7 moved by more than 11 mV.
 
 The read of bit 15 at tt is shown below, from benches/read_waveform.sp, the
 read bench with its waveforms written out (doc/plots/read_waveform.py,
-extracted bank at nominal wire capacitance, transistors, run on commit
+extracted bank at nominal wire capacitance, transistors, design of commit
 fee2b65). Rows 15 and 0 are read in turn. The
 wordline is down before se rises, and the kickback that follows moves only
 the floating bitlines, which precharge restores in the low phase.
