@@ -1070,8 +1070,11 @@ from 182.9 to 251.9 mV with a sigma of 17.2 mV, and the nominal SNM is
 
 The offset of the sense amplifier inside the extracted column at tt is shown
 below, from 40 fixed-seed samples of the sign-off offset bench
-(doc/plots/offset_histogram.py, extracted column). Their mean is 2.07 mV
-and their sigma 8.76 mV, the same draw as the sense_offset row.
+(doc/plots/offset_histogram.py, extracted column, design of commit
+fee2b65). Their mean is 0.05 mV and their sigma 8.97 mV, the same draw as
+the sense_offset row. Before the rails were mirrored and the dummies added
+the same draw gave a mean of 2.07 mV and a sigma of 8.76 mV (clean-clone CI
+run of commit f095dbf, with the ramp's 1 mV steps of that time).
 
 .. image:: offset_histogram.png
 
