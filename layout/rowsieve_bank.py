@@ -122,15 +122,15 @@ def draw_bank(sizes):
         for bit in range(1, BITS):
             shapes.add(column.MET1, (bit - 1) * PITCH + right - 0.1, y0, bit * PITCH + left + 0.1, y1)
 
-    # ports
+    # ports, and the bitlines that the benches probe
+    pin_y = tops["bottom"] + 0.2
     for bit in range(BITS):
         offset = bit * PITCH
         for net, x in (("bl", column.TRUNKS["bl"]), ("blb", column.TRUNKS["blb"])):
             shapes.text(f"{net}{bit}", column.MET2_LABEL, offset + x, WORDS * column.HEIGHT / 2)
-        bottom = tops["bottom"] + 0.2
         for net, x in (("wdb", column.WRITE_DATA["wdb"]), ("wd", column.WRITE_DATA["wd"]),
                        ("outn", column.TRUNKS["bl"]), ("outp", column.TRUNKS["blb"])):
-            shapes.text(f"{net}{bit}", column.MET2_LABEL, offset + x, bottom)
+            shapes.text(f"{net}{bit}", column.MET2_LABEL, offset + x, pin_y)
     for net in ("vdd", "vss"):
         shapes.text(net, column.MET2_LABEL, column.TRUNKS[net], WORDS * column.HEIGHT / 2)
     for label in column_cell.labels:
