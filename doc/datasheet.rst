@@ -616,7 +616,9 @@ column, from the sequencer in Icarus through ngspice's d_cosim model (`make
 bist_cosim`, runs/bist_cosim/), with one background because five would take
 about 3.3 hours a corner. The sequencer's outputs change 0.5 ns after the
 clock, the earliest that its output constraint allows, and reach the macro
-through 1 kOhm. The results on commit f095dbf are listed below.
+through 1 kOhm. The results on commit f095dbf, with every column of the
+macro the drawn column's extraction before the bank was drawn, are listed
+below. The run was not repeated on the bank.
 
 .. list-table::
    :header-rows: 1

@@ -159,7 +159,7 @@ The findings and their coverage are listed below.
      - At 1.62 V the macro is slower cold than hot (in the earlier design's read bench, 209 against 289 mV of split and 1.54 against 1.52 ns of access), but the locked slow corner was hot.
      - Serious
      - The locked slow corner is ss_cold (ss, 1.62 V, -40 C, resistance and capacitance high), and the column's configuration and the mixed-signal run follow it. Rows that need 125 C set it with at.
-     - Every row at ss_cold. In the clean-clone CI run of commit f095dbf ss_cold gave the worst split (547 mV), access (2.21 ns) and far-end rise (0.398 ns).
+     - Every row at ss_cold. In the clean-clone CI run of commit fee2b65 ss_cold, now with the bank at the kit's high wire capacitance, gave the worst split (279.6 mV), access (2.33 ns) and far-end rise (0.427 ns).
    * - R22
      - wen reached half supply before pch_b reached 90% of vdd, so the write drivers fought the precharge and equalizer. With the earlier control the read bench measured wen 82 to 107 ps ahead (tt and ss_cold, signoff sim, extracted column).
      - Serious
