@@ -97,7 +97,7 @@ and the design's budgets. The measured figures are named in section 5.
    * - Read access, rising edge to dout
      - at most 5 ns
    * - dout hold after the next rising edge
-     - at least 0.5 ns (0.66 ns measured at ff_cold, section 5)
+     - at least 0.5 ns (0.99 ns measured at ff_cold, section 5)
    * - bist_start sampled low to pin ownership
      - one cycle: the pins own the macro from the edge after the one that samples bist_start low, also after power-up
    * - bist_start sampled high to bist_done
