@@ -66,7 +66,7 @@ The standby current at 125 C was 3.88 uA at tt, 0.67 uA at ss_cold, 1.15 uA at s
 
 The column's and the bank's read with their wire capacitance scaled to the kit's high and low capacitance corners (`make wirecap`, runs/crossings/wirecap/, drawn bank, present control and read bench) kept every figure within its limit, with a smallest split of 237.5 mV at ss_cold with high capacitance. The pattern at ss_cold gave the same 512 bits and an unselected-wordline peak within 0.03 mV at trtol=1 as at the default tolerance (`make pattern_tolerance`, runs/pattern_tolerance/, run on the column alone before the bank was drawn).
 
-The mixed-signal March C- (`make bist_cosim`, runs/bist_cosim/) drove the transistor macro with the extracted column from the sequencer in Icarus through d_cosim, with one data background, and passed at ss_cold and ff_cold with bist_done high and bist_fail low after 161 cycles (run on commit f095dbf, before the bank was drawn; not rerun).
+The mixed-signal March C- (`make bist_cosim`, runs/bist_cosim/) drove the transistor macro with the extracted column from the sequencer in Icarus through d_cosim, with one data background, and passed at ss_cold and ff_cold with bist_done high and bist_fail low after 161 cycles (run on commit f095dbf, before the bank was drawn, and not rerun since).
 
 The sizing run chose the bitcell and sense amplifier below (runs/sizing/, schematic). It evaluated 400 candidates in 20 generations and ran Monte Carlo 62 times (3,472 samples) where Monte Carlo on every candidate would take 400 runs (22,400 samples), which saves 84.5% of both. On the first generation's 20 candidates the clustered front lay 0.043 points of yield from full 500-sample Monte Carlo (equation 4 of the yield paper), with 6 Monte Carlo runs (336 samples) against 19 (9,500 samples), a saving of 68.4% of the runs and 96.5% of the samples (`make sizing_compare`, runs/sizing/comparison.csv, schematic).
 
