@@ -41,7 +41,7 @@ finishes within minutes, so the macro's shares its core with it only at
 the start.
 
 The table below lists each run of `make test` with its count and its time,
-from the clean-clone CI run of commit fee2b65. Every macro run simulates
+from the clean-clone CI run of commit 26b074d. Every macro run simulates
 the bank's extraction at the corner's own wire capacitance, and the offset
 bench and the model's column runs the column's. Each figure is the time
 from the run's deck to its log as signoff wrote them, one ngspice thread a
@@ -58,27 +58,27 @@ and the read deck sets trtol=1 (doc/failures.rst, entry 10).
      - CPU in all
    * - pattern (64 cycles)
      - 5
-     - 646 to 1,427 s (ff_cold the longest, tt 708 s)
-     - about 75 min
+     - 569 to 1,367 s (ff_cold the longest, tt 620 s)
+     - about 67 min
    * - read (8 cycles, four writes and four reads)
      - 5
-     - 201 to 471 s
-     - about 25 min
+     - 173 to 407 s
+     - about 22 min
    * - leakage (125 C)
      - 5
-     - 142 to 188 s
-     - about 13 min
+     - 158 to 205 s
+     - about 14 min
    * - model (block runs and a two-cycle macro read)
      - 5, and 1 more for the model fault at tt
-     - 155 to 190 s
-     - about 17 min
+     - 164 to 209 s
+     - about 18 min
    * - failure (block runs and the bitcell's sensitivities)
      - 5
-     - 86 to 89 s
-     - about 7 min
+     - 93 to 109 s
+     - about 8 min
    * - window (control, chain, decoder and one column, 4 cycles)
      - 5, and 5 more under the timing fault
-     - 10 to 63 s
+     - 11 to 63 s
      - about 4 min
    * - butterfly and write_margin
      - 300 each
@@ -87,15 +87,15 @@ and the read deck sets trtol=1 (doc/failures.rst, entry 10).
    * - offset inside the extracted column, macro configuration and its sizes fault
      - 40 and 40
      - 15 to 40 s
-     - about 33 min
+     - about 30 min
    * - offset inside the extracted column, column configuration and its layout fault
      - 40 and 40
-     - 15 to 61 s
-     - about 45 min
+     - 15 to 58 s
+     - about 42 min
    * - bank bench, bank configuration
      - 3
-     - 104 to 257 s
-     - about 10 min
+     - 95 to 234 s
+     - about 9 min
    * - flow of the sequencer (two cores, three timing corners), bist bench, reset test and the logic fault
      - 4
      - under 100 s
@@ -106,13 +106,13 @@ and the read deck sets trtol=1 (doc/failures.rst, entry 10).
      - about 4 min
    * - unit tests, with two short sizing runs in ngspice
      - 1
-     - 75 s
+     - 69 s
      - about 1 min
 
 The whole run is about 225 CPU minutes by these times, which count a
 run's wait for a loaded machine as well, so the offset rows overstate it. It
 grew from about 199 CPU minutes because every macro run now simulates the
-bank with its neighbours' coupling (the pattern from 62 to 75 CPU minutes),
+bank with its neighbours' coupling (the pattern from 62 to 67 CPU minutes),
 the bank's configuration adds its own bench, and the offset bench is judged
 four times, 160 samples, by the two offset rows and their faults. Aiming the
 timing fault at the window bench took its five macro reads, about 35 CPU
@@ -121,15 +121,15 @@ minutes, out of the run.
 3. Measured CI duration
 =======================
 
-The whole of `.ci/run` on a clean clone of commit fee2b65, on the 8-core
+The whole of `.ci/run` on a clean clone of commit 26b074d, on the 8-core
 machine of this session with an empty HOME and ../shared beside it, took
-2,233 s (37 minutes) and exited 0, with SIGNOFF PASS for all three
+2,122 s (35 minutes) and exited 0, with SIGNOFF PASS for all three
 configurations. It covers the Debian and Python installs, the rebuild of
 the generated files, the drawing and extraction of the column and the bank,
-the unit tests (303 passed in 75 s) and the three sign-off runs side by
-side. An earlier clean-clone run of commit daf8937, identical but for the
-macro's 6 jobs in place of 7 and the column's missing area figure, took
-2,384 s.
+the unit tests (303 passed in 69 s) and the three sign-off runs side by
+side. Two earlier clean-clone runs with the same design and figures took
+2,384 s (commit daf8937, the macro's configuration on 6 jobs) and 2,233 s
+(commit fee2b65).
 
 This is above the specification's aim of 30 minutes and above the 200
 CPU minutes that keep CI within 120 minutes on a 2-core machine. The run
@@ -137,12 +137,12 @@ was not repeated on a 2-core machine, where by the CPU figures above it
 would take about 105 to 120 minutes. Three things stand in the way, and
 none of them can be shortened without shortening a row:
 
-- signoff/rowsieve.toml's spec check took 1,430 s and its faults 680 s,
+- signoff/rowsieve.toml's spec check took 1,370 s and its faults 644 s,
   one after the other. The spec check is set by the pattern at ff_cold
-  (1,427 s, section 4) and by the 150 CPU minutes of its runs on 7 jobs.
+  (1,367 s, section 4) and by the 145 CPU minutes of its runs on 7 jobs.
 - signoff runs a fault's rows at one job. The sizes fault's 40 offset
-  samples, about 16 s each, therefore took 664 s, and the layout fault's
-  40 in the column's configuration 652 s.
+  samples, about 16 s each, therefore took 626 s, and the layout fault's
+  40 in the column's configuration 677 s.
 - The offset bench is 250 decisions of 4 ns, and a coarser print step,
   which saved 26% of its time, moved 4 of 8 samples by one 2 mV decision
   (scratch run of 8 samples at tt), too much with the layout fault caught by

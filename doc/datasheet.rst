@@ -242,7 +242,7 @@ the floating bitlines, which precharge restores in the low phase.
 
 The figures below are the worst over the five sign-off corners (tt 1.80 V
 27 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C, sf_cold 1.62 V -40 C, fs_hot
-1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit fee2b65.
+1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit 26b074d.
 Every macro run simulates the drawn bank's extraction at the corner's own
 wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at
 ff_cold), and the other blocks are schematics with estimated wire loads. The

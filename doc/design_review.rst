@@ -159,7 +159,7 @@ The findings and their coverage are listed below.
      - At 1.62 V the macro is slower cold than hot (in the earlier design's read bench, 209 against 289 mV of split and 1.54 against 1.52 ns of access), but the locked slow corner was hot.
      - Serious
      - The locked slow corner is ss_cold (ss, 1.62 V, -40 C, resistance and capacitance high), and the column's configuration and the mixed-signal run follow it. Rows that need 125 C set it with at.
-     - Every row at ss_cold. In the clean-clone CI run of commit fee2b65 ss_cold, now with the bank at the kit's high wire capacitance, gave the worst split (279.6 mV), access (2.33 ns) and far-end rise (0.427 ns).
+     - Every row at ss_cold. In the clean-clone CI run of commit 26b074d ss_cold, now with the bank at the kit's high wire capacitance, gave the worst split (279.6 mV), access (2.33 ns) and far-end rise (0.427 ns).
    * - R22
      - wen reached half supply before pch_b reached 90% of vdd, so the write drivers fought the precharge and equalizer. With the earlier control the read bench measured wen 82 to 107 ps ahead (tt and ss_cold, signoff sim, extracted column).
      - Serious
@@ -189,7 +189,7 @@ The findings and their coverage are listed below.
      - With the bank the CI run cannot reach 25 minutes: the pattern at the fast corner alone takes about 960 s.
      - Serious
      - The configurations run side by side within the machine's memory, the macro's first with the most jobs, and the timing fault is aimed at the block-sized window bench in place of five macro reads. The run is repriced from the clean-clone CI run in doc/ci_budget.rst.
-     - Not met. The clean-clone CI run of commit fee2b65 took 37 minutes and about 225 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, set by the pattern at ff_cold and by signoff running each fault's rows at one job after the spec check (doc/ci_budget.rst, section 3).
+     - Not met. The clean-clone CI run of commit 26b074d took 35 minutes and about 225 CPU minutes, against the aim of 30 minutes and 200 CPU minutes, set by the pattern at ff_cold and by signoff running each fault's rows at one job after the spec check (doc/ci_budget.rst, section 3).
    * - R28
      - Closing the wordline before se does not lower the read energy by itself, and se moves later by about the wordline's fall time.
      - Moderate

@@ -28,7 +28,7 @@ Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of h
 
 ## 2. Results
 
-The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit fee2b65, which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml and signoff/rowsieve_bank.toml. Each is the worst over the corners and samples that its row names. The column and the bank of 16 columns side by side are drawn. Every macro run simulates the bank's capacitance-only extraction at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the bank are schematics, while each run's cells.spice includes the bank and the column as their Magic extractions.
+The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit 26b074d, which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml and signoff/rowsieve_bank.toml. Each is the worst over the corners and samples that its row names. The column and the bank of 16 columns side by side are drawn. Every macro run simulates the bank's capacitance-only extraction at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the bank are schematics, while each run's cells.spice includes the bank and the column as their Magic extractions.
 
 | Row | Figure | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
