@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import importlib.util
 import os
 import re
 import subprocess
@@ -19,10 +20,6 @@ LIMITS = ROOT / "signoff" / "rowsieve.limits.toml"
 
 LEVELS = {"high": "h", "low": "l"}
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$",
-                    re.IGNORECASE)
 STYLES = re.compile(r"^\s*style\s+ngspice\s+variants\s+(.+)$", re.MULTILINE)
 
 # The nominal style must give back the reference's capacitors within this
@@ -56,8 +53,16 @@ quit -noprompt
 """
 
 
-class ExtractionError(ValueError):
-    pass
+def load_scaling():
+    spec = importlib.util.spec_from_file_location("scale_extraction", Path(__file__).with_name("scale_extraction.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+scaling = load_scaling()
+ExtractionError = scaling.ExtractionError
+farads = scaling.farads
 
 
 # ------------------------------------------------------------------------
@@ -96,13 +101,6 @@ def style_name(variant):
 # ------------------------------------------------------------------------
 # netlist reading
 # ------------------------------------------------------------------------
-
-def farads(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ExtractionError(f"unreadable capacitance {text!r}")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
-
 
 def parse(text):
     lines = []

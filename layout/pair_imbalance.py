@@ -4,15 +4,13 @@
 # ------------------------------------------------------------------------
 
 import argparse
-import re
+import importlib.util
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTION = ROOT / "build" / "extracted" / "rowsieve_column.spice"
 
-SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6, "": 1.0}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum]?)(?:f|farad)?", re.I)
 
 # label, first side, second side; a side is a net (its whole capacitance)
 # or a pair of nets (the capacitance between them)
@@ -29,15 +27,15 @@ PAIRS = [
 ]
 
 
-class ExtractionError(RuntimeError):
-    pass
+def load_scaling():
+    spec = importlib.util.spec_from_file_location("scale_extraction", Path(__file__).with_name("scale_extraction.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def value(word):
-    found = NUMBER.fullmatch(word.strip())
-    if not found:
-        raise ExtractionError(f"unreadable capacitance {word!r}")
-    return float(found[1]) * SUFFIX[found[2].lower()]
+scaling = load_scaling()
+ExtractionError = scaling.ExtractionError
 
 
 def read_capacitors(path):
@@ -53,7 +51,7 @@ def read_capacitors(path):
         if len(words) < 4:
             raise ExtractionError(f"line {number}: capacitor without a value: {line.strip()}")
         key = tuple(sorted(words[1:3]))
-        capacitors[key] = capacitors.get(key, 0.0) + value(words[3])
+        capacitors[key] = capacitors.get(key, 0.0) + scaling.farads(words[3])
     if not capacitors:
         raise ExtractionError(f"no capacitors in {path}")
     return capacitors

@@ -66,7 +66,7 @@ def test_imbalance_is_signed_by_the_first_side(first, second, difference, percen
 @pytest.mark.parametrize("word, farads", [("2e-15", 2e-15), ("2f", 2e-15), ("1.5p", 1.5e-12), ("250a", 2.5e-16),
                                           ("0.5fF", 5e-16), ("1.2E-16", 1.2e-16)])
 def test_values_take_spice_suffixes(word, farads):
-    assert pairs.value(word) == pytest.approx(farads, rel=1e-12)
+    assert pairs.scaling.farads(word) == pytest.approx(farads, rel=1e-12)
 
 
 @pytest.mark.parametrize("case, message", [("missing_net.spice", "net xsense_tail is missing"),
