@@ -75,7 +75,7 @@ netlists:
 	$(PYTHON) benches/make_benches.py
 
 # ------------------------------------------------------------------------
-# drawn critical column, GDS in build/gds, and its extraction at each
+# drawn column and bank, GDS in build/gds, and their extractions at each
 # corner in build/CORNER, which the models configuration simulates
 # ------------------------------------------------------------------------
 layout:
