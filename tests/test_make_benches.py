@@ -143,20 +143,27 @@ def stand_in(corrupt_row=None, corrupt_bit=None, drop_row=None):
     return "\n".join(lines)
 
 
-def run_pattern(tmp_path, **corruption):
+def simulate(tmp_path, name, lines, required):
+    """Runs a stand-in deck in ngspice and returns its printed figures;
+    a figure in required that is not printed fails the run."""
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
+    path = tmp_path / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
+    figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
+    for figure in required:
+        if figure not in figures:
+            raise RuntimeError(f"no {figure} in ngspice output:\n" + result.stdout[-2000:])
+    return {figure: float(value) for figure, value in figures.items()}
+
+
+def run_pattern(tmp_path, **corruption):
     deck = benches.pattern().split("\n")
     kept = [line for line in deck if not line.startswith((".include", "xq", ".ic", "+ v("))]
     kept.insert(1, f".param vdd={VDD}")
     kept.insert(2, stand_in(**corruption))
-    path = tmp_path / "pattern.sp"
-    path.write_text("\n".join(kept))
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
-    if "bits_correct" not in figures:
-        raise RuntimeError("no bits_correct in ngspice output:\n" + result.stdout[-2000:])
-    return {name: float(value) for name, value in figures.items()}
+    return simulate(tmp_path, "pattern", kept, ("bits_correct",))
 
 
 def test_pattern_counts_every_bit_of_a_good_run(tmp_path):
@@ -326,20 +333,11 @@ READ_FIGURES = ("access_ns", "split_mv", "wl_kick_pct", "wl_far_ns", "wen_margin
 
 
 def run_read(tmp_path, **stand_in):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed")
     deck = benches.read().split("\n")
     kept = [line for line in deck if not line.startswith((".include", "xq", ".ic", "+ v("))]
     kept.insert(1, f".param vdd={VDD}")
     kept.insert(2, read_stand_in(**stand_in))
-    path = tmp_path / "read.sp"
-    path.write_text("\n".join(kept))
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
-    for name in READ_FIGURES:
-        if name not in figures:
-            raise RuntimeError(f"no {name} in ngspice output:\n" + result.stdout[-2000:])
-    return {name: float(value) for name, value in figures.items()}
+    return simulate(tmp_path, "read", kept, READ_FIGURES)
 
 
 def test_read_figures_of_a_good_run(tmp_path):
@@ -439,8 +437,6 @@ def bank_stand_in(splits=None, wrong_line=None):
 
 
 def run_bank(tmp_path, reads_with_se=3, **stand_in):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed")
     deck = benches.bank().split("\n")
     kept = [line for line in deck if not line.startswith((".include", "xq", ".ic", "+ v("))]
     if reads_with_se < 3:
@@ -451,14 +447,7 @@ def run_bank(tmp_path, reads_with_se=3, **stand_in):
         kept = [line.replace("rse     se_s se 1k", "rse     se_cut se 1k") for line in kept]
     kept.insert(1, f".param vdd={VDD}")
     kept.insert(2, bank_stand_in(**stand_in))
-    path = tmp_path / "bank.sp"
-    path.write_text("\n".join(kept))
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
-    for name in ("coupling_ratio", "split_alike_mv", "split_alternating_mv"):
-        if name not in figures:
-            raise RuntimeError(f"no {name} in ngspice output:\n" + result.stdout[-2000:])
-    return {name: float(value) for name, value in figures.items()}
+    return simulate(tmp_path, "bank", kept, ("coupling_ratio", "split_alike_mv", "split_alternating_mv"))
 
 
 def test_bank_ratio_of_a_known_pair(tmp_path):
@@ -616,21 +605,13 @@ def window_stand_in(drops=None, wrong_line=None, missing_se=None, se_in_write=Fa
 
 
 def run_window(tmp_path, **stand_in):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed")
     deck = window_deck().split("\n")
     start = next(i for i, line in enumerate(deck) if line.startswith("* control, delay chain")) - 1
     end = next(i for i, line in enumerate(deck) if line == "* analysis") - 1
     kept = [line for line in deck[:start] if not line.startswith(".include")] + window_stand_in(**stand_in)
     kept += deck[end:]
     kept.insert(1, f".param vdd={VDD}")
-    path = tmp_path / "window.sp"
-    path.write_text("\n".join(kept))
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.e]+)", result.stdout, re.M))
-    if "split_mv" not in figures:
-        raise RuntimeError("no split_mv in ngspice output:\n" + result.stdout[-2000:])
-    return {name: float(value) for name, value in figures.items()}
+    return simulate(tmp_path, "window", kept, ("split_mv",))
 
 
 def test_window_split_of_a_good_run(tmp_path):
