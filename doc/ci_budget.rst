@@ -129,7 +129,10 @@ the generated files, the drawing and extraction of the column and the bank,
 the unit tests (303 passed in 69 s) and the three sign-off runs side by
 side. Two earlier clean-clone runs with the same design and figures took
 2,384 s (commit daf8937, the macro's configuration on 6 jobs) and 2,233 s
-(commit fee2b65).
+(commit fee2b65), and a later one of commit 7bf0d17, in which two layout
+scripts share scale_extraction.py's value reader, took 2,274 s with the
+same figures. The spread of 2,122 to 2,384 s is the machine's, not the
+design's.
 
 This is above the specification's aim of 30 minutes and above the 200
 CPU minutes that keep CI within 120 minutes on a 2-core machine. The run
