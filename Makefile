@@ -24,7 +24,7 @@ JOBS         ?= $(shell awk -v cores=$$(nproc) -v side=$(words $(wordlist 2,99,$
                                     print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
 SIGNOFF_LOGS := build/signoff_logs
 
-.PHONY: all layout layout_png pair_imbalance pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap pattern_tolerance
+.PHONY: all layout layout_png pair_imbalance pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist bist_one_background reset flow failure_tail wirecap pattern_tolerance
 
 # drawn column, then the pattern at the typical corner
 all: layout pattern
@@ -206,6 +206,12 @@ failure_tail:
 # ------------------------------------------------------------------------
 bist:
 	$(PYTHON) benches/bist/run_bist.py
+
+# the same bench with one background, its table into runs/bist_one_background
+bist_one_background:
+	@mkdir -p runs/bist_one_background
+	$(PYTHON) benches/bist/run_bist.py --backgrounds 1 > build/bist_one_background.txt
+	cp build/bist_one_background.txt runs/bist_one_background/coverage.txt
 
 reset:
 	$(PYTHON) benches/reset/run_reset.py

@@ -92,7 +92,7 @@ def three_faults(alias_guaranteed=True):
         "stuck_at_0":    faults.guaranteed(faults.STUCK_AT, behaviour.StuckAt(word=5, bit=3, value=0)),
         "stuck_at_1":    faults.guaranteed(faults.STUCK_AT, behaviour.StuckAt(word=9, bit=12, value=1)),
         "decoder_alias": faults.Injected(behaviour.DecoderAlias(address=4, row=11), faults.ADDRESS,
-                                         alias_guaranteed),
+                                         alias_guaranteed, alias_guaranteed),
     }
 
 
@@ -154,11 +154,28 @@ def test_coverage_table():
     ]
 
 
+def test_coverage_one_background():
+    # a fault guaranteed with five backgrounds but not with one passes when missed
+    injected = {"stuck_at_0": faults.guaranteed(faults.STUCK_AT, behaviour.StuckAt(word=5, bit=3, value=0)),
+                "bridge": faults.five_backgrounds(faults.BRIDGE, behaviour.Bridge(word=4, first=0, second=1,
+                                                                                wired_and=True))}
+    outcomes = outcomes_of({"stuck_at_0": True, "bridge": True})
+    detections = {"stuck_at_0": True, "bridge": False}
+
+    rows = run_bist.coverage(injected, [faults.STUCK_AT, faults.BRIDGE], outcomes, detections, backgrounds=1)
+    assert rows == [("stuck-at", 1, 1, 1, []), ("bridge within a word", 1, 0, 0, ["bridge"])]
+    with pytest.raises(run_bist.ResultsError, match="test passed but fault missed"):
+        run_bist.coverage(injected, [faults.STUCK_AT, faults.BRIDGE], outcomes, detections, backgrounds=5)
+    with pytest.raises(ValueError, match="3 backgrounds"):
+        run_bist.coverage(injected, [faults.STUCK_AT, faults.BRIDGE], outcomes, detections, backgrounds=3)
+
+
 def test_bench_faults_cover_every_class():
     kinds = [injected.kind for injected in faults.FAULTS.values()]
     assert set(kinds) == set(faults.CLASSES)
-    assert len(faults.FAULTS) == 45
-    assert sum(not injected.guaranteed for injected in faults.FAULTS.values()) == 5
+    assert len(faults.FAULTS) == 63
+    assert sum(not injected.guaranteed for injected in faults.FAULTS.values()) == 4
+    assert sum(not injected.one_background for injected in faults.FAULTS.values()) == 14
 
 
 # ------------------------------------------------------------------------
@@ -192,21 +209,94 @@ def test_bridge(wired_and, written, stored):
     assert array.read(4) == [(stored >> bit) & 1 for bit in range(16)]
 
 
-def test_stuck_open_gives_the_last_output():
-    array = behaviour.Array([behaviour.StuckOpen(word=7, bit=2)])
+@pytest.mark.parametrize("sensed", [0, 1])
+def test_stuck_open_gives_a_fixed_value(sensed):
+    array = behaviour.Array([behaviour.StuckOpen(word=7, bit=2, sensed=sensed)])
     array.write(6, 0xFFFF)
     array.write(7, 0x0000)
-    array.read(6)
-    assert array.read(7) == [int(bit == 2) for bit in range(16)]
+    assert array.read(6)[2] == 1
+    assert array.read(7) == [int(bit == 2 and sensed) for bit in range(16)]
+    array.write(6, 0x0000)
+    array.write(7, 0xFFFF)
+    assert array.read(6)[2] == 0
+    assert array.read(7) == [int(bit != 2 or sensed) for bit in range(16)]
 
 
-def test_no_word_loses_writes():
-    array = behaviour.Array([behaviour.NoWord(address=9)])
+def test_no_word_gives_a_fixed_word():
+    array = behaviour.Array([behaviour.NoWord(address=9, sensed=0xAD96)])
     array.write(9, 0x1234)
-    assert array.read(9) == [None] * 16
-    array.write(8, 0xABCD)
-    array.read(8)
-    assert array.read(9) == [(0xABCD >> bit) & 1 for bit in range(16)]
+    assert array.read(9) == [(0xAD96 >> bit) & 1 for bit in range(16)]
+    array.write(8, 0x5252)
+    assert array.read(8) == [(0x5252 >> bit) & 1 for bit in range(16)]
+    assert array.read(9) == [(0xAD96 >> bit) & 1 for bit in range(16)]
+
+
+def test_incorrect_read_leaves_the_cell():
+    array = behaviour.Array([behaviour.IncorrectRead(word=5, bit=15, value=1)])
+    array.write(5, 0x8000)
+    assert array.read(5)[15] == 0
+    assert array.read(5)[15] == 0
+    array.write(5, 0x0000)
+    assert array.read(5)[15] == 0
+
+
+def test_read_disturb_of_the_next_word():
+    array = behaviour.Array([behaviour.ReadDisturb(aggressor=4, victim=5, bit=6, value=0)])
+    array.write(5, 0xFFFF)
+    array.write(4, 0x0000)
+    assert array.read(5)[6] == 1
+    array.read(4)
+    assert array.read(5) == [int(bit != 6) for bit in range(16)]
+
+
+@pytest.mark.parametrize("state, value", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_state_coupling_within_a_word(state, value):
+    array = behaviour.Array([behaviour.IntraWordStateCoupling(word=2, aggressor=5, victim=4, state=state,
+                                                              value=value)])
+    for written in (0x0000, 0x0010, 0x0020, 0x0030):
+        array.write(2, written)
+        aggressor, victim = (written >> 5) & 1, (written >> 4) & 1
+        assert array.read(2)[4] == (value if aggressor == state else victim)
+
+
+def test_state_coupling_between_words():
+    array = behaviour.Array([behaviour.StateCoupling(aggressor=3, victim=2, bit=10, state=1, value=0)])
+    array.write(2, 0x0400)
+    assert array.read(2)[10] == 1
+    array.write(3, 0x0400)
+    assert array.read(2)[10] == 0
+    array.write(2, 0x0400)
+    assert array.read(2)[10] == 0
+    array.write(3, 0x0000)
+    array.write(2, 0x0400)
+    assert array.read(2)[10] == 1
+
+
+def march_c_minus_on(array, background=0):
+    """March C- on the behavioural array, one access an edge. True when a
+    read miscompares."""
+    ones = 0xFFFF
+    elements = [(range(16), ["w0"]), (range(16), ["r0", "w1"]), (range(16), ["r1", "w0"]),
+                (range(15, -1, -1), ["r0", "w1"]), (range(15, -1, -1), ["r1", "w0"]), (range(16), ["r0"])]
+    failed = False
+    for addresses, operations in elements:
+        for address in addresses:
+            for operation in operations:
+                array.now += 1
+                word = background ^ (ones if operation[1] == "1" else 0)
+                if operation[0] == "w":
+                    array.write(address, word)
+                else:
+                    failed |= array.read(address) != [(word >> bit) & 1 for bit in range(16)]
+    return failed
+
+
+@pytest.mark.parametrize("word, value, longest", [(0, 0, 61), (9, 0, 28), (0, 1, 31), (15, 1, 31)])
+def test_retention_gap(word, value, longest):
+    detected = [march_c_minus_on(behaviour.Array([behaviour.Retention(word=word, bit=15, value=value,
+                                                                      cycles=cycles)]))
+                for cycles in (longest, longest + 1)]
+    assert detected == [True, False]
 
 
 @pytest.mark.parametrize("wired_and, read", [(True, 0x0030), (False, 0x00FC)])

@@ -2,7 +2,9 @@
 // bist_top.sv  rowsieve_bist with the macro's pins for cocotb
 // ------------------------------------------------------------------------
 
-module bist_top (
+module bist_top #(
+    parameter int BACKGROUNDS = 5
+) (
     input  logic        clk,
     input  logic        bist_start,
     input  logic [3:0]  addr,
@@ -18,7 +20,7 @@ module bist_top (
 );
 
     // addr, we and din reach only the macro model, which reads them here
-    rowsieve_bist bist (
+    rowsieve_bist #(.BACKGROUNDS(BACKGROUNDS)) bist (
         .clk        (clk),
         .bist_start (bist_start),
         .q          (dout),

@@ -3,6 +3,7 @@
 # run_bist.py  cocotb bench of rowsieve_bist in Icarus
 # ------------------------------------------------------------------------
 
+import argparse
 import os
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -85,15 +86,19 @@ def read_detections(path, fault_names):
 # coverage
 # ------------------------------------------------------------------------
 
-def coverage(faults, classes, outcomes, detections):
+def coverage(faults, classes, outcomes, detections, backgrounds=5):
     """Rows of (class, injected, detected, guaranteed, missed names).
 
     A fault test passes exactly when its fault was detected or theory does
-    not guarantee it, so any other combination means a broken bench.
+    not guarantee it with this many backgrounds, so any other combination
+    means a broken bench.
     """
+    from faults import promised
+
+    guaranteed = {name: promised(injected, backgrounds) for name, injected in faults.items()}
     for name, injected in faults.items():
         passed = outcomes[f"{FAULT_TEST}/fault={name}"]
-        if passed != (detections[name] or not injected.guaranteed):
+        if passed != (detections[name] or not guaranteed[name]):
             raise ResultsError(f"{name}: test {'passed' if passed else 'failed'} "
                                f"but fault {'detected' if detections[name] else 'missed'}")
 
@@ -108,7 +113,7 @@ def coverage(faults, classes, outcomes, detections):
             raise ResultsError(f"no fault injected of class {kind!r}")
         rows.append((kind, len(names),
                      sum(detections[name] for name in names),
-                     sum(faults[name].guaranteed for name in names),
+                     sum(guaranteed[name] for name in names),
                      [name for name in names if not detections[name]]))
     return rows
 
@@ -127,13 +132,13 @@ def coverage_table(rows):
 # simulation
 # ------------------------------------------------------------------------
 
-def work_folder():
+def work_folder(backgrounds):
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"]).resolve()
-    return ROOT / "build" / "bist_work" / "bist"
+    return ROOT / "build" / "bist_work" / f"bist_{backgrounds}"
 
 
-def simulate(folder):
+def simulate(folder, backgrounds):
     """Build and run the cocotb tests. Returns the results file."""
     sys.path[:0] = [str(ROOT), str(BENCH)]
     from cocotb_tools.runner import get_runner
@@ -147,6 +152,7 @@ def simulate(folder):
 
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel=TOPLEVEL, build_dir=build,
+                 parameters={"BACKGROUNDS": backgrounds},
                  timescale=("1ns", "1ps"), always=True,
                  log_file=folder / "build.log")
     runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=build,
@@ -157,11 +163,15 @@ def simulate(folder):
 
 
 def main():
-    folder = work_folder()
+    parser = argparse.ArgumentParser(description="cocotb bench of rowsieve_bist")
+    parser.add_argument("--backgrounds", type=int, choices=(1, 5), default=5)
+    args = parser.parse_args()
+
+    folder = work_folder(args.backgrounds)
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        results, detections = simulate(folder)
+        results, detections = simulate(folder, args.backgrounds)
     except (Exception, SystemExit) as error:
         print(f"bist bench did not run: {error!r} (logs in {folder})", file=sys.stderr)
         return 2
@@ -170,7 +180,7 @@ def main():
     try:
         outcomes = read_results(results, expected_tests(FAULTS))
         detected = read_detections(detections, list(FAULTS))
-        rows = coverage(FAULTS, CLASSES, outcomes, detected)
+        rows = coverage(FAULTS, CLASSES, outcomes, detected, args.backgrounds)
     except ResultsError as error:
         print(f"bist bench results unusable: {error}", file=sys.stderr)
         return 2
@@ -179,7 +189,9 @@ def main():
     print(f"failures = {sum(1 for passed in outcomes.values() if not passed)}")
     print(f"detected = {sum(detected.values())}")
     print(f"tried = {len(FAULTS)}")
-    print(f"listed_misses = {sum(1 for name in FAULTS if not detected[name] and not FAULTS[name].guaranteed)}")
+    from faults import promised
+    print(f"backgrounds = {args.backgrounds}")
+    print(f"listed_misses = {sum(1 for name in FAULTS if not detected[name] and not promised(FAULTS[name], args.backgrounds))}")
     return 0
 
 

@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.types import LogicArray
 
-from faults import FAULTS
+from faults import FAULTS, promised
 from rowsieve.model.behaviour import ACCESS_PS, BITS, WORDS, Macro, StuckAt
 
 PERIOD_NS       = 20
@@ -122,9 +122,10 @@ class Bench:
             assert got == wanted, f"access {index}: (address, write, word) {got}, expected {wanted}"
         assert len(taken) >= len(expected), f"{len(taken)} test-port accesses, expected {len(expected)}"
 
-        # The edge that raises bist_done still takes the test port.
-        for access in taken[len(expected):]:
-            assert not access[1], f"test-port write after the last element: {access}"
+        # The edge that raises bist_done still takes one read of word 15
+        # from the test port, which is never compared.
+        extra = taken[len(expected):]
+        assert [access[:2] for access in extra] == [(WORDS - 1, False)], f"test-port accesses after the last element: {extra}"
 
     async def pin_write(self, address, word):
         self.dut.addr.value = address
@@ -175,13 +176,14 @@ async def test_fault(dut, fault):
     # The order is held by the clean-memory test, so a miss here is a
     # detection miss alone. A fault that March theory does not guarantee
     # passes when missed, and the runner lists it.
+    guaranteed = promised(injected, bench.backgrounds)
     outcome = "missed"
     try:
         if await bench.run_test(check_order=False) == 1:
             outcome = "detected"
     finally:
         record_detection(fault, outcome)
-    assert outcome == "detected" or not injected.guaranteed, f"{fault} not detected"
+    assert outcome == "detected" or not guaranteed, f"{fault} not detected"
 
 
 @cocotb.test()

@@ -38,11 +38,22 @@ class Transition:
 class StuckOpen:
     """A cell that its access devices never reach.
 
-    Writes leave it alone, and a read of it gives the bit's output latch,
-    which still holds the last word read.
+    Writes leave it alone. Its bitlines stay at the precharge level in a
+    read, so the column's amplifier resolves on its own offset and the read
+    gives sensed, the same value after any word.
     """
     word: int
     bit: int
+    sensed: int
+
+
+@dataclass(frozen=True)
+class IncorrectRead:
+    """A read of the cell while it holds value returns the complement and
+    leaves the cell as it was."""
+    word: int
+    bit: int
+    value: int
 
 
 @dataclass(frozen=True)
@@ -80,6 +91,36 @@ class InversionCoupling:
     rising: bool
 
 
+@dataclass(frozen=True)
+class StateCoupling:
+    """While the aggressor holds state, the victim is forced to value."""
+    aggressor: int
+    victim: int
+    bit: int
+    state: int
+    value: int
+
+
+@dataclass(frozen=True)
+class ReadDisturb:
+    """A read of the aggressor word forces the victim, the same bit of a
+    neighbouring word, to value."""
+    aggressor: int
+    victim: int
+    bit: int
+    value: int
+
+
+@dataclass(frozen=True)
+class Retention:
+    """A cell holding value loses it once cycles clock edges have passed
+    since it was last written. Reads do not restore it."""
+    word: int
+    bit: int
+    value: int
+    cycles: int
+
+
 # ------------------------------------------------------------------------
 # faults between bits of one word
 # ------------------------------------------------------------------------
@@ -108,6 +149,16 @@ class IntraWordInversionCoupling:
 
 
 @dataclass(frozen=True)
+class IntraWordStateCoupling:
+    """While the aggressor bit holds state, the victim bit is forced to value."""
+    word: int
+    aggressor: int
+    victim: int
+    state: int
+    value: int
+
+
+@dataclass(frozen=True)
 class Bridge:
     """Two cells of one word shorted. Both settle to the AND (or OR) of the
     values written."""
@@ -130,9 +181,11 @@ class DecoderAlias:
 
 @dataclass(frozen=True)
 class NoWord:
-    """Address opens no row. Writes are lost and reads give the output
-    latches."""
+    """Address opens no row. Writes are lost, and a read gives sensed, the
+    word that the amplifiers' own offsets decide with every bitline at the
+    precharge level."""
     address: int
+    sensed: int
 
 
 @dataclass(frozen=True)
@@ -157,13 +210,14 @@ def wired(values, wired_and):
 class Array:
     """16 words of 16 cells. A cell holds 0, 1 or None (never written).
 
-    sensed holds the output latches, which keep the last word read.
+    now is the clock edge of the access, which the macro sets.
     """
 
     def __init__(self, faults=()):
         self.faults = list(faults)
         self.cells = [[None] * BITS for _ in range(WORDS)]
-        self.sensed = [None] * BITS
+        self.written = [[0] * BITS for _ in range(WORDS)]
+        self.now = 0
         for fault in self.faults:
             if isinstance(fault, StuckAt):
                 self.cells[fault.word][fault.bit] = fault.value
@@ -184,35 +238,51 @@ class Array:
         return [address]
 
     def stuck_open(self, row, bit):
-        return any((fault.word, fault.bit) == (row, bit) for fault in self.of(StuckOpen))
+        for fault in self.of(StuckOpen):
+            if (fault.word, fault.bit) == (row, bit):
+                return fault
+        return None
 
     # read
 
     def read(self, address):
+        self.decay()
         rows = self.rows(address)
-        wired_and = all(fault.wired_and for fault in self.of(TwoWords) if fault.address == address)
+        if not rows:
+            sensed = next(fault.sensed for fault in self.of(NoWord) if fault.address == address)
+            return [(sensed >> bit) & 1 for bit in range(BITS)]
 
-        word = []
-        for bit in range(BITS):
-            values = [self.read_cell(row, bit) for row in rows]
-            word.append(wired(values, wired_and) if values else self.sensed[bit])
-        self.sensed = list(word)
+        wired_and = all(fault.wired_and for fault in self.of(TwoWords) if fault.address == address)
+        word = [wired([self.read_cell(row, bit) for row in rows], wired_and) for bit in range(BITS)]
+        for row in rows:
+            self.disturb(row)
         return word
 
     def read_cell(self, row, bit):
-        if self.stuck_open(row, bit):
-            return self.sensed[bit]
+        opened = self.stuck_open(row, bit)
+        if opened:
+            return opened.sensed
 
         value = self.cells[row][bit]
         for fault in self.of(DestructiveRead):
             if (fault.word, fault.bit, fault.value) == (row, bit, value):
                 self.cells[row][bit] = 1 - value
                 return value if fault.deceptive else 1 - value
+        for fault in self.of(IncorrectRead):
+            if (fault.word, fault.bit, fault.value) == (row, bit, value):
+                return 1 - value
         return value
+
+    def disturb(self, row):
+        for fault in self.of(ReadDisturb):
+            if fault.aggressor == row:
+                self.cells[fault.victim][fault.bit] = fault.value
+        self.hold_states()
 
     # write
 
     def write(self, address, word):
+        self.decay()
         for row in self.rows(address):
             changed = []
             for bit in range(BITS):
@@ -220,12 +290,14 @@ class Array:
                     continue
                 old = self.cells[row][bit]
                 new = self.set_cell(row, bit, (word >> bit) & 1)
+                self.written[row][bit] = self.now
                 if old is not None and old != new:
                     changed.append((bit, new))
 
             for bit, new in changed:
                 self.couple(row, bit, new == 1)
             self.bridge(row)
+        self.hold_states()
 
     def set_cell(self, row, bit, value):
         old = self.cells[row][bit]
@@ -258,6 +330,14 @@ class Array:
             elif victim is not None:
                 self.cells[victim_row][victim_bit] = 1 - victim
 
+    def hold_states(self):
+        for fault in self.of(StateCoupling):
+            if self.cells[fault.aggressor][fault.bit] == fault.state:
+                self.cells[fault.victim][fault.bit] = fault.value
+        for fault in self.of(IntraWordStateCoupling):
+            if self.cells[fault.word][fault.aggressor] == fault.state:
+                self.cells[fault.word][fault.victim] = fault.value
+
     def bridge(self, row):
         for fault in self.of(Bridge):
             if fault.word != row:
@@ -265,6 +345,14 @@ class Array:
             cells = self.cells[row]
             value = wired([cells[fault.first], cells[fault.second]], fault.wired_and)
             cells[fault.first] = cells[fault.second] = value
+
+    # retention
+
+    def decay(self):
+        for fault in self.of(Retention):
+            cell = self.cells[fault.word][fault.bit]
+            if cell == fault.value and self.now - self.written[fault.word][fault.bit] >= fault.cycles:
+                self.cells[fault.word][fault.bit] = 1 - cell
 
 
 # ------------------------------------------------------------------------
@@ -308,6 +396,7 @@ class Macro:
             address, write, word = a, we, d
         self.accesses.append(Access(self.edge, bool(ten), address, bool(write),
                                     word if write else 0))
+        self.array.now = self.edge
 
         if write:
             self.array.write(address, word)
