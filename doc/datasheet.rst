@@ -478,7 +478,7 @@ cleared from the registered copy, and the outputs other than ten are gated
 with it, so every output is known after one edge that samples bist_start
 low, also after power-up.
 
-The bist bench injects 45 memory faults into the behavioural macro, one per
+The bist bench injects 63 memory faults into the behavioural macro, one per
 test. For each fault the bench states what March C- with the five
 backgrounds is guaranteed to detect. A guaranteed fault that is missed fails
 the bench, and a missed fault without that guarantee is listed. The
@@ -524,6 +524,16 @@ rowsieve/model/behaviour.py).
      - 4
      - 4
      - none
+   * - State coupling between words
+     - 4
+     - 4
+     - 4
+     - none
+   * - State coupling within a word
+     - 4
+     - 4
+     - 4
+     - none
    * - Bridge within a word (wired AND and OR)
      - 4
      - 4
@@ -531,29 +541,60 @@ rowsieve/model/behaviour.py).
      - none
    * - Stuck-open cell
      - 4
-     - 2
-     - 2
-     - stuck_open_inner_word_7, stuck_open_inner_word_8
+     - 4
+     - 4
+     - none
    * - Address decoder (alias, two words, no word)
      - 5
-     - 4
-     - 4
-     - no_word_inner_address
+     - 5
+     - 5
+     - none
+   * - Incorrect read
+     - 2
+     - 2
+     - 2
+     - none
    * - Destructive read
      - 4
      - 2
      - 2
      - deceptive_read_flips_0, deceptive_read_flips_1
+   * - Read disturb of the next word
+     - 4
+     - 4
+     - 4
+     - none
+   * - Retention
+     - 4
+     - 2
+     - 2
+     - retention_1_slow, retention_0_slow
 
-The five misses are faults that March C- cannot guarantee. Every read after
-the first of an element follows a read of the neighbouring word that
-expects the same data, so a stuck-open cell or an address that opens no row,
-whose read returns the output latches' last word, passes unless it lies at
-word 0 or 15. A deceptive destructive read returns the right value, and every
-read is followed by a write of the same word before that cell is read again,
-so it needs a test with two reads in a row. With one background (the same
-bench on a copy of the RTL with BACKGROUNDS set to 1) it misses four of the
-eight idempotent couplings within a word and all four bridges.
+A read of an address that opens no row, or of a stuck-open cell, leaves the
+bitlines of the column at the precharge level. Each amplifier then resolves
+on its own offset, so the read returns a fixed word that does not depend on
+the word read before (0xAD96 and 0xDE7C in two mismatch samples of the
+transistor macro). The behavioural macro models it so, with a fixed word
+chosen per fault and both polarities among the cases. March C- reads every
+word expecting 0 and then 1, so both faults are detected at every address.
+
+March C- cannot see two kinds of fault. A deceptive destructive read returns
+the right value, and every read is followed by a write of the same word
+before that cell is read again, so it needs a test with two reads in a row.
+March C- has no wait, and the longest gap from a write of a cell to the next
+read of it is 31 cycles for the complement of the background and 61 cycles
+for the background itself (word 0, 28 cycles at word 9), which is 1.22 us at
+50 MHz. A cell that loses its data more slowly than that is missed.
+
+With one background (`make bist_one_background`, runs/bist_one_background/),
+March C- cannot write two bits of a word to different values. It then also
+misses four of the eight idempotent couplings within a word (<rise;1> and
+<fall;0>), state coupling <0;0> and <1;1> within a word, and all four bridges,
+and detects 49 of the 63 faults.
+
+The edge that raises bist_done still takes one read of word 15 from the test
+port, because ten falls only at that edge. That read is never compared and
+does not change bist_fail.
 
 The sequencer's other checks are listed below, from the same run. The bist
 and reset benches are Icarus runs of the RTL, and the flow's figures come

@@ -206,6 +206,11 @@ The findings and their coverage are listed below.
      - Serious
      - Every read must move every bit of q, so all four reads take one word or its complement. That word carries both patterns, bits 0 to 7 alternating and 8 to 15 alike, so the inner rows 8 and 7 and the end rows 15 and 0 are each read with inner columns on both, and the split row takes the worst. With the shields the alike data stays the worse by about 1%.
      - The split row at every corner, the read bench's generator tests (tests/test_make_benches.py), and the wirecap record at the kit's high capacitance.
+   * - R33
+     - The self-test's stated misses rested on a read model that the transistors do not follow. On transistors a read of a row whose wordline never opens returns a fixed word set by the amplifiers' offsets (0xAD96 and 0xDE7C in two mismatch samples), not the output latches' last word.
+     - Serious
+     - The behavioural macro returns a fixed word for an address that opens no row and a fixed bit for a stuck-open cell, chosen per fault with both polarities among the cases. The bench also injects state coupling within and between words, incorrect reads, read disturb of the next word and retention. The datasheet's section 6 states what March C- cannot see (deceptive destructive reads, retention slower than 31 or 61 cycles) and every class that one background misses.
+     - The bist bench (bist_bench row, 63 faults, its per-class table in the datasheet) and `make bist_one_background` (runs/bist_one_background/). The gaps of 31, 28 and 61 cycles are unit tests of the behavioural array under March C- (tests/test_bist_runner.py).
 
 3. Rules of the sequencer and the model
 =======================================
