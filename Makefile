@@ -32,9 +32,10 @@ all: layout pattern
 pattern: layout
 	$(SIGNOFF) sim signoff/rowsieve.toml pattern --corner tt --out build/sim_pattern
 
-# generated sources rebuilt and compared, the column drawn, unit tests, then
-# every configuration
-test: build unit signoff
+# generated sources rebuilt and compared, the blocks drawn, then the unit
+# tests beside every configuration
+test: build
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 build: netlists layout
 	git diff --exit-code --stat -- circuits benches
