@@ -53,7 +53,7 @@ signoff:
 	    [ $$config = $(MACRO_CONFIG) ] && jobs=$(JOBS); \
 	    echo "signoff run $$config -j $$jobs, log in $(SIGNOFF_LOGS)/$$name.log"; \
 	    rm -f $(SIGNOFF_LOGS)/$$name.status; \
-	    ( $(SIGNOFF) run $$config -j $$jobs > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    ( env -u MAKEFLAGS -u MFLAGS $(SIGNOFF) run $$config -j $$jobs > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
 	      echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
 	done; \
 	wait; \
