@@ -65,6 +65,9 @@ xrp2   rp     data_b vdd    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4
 xb1n   qpre   data   vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ fan-out of about 3 into the output stage
 xb1p   qpre   data   vdd    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
 xb2n   q      qpre   vss    vss    sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ edges under 0.3 ns into 22 fF at ss_hot
-xb2p   q      qpre   vdd    vdd    sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The output pfet is drawn as two fingers of 2.0 um, the tallest device
+* row of the drawn data path, on a shared drain.
+xb2p1  q      qpre   vdd    vdd    sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet, 4.0 um in all
+xb2p2  q      qpre   vdd    vdd    sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends rowsieve_data_io

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_layout.py  wordline strap resistance and sizes of the drawn column
+# test_layout.py  drawn column, bank and data path helpers
 # ------------------------------------------------------------------------
 
 import importlib.util
@@ -99,3 +99,74 @@ def test_sizes_are_read_from_the_param_lines(tmp_path):
 def test_missing_sizes_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         layout.read_sizes(tmp_path / "none.sp")
+
+
+# ------------------------------------------------------------------------
+# data path
+# ------------------------------------------------------------------------
+data_io = load(ROOT / "layout" / "rowsieve_data_io.py", "rowsieve_data_io_layout")
+
+
+def metal2_ends(cell, y, from_below):
+    """(x centre, width) of every metal-2 shape that ends on the line y."""
+    ends = []
+    for polygon in cell.get_polygons(layer=69, datatype=20):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if abs((y1 if from_below else y0) - y) < 1e-6:
+            ends.append((round((x0 + x1) / 2, 3), round(x1 - x0, 3)))
+    return sorted(ends)
+
+
+def test_data_path_ports_are_the_columns_bottom_ports():
+    assert data_io.column_bottom_ports() == {"outn": 0.55, "wdb": 1.15, "wd": 3.45, "outp": 4.05}
+    ports = data_io.top_ports(16)
+    assert len(ports) == 64
+    assert ports["outn0"] == pytest.approx(0.55)
+    assert ports["outp15"] == pytest.approx(15 * 4.6 + 4.05)
+    assert ports["wd7"] == pytest.approx(7 * 4.6 + 3.45)
+
+
+def test_every_data_path_meets_its_own_column():
+    column_cell, _, tops = layout.draw_column(layout.read_sizes())
+    below = dict(metal2_ends(column_cell, tops["bottom"], from_below=False))
+    row = data_io.draw_data_path(data_io.draw_data_io()).copy("flat").flatten()
+    above = metal2_ends(row, 0.0, from_below=True)
+    assert len(above) == 4 * 16
+    for x, width in above:
+        offset = round(x % 4.6, 3)
+        assert below.get(offset) == width
+    assert sorted(x for x, _ in above) == pytest.approx(sorted(data_io.top_ports(16).values()))
+
+
+def test_column_without_its_port_labels_is_refused(monkeypatch):
+    draw = layout.draw_column
+
+    def unlabelled(sizes):
+        top, cells, tops = draw(sizes)
+        top.remove(*[label for label in top.labels if label.text == "outp"])
+        return top, cells, tops
+
+    monkeypatch.setattr(data_io.column, "draw_column", unlabelled)
+    with pytest.raises(RuntimeError, match="outp"):
+        data_io.column_bottom_ports()
+
+
+def test_strip_puts_gates_between_contacts_and_notches_the_wider_diffusion():
+    shapes = layout.Shapes()
+    gates = data_io.strip(shapes, 0.0, -1, data_io.nodes([1.0, 1.55, 2.1], (1,)), [0.84, 0.42])
+    assert gates == pytest.approx([1.2, 1.75])
+    diffusion = sorted(tuple(round(value, 3) for value in rect[1:]) for rect in shapes.rects if rect[0] == layout.DIFF)
+    assert diffusion == [(0.875, -0.84, 1.675, 0.0), (1.425, -0.42, 2.225, 0.0)]
+    # the wider device stops 0.075 short of the narrower gate
+    assert diffusion[0][2] == pytest.approx(gates[1] - 0.075)
+    contacted = {round(rect[1] + 0.085, 3) for rect in shapes.rects if rect[0] == layout.LICON}
+    assert contacted == {1.0, 2.1}
+
+
+def test_tap_row_li_is_broken_for_each_crossing():
+    shapes = layout.Shapes()
+    data_io.rail(shapes, 0.0, "vdd", (1.475, 3.125))
+    pieces = sorted((round(rect[1], 3), round(rect[3], 3)) for rect in shapes.rects if rect[0] == layout.LI)
+    assert pieces == [(0.44, 1.22), (1.73, 2.87), (3.38, 4.16)]
+    metal = [rect for rect in shapes.rects if rect[0] == layout.MET1 and rect[3] - rect[1] == pytest.approx(4.6)]
+    assert len(metal) == 1
