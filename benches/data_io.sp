@@ -14,6 +14,10 @@
 * outp and resets q. The output latch starts reset, so both reads move q,
 * and a read that leaves q still has no figure.
 
+* The holding side's inverter output (reset in read 1, set in read 2) is
+* printed as hold_glitch_mv, with the losing output's lowest point. Run at a
+* small split (--at split=0.03) to see the losing output sag furthest.
+
 * ------------------------------------------------------------------------
 * supplies
 * ------------------------------------------------------------------------
@@ -22,8 +26,9 @@ vvdd   vdd    0  {vdd}
 * ------------------------------------------------------------------------
 * amplifier inputs, and se through 1 kOhm with 100 ps edges
 * ------------------------------------------------------------------------
-vinp   inp    0  pwl(0 {vdd}       7n {vdd}        7.1n {vdd-0.3})
-vinn   inn    0  pwl(0 {vdd-0.3}  7n {vdd-0.3}   7.1n {vdd})
+.param split=0.3
+vinp   inp    0  pwl(0 {vdd}         7n {vdd}          7.1n {vdd-split})
+vinn   inn    0  pwl(0 {vdd-split}  7n {vdd-split}   7.1n {vdd})
 vse    se_s   0  pwl(0 0  2n 0  2.1n {vdd}  6n {vdd}  6.1n 0  10n 0  10.1n {vdd})
 rse    se_s   se  1k
 
@@ -63,7 +68,7 @@ xqp    qo     q  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.2
 * ------------------------------------------------------------------------
 * analysis
 * ------------------------------------------------------------------------
-.save v(vdd) v(se) v(outp) v(outn) v(q)
+.save v(vdd) v(se) v(outp) v(outn) v(q) v(xio.set) v(xio.reset)
 .tran 5p 14n
 
 .control
@@ -78,6 +83,15 @@ let q_rise_ns = 1e9*q_rise_s
 let q_fall_ns = 1e9*q_fall_s
 let data_out_ns = (q_rise_ns + q_fall_ns + abs(q_rise_ns - q_fall_ns))/2
 print q_rise_ns q_fall_ns data_out_ns
+
+* holding side of each read
+meas tran reset_peak max v(xio.reset) from=2n  to=6n
+meas tran set_peak   max v(xio.set)   from=10n to=14n
+meas tran outp_low   min v(outp)      from=2n  to=6n
+meas tran outn_low   min v(outn)      from=10n to=14n
+let hold_glitch_mv = 1e3*(reset_peak + set_peak + abs(reset_peak - set_peak))/2
+let hold_low_v = (outp_low + outn_low - abs(outp_low - outn_low))/2
+print hold_glitch_mv hold_low_v
 .endc
 
 .end

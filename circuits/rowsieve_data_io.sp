@@ -44,9 +44,9 @@ xwdp   wd     din_b  vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2
 * output set-reset latch, set by outn low, reset by outp low
 * ------------------------------------------------------------------------
 xisn   set    outn   vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ strong nfet, switching point near 0.7 V below the sag
-xisp   set    outn   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xisp   set    outn   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.64 l=0.15 ad=0.21 as=0.21 pd=1.93 ps=1.93  $ switching point stays under the sag, set rises within the 0.6 ns data out at ss_cold
 xirn   reset  outp   vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ mirror of the set inverter
-xirp   reset  outp   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xirp   reset  outp   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.64 l=0.15 ad=0.21 as=0.21 pd=1.93 ps=1.93
 
 * NOR pair
 xsn1   data_b set    vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ latch and dout buffer within 0.6 ns at ss_hot

@@ -59,11 +59,12 @@ VSS_X = 0.18
 VDD_X = PITCH - VSS_X
 TRACK = {"wdb": 0.55, "din": 1.10, "q": 1.75, "din_b": 2.25, "mux": 2.85, "wd": 4.05}
 
-# The latch nets are the slow part of a read, at about 40 ps a femtofarad
-# on set and 20 to 25 on data and data_b at ss_cold. So set, reset and data drop
-# straight onto the next row on li, through gaps in the tap rows, and wd
-# and wdb step out of the latch's columns below the inverters.
+# The latch nets are the slow part of a read, at 20 to 25 ps a femtofarad
+# on set, data and data_b at ss_cold. So set, reset and data drop straight
+# onto the next row on li, through gaps in the tap rows, and wd and wdb
+# step out of the latch's columns below the inverters.
 PAD_ROOM = 0.735          # tap row to a diffusion with a gate pad between
+SET_PFET = 0.64           # set and reset inverters' pfets
 
 
 def top_ports(bits=1):
@@ -200,7 +201,7 @@ def draw_shapes():
     n_edge = n_top - 0.84
     pad_y = n_edge - PAD_CLEAR
     p_edge = pad_y - PAD_CLEAR
-    p_far = p_edge - 0.42
+    p_far = p_edge - SET_PFET
     jog_y = (p_edge + p_far) / 2
     bands += [((y + n_top) / 2, NSDM), ((n_edge + p_edge) / 2, PSDM)]
     well_top = (n_edge + p_edge) / 2
@@ -208,7 +209,7 @@ def draw_shapes():
         source = drain - sign * STEP
         pair = nodes(sorted([source, drain]))
         gate, = strip(shapes, n_edge, 1, pair, [0.84])
-        strip(shapes, p_edge, -1, pair, [0.42])
+        strip(shapes, p_edge, -1, pair, [SET_PFET])
         bridge(shapes, [gate], p_edge, n_edge)
         pad(shapes, gate, n_edge, pad_y, source)
         mcon(shapes, source, pad_y)
