@@ -44,9 +44,9 @@ xwdp   wd     din_b  vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2
 * output set-reset latch, set by outn low, reset by outp low
 * ------------------------------------------------------------------------
 xisn   set    outn   vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ strong nfet, switching point near 0.7 V below the sag
-xisp   set    outn   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xisp   set    outn   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.64 l=0.15 ad=0.21 as=0.21 pd=1.93 ps=1.93  $ switching point stays under the sag, set rises within the 0.6 ns data out at ss_cold
 xirn   reset  outp   vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ mirror of the set inverter
-xirp   reset  outp   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xirp   reset  outp   vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.64 l=0.15 ad=0.21 as=0.21 pd=1.93 ps=1.93
 
 * NOR pair
 xsn1   data_b set    vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ latch and dout buffer within 0.6 ns at ss_hot
@@ -65,6 +65,9 @@ xrp2   rp     data_b vdd    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4
 xb1n   qpre   data   vss    vss    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ fan-out of about 3 into the output stage
 xb1p   qpre   data   vdd    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
 xb2n   q      qpre   vss    vss    sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ edges under 0.3 ns into 22 fF at ss_hot
-xb2p   q      qpre   vdd    vdd    sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The output pfet is drawn as two fingers of 2.0 um, the tallest device
+* row of the drawn data path, on a shared drain.
+xb2p1  q      qpre   vdd    vdd    sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the nfet, 4.0 um in all
+xb2p2  q      qpre   vdd    vdd    sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends rowsieve_data_io
