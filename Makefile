@@ -76,9 +76,8 @@ netlists:
 	$(PYTHON) benches/make_benches.py
 
 # ------------------------------------------------------------------------
-# drawn column, bank and data path, GDS in build/gds, and the column's and
-# bank's extractions at each corner in build/CORNER, which the models
-# configuration simulates
+# drawn blocks, GDS in build/gds, and their extractions at each corner in
+# build/CORNER, which the models configuration simulates
 # ------------------------------------------------------------------------
 layout:
 	$(PYTHON) layout/rowsieve_column.py
@@ -91,6 +90,9 @@ layout:
 	$(SIGNOFF) extract signoff/rowsieve_bank.toml rowsieve_bank
 	$(PYTHON) layout/extract_corners.py rowsieve_bank build/gds/rowsieve_bank.gds \
 	    --table build/corners/rowsieve_bank.csv
+	$(SIGNOFF) extract signoff/rowsieve_data_io.toml rowsieve_data_io
+	$(PYTHON) layout/extract_corners.py rowsieve_data_io build/gds/rowsieve_data_io.gds \
+	    --table build/corners/rowsieve_data_io.csv
 
 # picture of the drawn column and the bank's edge, committed as
 # doc/column_layout.png
