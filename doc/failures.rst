@@ -267,3 +267,37 @@ enclosure of their mcon (m1.5), and small li notches beside the dummy pads
 widened and each li join drawn at the pad's full height. The n1 and n2
 routes to the resets, which crossed the latch dummies on li, moved to
 metal 1.
+
+22. Data path too slow at ss_cold once drawn
+=============================================
+
+rowsieve_data_io, row data_out in signoff/rowsieve_data_io.toml (outp or
+outn falling as the schematic amplifier drives them, to q at half supply
+into 20 fF and a flop input), extracted at nominal capacitance. The first
+layout gave 0.667 ns at ss_cold against 0.6 ns, and the schematic 0.542 ns.
+The slow edge was q rising. set and reset were pulled up by 0.42 um pfets,
+about 40 ps a femtofarad of wire on set. Dropping set, reset and data on li
+through gaps in the tap rows and moving wd and wdb out of the latch's
+columns gave 0.625 ns, and no drawing of that topology came within the
+limit (0.53 ns with every wire capacitance removed). The pfets of the set
+and reset inverters were widened to 0.64 um, which gave 0.563 ns. The
+holding side's set or reset glitches by 39 to 54 mV with a 30 mV split.
+The first pass also failed DRC (a 0.10 um metal-2 neck at the top ports,
+mcons not covered by li, li spacing) and LVS (one vss source strap without
+its contact).
+
+23. Drawing the row decoder
+============================
+
+rowsieve_row_decoder, DRC and LVS in signoff/rowsieve_row_decoder.toml.
+Gate pads in the gaps between n and p diffusion broke Magic's licon.14 and
+licon.9 with psdm.5a, and li.3 at the ends of contact columns, so the gaps
+were widened to 0.60 and 0.66 um in the drivers and 0.74 um in the
+predecoder rows. A 0.18 um poly notch beside a pad, trunk vias 0.11 um from
+a wordline strap, and n diffusion too far from a p-tap (LU.2) were redrawn.
+Placed against the bank, the predecoders' nwell stood 1.25 um from the
+bank's (1.27 um needed), and a vss trunk 0.135 um from a shield via. The
+first extraction gave 0.558 ns at ss_cold against 0.392 ns on the
+schematic, because the predecode lines at minimum spacing coupled about
+8 fF each and wl_en ran 0.14 um from static address lines. Lines at
+0.55 um pitch and a 0.44 um gap at wl_en gave 0.539 ns.
