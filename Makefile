@@ -75,12 +75,14 @@ netlists:
 	$(PYTHON) benches/make_benches.py
 
 # ------------------------------------------------------------------------
-# drawn column and bank, GDS in build/gds, and their extractions at each
-# corner in build/CORNER, which the models configuration simulates
+# drawn column, bank and row decoder, GDS in build/gds, and the column's
+# and bank's extractions at each corner in build/CORNER, which the models
+# configuration simulates
 # ------------------------------------------------------------------------
 layout:
 	$(PYTHON) layout/rowsieve_column.py
 	$(PYTHON) layout/rowsieve_bank.py
+	$(PYTHON) layout/rowsieve_row_decoder.py
 	$(SIGNOFF) extract signoff/rowsieve_column.toml rowsieve_column
 	$(PYTHON) layout/pair_imbalance.py
 	$(PYTHON) layout/extract_corners.py rowsieve_column build/gds/rowsieve_column.gds \

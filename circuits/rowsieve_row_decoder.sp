@@ -98,136 +98,135 @@ xpb3p  pb3  pb3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.
 * wordline gates and drivers
 * ------------------------------------------------------------------------
 * Each row is a NAND2 of pa (late, nearest the output) and pb, then an
-* inverter into the row. The wire across the columns comes from their
-* extraction, so the estimate keeps only 5 um of metal 1 to the first
-* column at 0.15 fF/um.
+* inverter into the row. The driver's pfet is drawn as two fingers of
+* 1.0 um, the widest that fits the 1.92 um row.
 
 xw0n1  wl0_b  pa0  sw0   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair into a 3 um driver
 xw0n2  sw0    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw0p1  wl0_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw0p2  wl0_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd0n   wl0    wl0_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns the row off first at the falling edge
-xd0p   wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 33 fF row to 50% in 0.6 ns from wl_en at ss_hot
-cwl0   wl0    vss   0.8f
+xd0p1  wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 33 fF row to 50% in 0.6 ns from wl_en at ss_hot
+xd0p2  wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw1n1  wl1_b  pa1  sw1   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw1n2  sw1    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw1p1  wl1_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw1p2  wl1_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd1n   wl1    wl1_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1p   wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl1   wl1    vss   0.8f
+xd1p1  wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p2  wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw2n1  wl2_b  pa2  sw2   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw2n2  sw2    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw2p1  wl2_b  pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw2p2  wl2_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd2n   wl2    wl2_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2p   wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl2   wl2    vss   0.8f
+xd2p1  wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p2  wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw3n1  wl3_b  pa3  sw3   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw3n2  sw3    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw3p1  wl3_b  pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw3p2  wl3_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd3n   wl3    wl3_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3p   wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl3   wl3    vss   0.8f
+xd3p1  wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3p2  wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw4n1  wl4_b  pa0  sw4   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw4n2  sw4    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw4p1  wl4_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw4p2  wl4_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd4n   wl4    wl4_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4p   wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl4   wl4    vss   0.8f
+xd4p1  wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4p2  wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw5n1  wl5_b  pa1  sw5   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw5n2  sw5    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw5p1  wl5_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw5p2  wl5_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd5n   wl5    wl5_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd5p   wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl5   wl5    vss   0.8f
+xd5p1  wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5p2  wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw6n1  wl6_b  pa2  sw6   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw6n2  sw6    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw6p1  wl6_b  pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw6p2  wl6_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd6n   wl6    wl6_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd6p   wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl6   wl6    vss   0.8f
+xd6p1  wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd6p2  wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw7n1  wl7_b  pa3  sw7   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw7n2  sw7    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw7p1  wl7_b  pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw7p2  wl7_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd7n   wl7    wl7_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd7p   wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl7   wl7    vss   0.8f
+xd7p1  wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd7p2  wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw8n1  wl8_b  pa0  sw8   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw8n2  sw8    pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw8p1  wl8_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw8p2  wl8_b  pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd8n   wl8    wl8_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd8p   wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl8   wl8    vss   0.8f
+xd8p1  wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd8p2  wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw9n1  wl9_b  pa1  sw9   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw9n2  sw9    pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw9p1  wl9_b  pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw9p2  wl9_b  pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd9n   wl9    wl9_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd9p   wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl9   wl9    vss   0.8f
+xd9p1  wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd9p2  wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw10n1 wl10_b pa2  sw10  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw10n2 sw10   pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw10p1 wl10_b pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw10p2 wl10_b pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd10n  wl10   wl10_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd10p  wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl10  wl10   vss   0.8f
+xd10p1 wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd10p2 wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw11n1 wl11_b pa3  sw11  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw11n2 sw11   pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw11p1 wl11_b pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw11p2 wl11_b pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd11n  wl11   wl11_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd11p  wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl11  wl11   vss   0.8f
+xd11p1 wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd11p2 wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw12n1 wl12_b pa0  sw12  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw12n2 sw12   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw12p1 wl12_b pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw12p2 wl12_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd12n  wl12   wl12_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd12p  wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl12  wl12   vss   0.8f
+xd12p1 wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd12p2 wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw13n1 wl13_b pa1  sw13  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw13n2 sw13   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw13p1 wl13_b pa1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw13p2 wl13_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd13n  wl13   wl13_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd13p  wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl13  wl13   vss   0.8f
+xd13p1 wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd13p2 wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw14n1 wl14_b pa2  sw14  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw14n2 sw14   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw14p1 wl14_b pa2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw14p2 wl14_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd14n  wl14   wl14_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd14p  wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl14  wl14   vss   0.8f
+xd14p1 wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd14p2 wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw15n1 wl15_b pa3  sw15  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw15n2 sw15   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw15p1 wl15_b pa3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw15p2 wl15_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd15n  wl15   wl15_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd15p  wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwl15  wl15   vss   0.8f
+xd15p1 wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd15p2 wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends rowsieve_row_decoder

@@ -99,3 +99,54 @@ def test_sizes_are_read_from_the_param_lines(tmp_path):
 def test_missing_sizes_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         layout.read_sizes(tmp_path / "none.sp")
+
+
+decoder = load(ROOT / "layout" / "rowsieve_row_decoder.py", "rowsieve_row_decoder_layout")
+
+
+def test_decoder_wordlines_leave_at_the_bank_straps():
+    bank = load(ROOT / "layout" / "rowsieve_bank.py", "rowsieve_bank_layout")
+    for word in range(16):
+        assert decoder.wordline_y(word) == pytest.approx(layout.strap_centre(word))
+        assert decoder.wordline_y(word) == pytest.approx(sum(bank.strap_span(word)) / 2)
+    assert decoder.wordline_y(7) == pytest.approx(15.36 - 0.41)
+    assert decoder.wordline_y(8) == pytest.approx(15.36 + 0.41)
+
+
+def test_decoder_rows_mirror_in_pairs_about_the_vss_edge():
+    for pair in range(8):
+        edge = (2 * pair + 1) * layout.HEIGHT
+        assert decoder.row_frame(2 * pair) == pytest.approx((edge - layout.HEIGHT, 1))
+        assert decoder.row_frame(2 * pair + 1) == pytest.approx((edge + layout.HEIGHT, -1))
+        assert decoder.wordline_y(2 * pair) + decoder.wordline_y(2 * pair + 1) == pytest.approx(2 * edge)
+
+
+def test_predecode_lines_stand_in_the_order_their_outputs_leave():
+    order = decoder.output_order()
+    assert sorted(order) == ["pa0", "pa1", "pa2", "pa3", "pb0", "pb1", "pb2", "pb3"]
+    assert order[:4] == ["pa1", "pa0", "pa2", "pa3"]
+    lines = decoder.line_x()
+    xs = [lines[net] for net in order]
+    assert xs == sorted(xs, reverse=True)
+    assert xs[0] - xs[1] == pytest.approx(decoder.LINE_PITCH)
+
+
+def test_wl_en_track_keeps_clear_of_the_address_tracks():
+    ys = decoder.track_ys(0.0, decoder.CHANNEL_A)
+    assert ys["wl_en"] == pytest.approx(-0.405)
+    assert ys["wl_en"] - ys["a1_b"] == pytest.approx(0.70)
+    assert ys["a1_b"] - ys["a1"] == pytest.approx(0.40)
+
+
+def test_decoder_labels_every_port_in_its_top_cell():
+    pytest.importorskip("gdstk")
+    text = (ROOT / "circuits" / "rowsieve_row_decoder.sp").read_text()
+    header = text[text.index(".subckt rowsieve_row_decoder"):].split("\n+")
+    ports = " ".join(part.splitlines()[0] for part in header[:2]).split()[2:]
+    assert len(ports) == 23
+    cell = decoder.draw_decoder()
+    labels = {label.text: label.origin for label in cell.labels}
+    assert set(ports) <= set(labels)
+    for word in range(16):
+        x, y = labels[f"wl{word}"]
+        assert (x, y) == pytest.approx((-0.10, layout.strap_centre(word)))
