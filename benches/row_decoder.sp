@@ -11,12 +11,12 @@
 * ------------------------------------------------------------------------
 * Each section is one column: the strap resistor that rowsieve_bank.sp puts
 * at every column edge, the column's wire capacitance and the gates of its
-* two access devices, whose bitlines are precharged to vdd. Wire per column
-* from the bank extraction (signoff extract, nominal, rowsieve_bank.spice),
-* every capacitor on wl<j>_<k> summed except those to the same row's other
-* nodes, columns 1 to 14: 1.669 fF on rows 1 to 14 (26.69 fF a row),
-* 1.534 fF on row 0 and 1.479 fF on row 15, which have no neighbour strap
-* beyond them.
+* two access devices, whose bitlines are precharged to vdd. The wire per
+* column is from the bank's extraction at nominal (signoff extract of
+* rowsieve_bank), every capacitor on wl<j>_<k> summed except those to the
+* same row's other nodes: 1.669 fF on rows 1 to 14 (26.69 fF a row), 1.534
+* fF on row 0 and 1.479 fF on row 15, which have no neighbour strap beyond
+* them.
 .subckt wordline_ladder near far vdd vss cw=1.669f
 r0   near n0  sky130_fd_pr__res_generic_m1 w=0.28 l=0.400
 r1   n0   n1  sky130_fd_pr__res_generic_m1 w=0.28 l=0.400
