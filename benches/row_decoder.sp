@@ -12,12 +12,10 @@
 * Each section is one column: the strap resistor that rowsieve_bank.sp puts
 * at every column edge, the column's wire capacitance and the gates of its
 * two access devices, whose bitlines are precharged to vdd. The wire per
-* column is from the bank's extraction at nominal (signoff extract of
-* rowsieve_bank), every capacitor on wl<j>_<k> summed except those to the
-* same row's other nodes: 1.669 fF on rows 1 to 14 (26.69 fF a row), 1.534
-* fF on row 0 and 1.479 fF on row 15, which have no neighbour strap beyond
-* them.
-.subckt wordline_ladder near far vdd vss cw=1.669f
+* column follows the corner as the macro sees it: the configuration's
+* corner params give wl_wire on rows 1 to 14 and wl_wire_row0 and
+* wl_wire_row15 on the end rows, which have no neighbour strap beyond them.
+.subckt wordline_ladder near far vdd vss cw={wl_wire}
 r0   near n0  sky130_fd_pr__res_generic_m1 w=0.28 l=0.400
 r1   n0   n1  sky130_fd_pr__res_generic_m1 w=0.28 l=0.400
 r2   n1   n2  sky130_fd_pr__res_generic_m1 w=0.28 l=0.400
@@ -113,12 +111,15 @@ xwlp2  wlen_b vdd vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.
 xwlin  wl_en wlen_b 0  0    sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwlip  wl_en wlen_b vdd vdd sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* metal-3 route of wl_en to the predecoders, the macro's estimate
+cwlen  wl_en 0  9f
+
 * ------------------------------------------------------------------------
 * decoder and its sixteen wordlines
 * ------------------------------------------------------------------------
 xdec   a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 +      vdd 0 rowsieve_row_decoder
-xrow0  wl0  far0  vdd 0 wordline_ladder cw=1.534f
+xrow0  wl0  far0  vdd 0 wordline_ladder cw={wl_wire_row0}
 xrow1  wl1  far1  vdd 0 wordline_ladder
 xrow2  wl2  far2  vdd 0 wordline_ladder
 xrow3  wl3  far3  vdd 0 wordline_ladder
@@ -133,7 +134,7 @@ xrow11 wl11 far11 vdd 0 wordline_ladder
 xrow12 wl12 far12 vdd 0 wordline_ladder
 xrow13 wl13 far13 vdd 0 wordline_ladder
 xrow14 wl14 far14 vdd 0 wordline_ladder
-xrow15 wl15 far15 vdd 0 wordline_ladder cw=1.479f
+xrow15 wl15 far15 vdd 0 wordline_ladder cw={wl_wire_row15}
 
 .save v(vdd) v(wl_en) v(far0) v(far7) v(far8) v(far15)
 .tran 2p 20n

@@ -51,15 +51,23 @@ xa3p1  pa3_b wl_en vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0
 xa3p2  pa3_b a1    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xa3p3  pa3_b a0    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* a0/a1 predecoder outputs
-xpa0n  pa0  pa0_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ four wordline NAND gates
-xpa0p  pa0  pa0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xpa1n  pa1  pa1_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpa1p  pa1  pa1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xpa2n  pa2  pa2_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpa2p  pa2  pa2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xpa3n  pa3  pa3_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpa3p  pa3  pa3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* a0/a1 predecoder outputs, each device folded into two equal fingers
+xpa0n1 pa0  pa0_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ half the pfet, since the falling pa ends the row
+xpa0n2 pa0  pa0_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa0p1 pa0  pa0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 3.36 um, four row NAND2 gates and about 13 fF of line
+xpa0p2 pa0  pa0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa1n1 pa1  pa1_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa1n2 pa1  pa1_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa1p1 pa1  pa1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa1p2 pa1  pa1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa2n1 pa2  pa2_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa2n2 pa2  pa2_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa2p1 pa2  pa2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa2p2 pa2  pa2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa3n1 pa3  pa3_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa3n2 pa3  pa3_b vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa3p1 pa3  pa3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpa3p2 pa3  pa3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ------------------------------------------------------------------------
 * a2/a3 predecoder, NAND2
@@ -98,16 +106,18 @@ xpb3p  pb3  pb3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.
 * wordline gates and drivers
 * ------------------------------------------------------------------------
 * Each row is a NAND2 of pa (late, nearest the output) and pb, then an
-* inverter into the row. The driver's pfet is drawn as two fingers of
+* inverter into the row. The driver's pfet is drawn as four fingers of
 * 1.0 um, the widest that fits the 1.92 um row.
 
-xw0n1  wl0_b  pa0  sw0   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair into a 3 um driver
+xw0n1  wl0_b  pa0  sw0   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair into a 5 um driver
 xw0n2  sw0    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw0p1  wl0_b  pa0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw0p2  wl0_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd0n   wl0    wl0_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns the row off first at the falling edge
-xd0p1  wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 33 fF row to 50% in 0.6 ns from wl_en at ss_hot
+xd0p1  wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 um, the 35 fF high-capacitance row to 50% in 0.45 ns from wl_en at ss_cold
 xd0p2  wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd0p3  wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd0p4  wl0    wl0_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw1n1  wl1_b  pa1  sw1   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw1n2  sw1    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -116,6 +126,8 @@ xw1p2  wl1_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd1n   wl1    wl1_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1p1  wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1p2  wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p3  wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p4  wl1    wl1_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw2n1  wl2_b  pa2  sw2   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw2n2  sw2    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -124,6 +136,8 @@ xw2p2  wl2_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd2n   wl2    wl2_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2p1  wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2p2  wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p3  wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p4  wl2    wl2_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw3n1  wl3_b  pa3  sw3   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw3n2  sw3    pb0  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -132,6 +146,8 @@ xw3p2  wl3_b  pb0  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd3n   wl3    wl3_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3p1  wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3p2  wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3p3  wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3p4  wl3    wl3_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw4n1  wl4_b  pa0  sw4   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw4n2  sw4    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,6 +156,8 @@ xw4p2  wl4_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd4n   wl4    wl4_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4p1  wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4p2  wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4p3  wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4p4  wl4    wl4_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw5n1  wl5_b  pa1  sw5   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw5n2  sw5    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -148,6 +166,8 @@ xw5p2  wl5_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd5n   wl5    wl5_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd5p1  wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd5p2  wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5p3  wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5p4  wl5    wl5_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw6n1  wl6_b  pa2  sw6   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw6n2  sw6    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,6 +176,8 @@ xw6p2  wl6_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd6n   wl6    wl6_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd6p1  wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd6p2  wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd6p3  wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd6p4  wl6    wl6_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw7n1  wl7_b  pa3  sw7   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw7n2  sw7    pb1  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -164,6 +186,8 @@ xw7p2  wl7_b  pb1  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd7n   wl7    wl7_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd7p1  wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd7p2  wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd7p3  wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd7p4  wl7    wl7_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw8n1  wl8_b  pa0  sw8   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw8n2  sw8    pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -172,6 +196,8 @@ xw8p2  wl8_b  pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd8n   wl8    wl8_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd8p1  wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd8p2  wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd8p3  wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd8p4  wl8    wl8_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw9n1  wl9_b  pa1  sw9   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw9n2  sw9    pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -180,6 +206,8 @@ xw9p2  wl9_b  pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd9n   wl9    wl9_b vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd9p1  wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd9p2  wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd9p3  wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd9p4  wl9    wl9_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw10n1 wl10_b pa2  sw10  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw10n2 sw10   pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -188,6 +216,8 @@ xw10p2 wl10_b pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd10n  wl10   wl10_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd10p1 wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd10p2 wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd10p3 wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd10p4 wl10   wl10_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw11n1 wl11_b pa3  sw11  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw11n2 sw11   pb2  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -196,6 +226,8 @@ xw11p2 wl11_b pb2  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd11n  wl11   wl11_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd11p1 wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd11p2 wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd11p3 wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd11p4 wl11   wl11_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw12n1 wl12_b pa0  sw12  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw12n2 sw12   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -204,6 +236,8 @@ xw12p2 wl12_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd12n  wl12   wl12_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd12p1 wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd12p2 wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd12p3 wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd12p4 wl12   wl12_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw13n1 wl13_b pa1  sw13  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw13n2 sw13   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -212,6 +246,8 @@ xw13p2 wl13_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd13n  wl13   wl13_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd13p1 wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd13p2 wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd13p3 wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd13p4 wl13   wl13_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw14n1 wl14_b pa2  sw14  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw14n2 sw14   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -220,6 +256,8 @@ xw14p2 wl14_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd14n  wl14   wl14_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd14p1 wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd14p2 wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd14p3 wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd14p4 wl14   wl14_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xw15n1 wl15_b pa3  sw15  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw15n2 sw15   pb3  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -228,5 +266,7 @@ xw15p2 wl15_b pb3  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=
 xd15n  wl15   wl15_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd15p1 wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd15p2 wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd15p3 wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd15p4 wl15   wl15_b vdd vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends rowsieve_row_decoder

@@ -48,13 +48,14 @@ TRUNK_WIDTH = 0.26
 
 # x of contacts (c) and gates (g), right to left, at the contacted pitch
 INV_N = {"wl": -1.015, "i3": -1.23, "vss": -1.445, "edges": (-1.59, -0.87)}
-INV_P = {"vdd_right": -2.255, "i2": -2.47, "wl": -2.685, "i1": -2.90, "vdd_left": -3.115, "edges": (-3.26, -2.11)}
-NAND_P = {"vdd_right": -4.065, "pb": -4.28, "wl_b": -4.495, "pa": -4.71, "vdd_left": -4.925, "edges": (-5.07, -3.92)}
-NAND_N = {"wl_b": -5.815, "pa": -6.03, "pb": -6.46, "vss": -6.675, "edges": (-6.82, -5.67)}
-ROW_WELL = (-5.25, -1.93)
-INV_PAD = -3.59
-PA_PAD = (-5.395, 0.60)
-PB_PAD = -7.12
+INV_P = {"vdd": (-2.255, -3.115, -3.975), "wl": (-2.685, -3.545), "gates": (-2.47, -2.90, -3.33, -3.76),
+         "edges": (-4.12, -2.11)}
+NAND_P = {"vdd_right": -4.925, "pb": -5.14, "wl_b": -5.355, "pa": -5.57, "vdd_left": -5.785, "edges": (-5.93, -4.78)}
+NAND_N = {"wl_b": -6.675, "pa": -6.89, "pb": -7.32, "vss": -7.535, "edges": (-7.68, -6.53)}
+ROW_WELL = (-6.11, -1.93)
+INV_PAD = -4.45
+PA_PAD = (-6.255, 0.60)
+PB_PAD = -7.98
 
 # y spans of the diffusions (widths from rowsieve_row_decoder.sp)
 NAND_N_Y = (0.40, 1.40)
@@ -67,7 +68,7 @@ INV_BAR = (1.665, 1.815)
 INV_PAD_Y = 1.68
 WLB_ROUTE = (1.575, 1.745)
 NTAP = (-3.20, -2.17)
-PTAP = (-6.90, -6.45)
+PTAP = (-7.76, -7.31)
 
 
 def row_frame(word):
@@ -129,21 +130,23 @@ def draw_row(shapes, word):
         frame.add(DIFF, x0, y0, x1, y1)
 
     # contacts; supplies run to the rails, wl and wl_b to their routes
-    def column_of(device, key, span, reach=None):
-        low, high = frame.contacts(device[key], *span)
+    def column_of(x, span, reach=None):
+        low, high = frame.contacts(x, *span)
         if reach is not None:
-            li_column(frame, device[key], min(low, reach), max(high, reach))
+            li_column(frame, x, min(low, reach), max(high, reach))
 
-    column_of(NAND_N, "vss", NAND_N_Y, HEIGHT + 0.085)
-    column_of(NAND_N, "vss", NAND_N_Y, -0.165)
-    column_of(NAND_N, "wl_b", NAND_N_Y, WLB_ROUTE[1])
-    for key in ("vdd_left", "vdd_right"):
-        column_of(NAND_P, key, NAND_P_Y, -0.085)
-        column_of(INV_P, key, INV_P_Y, -0.085)
-    column_of(NAND_P, "wl_b", NAND_P_Y, WLB_ROUTE[1])
-    column_of(INV_P, "wl", INV_P_Y, 0.325)
-    column_of(INV_N, "vss", INV_N_Y, HEIGHT + 0.085)
-    column_of(INV_N, "wl", INV_N_Y, 0.325)
+    column_of(NAND_N["vss"], NAND_N_Y, HEIGHT + 0.085)
+    column_of(NAND_N["vss"], NAND_N_Y, -0.165)
+    column_of(NAND_N["wl_b"], NAND_N_Y, WLB_ROUTE[1])
+    for x in (NAND_P["vdd_left"], NAND_P["vdd_right"]):
+        column_of(x, NAND_P_Y, -0.085)
+    for x in INV_P["vdd"]:
+        column_of(x, INV_P_Y, -0.085)
+    column_of(NAND_P["wl_b"], NAND_P_Y, WLB_ROUTE[1])
+    for x in INV_P["wl"]:
+        column_of(x, INV_P_Y, 0.325)
+    column_of(INV_N["vss"], INV_N_Y, HEIGHT + 0.085)
+    column_of(INV_N["wl"], INV_N_Y, 0.325)
 
     # pa: one bar under both gates, contacted in the well gap
     gate_poly(frame, NAND_N["pa"], PA_BAR[0], NAND_N_Y[1] + 0.13)
@@ -164,7 +167,7 @@ def draw_row(shapes, word):
     # wl_b: li over the tops to the inverter's bar, which is contacted in
     # the gap between the two p diffusions
     frame.add(LI, NAND_N["wl_b"] - CUT / 2, WLB_ROUTE[0], INV_PAD + 0.175, WLB_ROUTE[1])
-    for gate in (INV_P["i1"], INV_P["i2"]):
+    for gate in INV_P["gates"]:
         gate_poly(frame, gate, INV_P_Y[0] - 0.13, INV_BAR[1])
     gate_poly(frame, INV_N["i3"], INV_N_Y[0] - 0.13, INV_BAR[1])
     frame.add(POLY, INV_PAD - 0.165, INV_BAR[0], INV_N["i3"] + GATE_L / 2, INV_BAR[1])
@@ -188,12 +191,12 @@ def draw_row(shapes, word):
     # metal 1: rails, wordline, mcons
     frame.add(MET1, NAND_P["edges"][0], -RAIL_HALF, VDD_TRUNK + 0.13, RAIL_HALF)
     frame.add(MET1, NAND_N["edges"][0], HEIGHT - RAIL_HALF, 0, HEIGHT + RAIL_HALF)
-    frame.add(MET1, INV_P["wl"] - 0.145, STRAP[0], 0, STRAP[1])
-    for x in (NAND_P["vdd_left"], NAND_P["vdd_right"], INV_P["vdd_left"], INV_P["vdd_right"]):
+    frame.add(MET1, min(INV_P["wl"]) - 0.145, STRAP[0], 0, STRAP[1])
+    for x in (NAND_P["vdd_left"], NAND_P["vdd_right"]) + INV_P["vdd"]:
         frame.cut(MCON, x, 0)
     for x in (NAND_N["vss"], INV_N["vss"]):
         frame.cut(MCON, x, HEIGHT)
-    for x in (INV_P["wl"], INV_N["wl"]):
+    for x in INV_P["wl"] + (INV_N["wl"],):
         frame.cut(MCON, x, (STRAP[0] + STRAP[1]) / 2)
 
     # implants and well
@@ -224,23 +227,27 @@ class RowKind:
         self.well_bottom = self.n_top + 0.34
 
 
-# sizes from rowsieve_row_decoder.sp: (n, p) of the NAND and its inverter
-PA_NAND, PA_INV = (1.26, 0.84), (0.84, 1.68)
+# sizes from rowsieve_row_decoder.sp: (n, p) of the NAND and its inverter;
+# the pa inverter is folded into two fingers
+PA_NAND, PA_INV = (1.26, 0.84), (1.68, 3.36)
+PA_FINGERS = 2
 PB_NAND, PB_INV = (0.84, 0.84), (0.42, 0.84)
 ADDRESS_INV = (0.42, 0.84)
 ROW_A = RowKind(1.26, 1.68)
 ROW_B = RowKind(0.84, 0.84)
 
 
-def draw_gate(frame, kind, x_left, inputs, size):
-    """NAND of k inputs (an inverter for k = 1) with its left edge at x_left;
-    returns the pads' x, the output's metal-1 x and the device mid-heights."""
+def draw_gate(frame, kind, x_left, inputs, size, fingers=1):
+    """NAND of k inputs, or for k = 1 an inverter of equal fingers, with its
+    left edge at x_left; returns the pads' x, the output's metal-1 x and the
+    device mid-heights."""
     wn, wp = size
-    contacts = [x_left + 0.145 + PITCH_G * i for i in range(inputs + 1)]
+    count = max(inputs, fingers)
+    contacts = [x_left + 0.145 + PITCH_G * i for i in range(count + 1)]
     gates = [c + PITCH_G / 2 for c in contacts[:-1]]
     x_right = contacts[-1] + 0.145
-    n_span = (kind.n_top - wn, kind.n_top)
-    p_span = (kind.p_bottom, kind.p_bottom + wp)
+    n_span = (kind.n_top - wn / fingers, kind.n_top)
+    p_span = (kind.p_bottom, kind.p_bottom + wp / fingers)
     frame.add(DIFF, x_left, n_span[0], x_right, n_span[1])
     frame.add(DIFF, x_left, p_span[0], x_right, p_span[1])
 
@@ -250,10 +257,19 @@ def draw_gate(frame, kind, x_left, inputs, size):
         frame.cut(MCON, x, kind.gap_y)
     frame.add(NPC, gates[0] - 0.185, kind.gap_y - 0.185, gates[-1] + 0.185, kind.gap_y + 0.185)
 
-    # n: output at the left end, vss at the right
-    frame.contacts(contacts[0], *n_span)
-    low, _ = frame.contacts(contacts[-1], *n_span)
-    li_column(frame, contacts[-1], 0, low)
+    # n: output at the left end, vss at the right, or the two alternating
+    # in a folded inverter
+    n_outputs = [contacts[0]]
+    if fingers == 1:
+        frame.contacts(contacts[0], *n_span)
+        low, _ = frame.contacts(contacts[-1], *n_span)
+        li_column(frame, contacts[-1], 0, low)
+    else:
+        n_outputs = contacts[::2]
+        for i, x in enumerate(contacts):
+            low, _ = frame.contacts(x, *n_span)
+            if i % 2:
+                li_column(frame, x, 0, low)
 
     # p: output and vdd alternate
     outputs = []
@@ -268,18 +284,19 @@ def draw_gate(frame, kind, x_left, inputs, size):
     n_mid = sum(n_span) / 2
     p_mid = sum(p_span) / 2
     out_x = contacts[0] - 0.23
-    frame.add(MET1, out_x - 0.115, n_mid - 0.145, contacts[0] + 0.145, n_mid + 0.145)
+    frame.add(MET1, out_x - 0.115, n_mid - 0.145, n_outputs[-1] + 0.145, n_mid + 0.145)
     frame.add(MET1, out_x - 0.115, p_mid - 0.145, outputs[-1] + 0.145, p_mid + 0.145)
     frame.add(MET1, out_x - 0.115, n_mid - 0.145, out_x + 0.115, p_mid + 0.145)
-    frame.cut(MCON, contacts[0], n_mid)
+    for x in n_outputs:
+        frame.cut(MCON, x, n_mid)
     for x in outputs:
         frame.cut(MCON, x, p_mid)
     return {"pads": gates, "out": out_x, "right": x_right, "n_mid": n_mid, "p_mid": p_mid}
 
 
-def draw_slice(frame, kind, x_left, inputs, nand, inverter):
+def draw_slice(frame, kind, x_left, inputs, nand, inverter, fingers=1):
     """NAND and its output inverter; the NAND's pads face the channel."""
-    inv = draw_gate(frame, kind, x_left, 1, inverter)
+    inv = draw_gate(frame, kind, x_left, 1, inverter, fingers)
     x_nand = inv["right"] + 0.40
     gate = draw_gate(frame, kind, x_nand, inputs, nand)
     frame.add(MET1, inv["pads"][0] - 0.145, kind.gap_y - 0.13, gate["out"] + 0.115, kind.gap_y + 0.13)
@@ -303,8 +320,11 @@ def stub(shapes, x, y0, y1):
 # ------------------------------------------------------------------------
 # Two rows face each channel: the upper one mirrored, the lower upright.
 # Their pads alternate along x, so no stub from above meets one from below.
-# Each gate is (output net, x offset, where a predecode output leaves the
-# row: on metal 1 across the gap, or on metal 2 at that local y).
+# Each row is (kind, right end, gates), and each gate is (output net, x
+# offset, where a predecode output leaves the row: on metal 1 across the
+# gap, or on metal 2 at that local y). Only the lower a0/a1 row reaches
+# past 9.15, because the upper one lies within an n-well spacing of the
+# bank's well.
 ROW_X0 = -10.45
 TOP_RAIL = -1.06
 CHANNEL_A = ["wl_en", "a1_b", "a1", "a0_b", "a0"]
@@ -315,12 +335,11 @@ PREDECODE = {
     "pb0": ["a3_b", "a2_b"], "pb1": ["a3_b", "a2"], "pb2": ["a3", "a2_b"], "pb3": ["a3", "a2"],
 }
 ROWS = [
-    ("A", [("pa0", 0.0, "gap"), ("pa1", 3.40, 0.75), ("a0_b", 8.20, None)]),
-    ("A", [("a1_b", 0.0, None), ("pa2", 1.70, 1.40), ("pa3", 5.10, 0.75)]),
-    ("B", [("pb0", 0.0, "gap"), ("pb1", 2.90, 0.65), ("a2_b", 7.00, None)]),
-    ("B", [("a3_b", 0.0, None), ("pb2", 1.45, 1.15), ("pb3", 4.35, 0.65)]),
+    ("A", 9.15, [("a0_b", 0.0, None), ("pa0", 1.46, 1.40), ("pa1", 5.34, 0.75)]),
+    ("A", 9.77, [("pa2", -0.10, "gap"), ("pa3", 3.78, 0.75), ("a1_b", 8.82, None)]),
+    ("B", 9.15, [("pb0", 0.0, "gap"), ("pb1", 2.90, 0.65), ("a2_b", 7.00, None)]),
+    ("B", 9.15, [("a3_b", 0.0, None), ("pb2", 1.45, 1.15), ("pb3", 4.35, 0.65)]),
 ]
-ROW_RIGHT = 9.15
 CHANNEL_HEIGHT = {5: 2.71, 4: 2.01}
 TRACK_PITCH = 0.40
 LINE_PITCH = 0.55
@@ -361,7 +380,7 @@ def output_order():
     that reaches below it."""
     frames, _ = predecoder_frames()
     leaving = []
-    for (kind, base, sign), (_, gates) in zip(frames, ROWS):
+    for (kind, base, sign), (_, _, gates) in zip(frames, ROWS):
         for net, _, where in gates:
             if where is None:
                 continue
@@ -426,14 +445,17 @@ def draw_decoder():
     # predecoder rows
     frames, rails = predecoder_frames()
     pads = []
-    for (kind, base, sign), (_, gates) in zip(frames, ROWS):
+    rail_right = {}
+    for (kind, base, sign), (_, right, gates) in zip(frames, ROWS):
         frame = Frame(shapes, base, sign)
         for net, offset, where in gates:
             x = ROW_X0 + offset
             if net in PREDECODE:
                 inputs = PREDECODE[net]
-                nand, inverter = (PA_NAND, PA_INV) if net.startswith("pa") else (PB_NAND, PB_INV)
-                slice_ = draw_slice(frame, kind, x, len(inputs), nand, inverter)
+                if net.startswith("pa"):
+                    slice_ = draw_slice(frame, kind, x, len(inputs), PA_NAND, PA_INV, PA_FINGERS)
+                else:
+                    slice_ = draw_slice(frame, kind, x, len(inputs), PB_NAND, PB_INV)
                 pads += [(pad, frame.y(kind.gap_y), name) for pad, name in zip(slice_["pads"], inputs)]
                 out = slice_["out"]
                 if where == "gap":
@@ -453,24 +475,29 @@ def draw_decoder():
                 pads.append((gate["pads"][0], frame.y(kind.gap_y), net[:-2]))
                 pads.append((gate["out"], frame.y(gate["p_mid"]), net))
 
-        # rails with their taps, implants and well
-        x0, x1 = ROW_X0 - 0.25, ROW_X0 + ROW_RIGHT - 0.20
+        # implants and well; a rail shared by two rows reaches the longer
         for local, trunk in ((0.0, VSS_TRUNK), (kind.height, VDD_TRUNK)):
-            y = frame.y(local)
-            tap_row(shapes, y + 0.205, x0, x1)
-            shapes.add(MET1, x1, y - 0.135, trunk + 0.16, y + 0.135)
-            via_along_x(shapes, trunk, y)
-        xl, xr = ROW_X0 - 0.45, ROW_X0 + ROW_RIGHT
+            y = round(frame.y(local), 3)
+            longest = max(right, rail_right.get(y, (right, trunk))[0])
+            rail_right[y] = (longest, trunk)
+        xl, xr = ROW_X0 - 0.45, ROW_X0 + right
         frame.add(PSDM, xl, -0.33, xr, 0.33)
         frame.add(NSDM, xl, 0.33, xr, kind.gap_y)
         frame.add(PSDM, xl, kind.gap_y, xr, kind.height - 0.33)
         frame.add(NSDM, xl, kind.height - 0.33, xr, kind.height + 0.33)
         frame.add(NWELL, xl, kind.well_bottom, xr, kind.height + 0.385)
 
+    # rails with their taps
+    for y, (right, trunk) in rail_right.items():
+        x0, x1 = ROW_X0 - 0.25, ROW_X0 + right - 0.20
+        tap_row(shapes, y + 0.205, x0, x1)
+        shapes.add(MET1, x1, y - 0.135, trunk + 0.16, y + 0.135)
+        via_along_x(shapes, trunk, y)
+
     # channels: tracks, stubs, wells joined across
-    for (upper_vdd, lower_vdd), names in zip(rails, (CHANNEL_A, CHANNEL_B)):
+    for (upper_vdd, lower_vdd), names, (_, right, _) in zip(rails, (CHANNEL_A, CHANNEL_B), ROWS[::2]):
         ys = track_ys(upper_vdd, names)
-        shapes.add(NWELL, ROW_X0 - 0.45, lower_vdd, ROW_X0 + ROW_RIGHT, upper_vdd)
+        shapes.add(NWELL, ROW_X0 - 0.45, lower_vdd, ROW_X0 + right, upper_vdd)
         spans = {}
         for x, y, name in pads:
             if name not in ys:

@@ -150,3 +150,19 @@ def test_decoder_labels_every_port_in_its_top_cell():
     for word in range(16):
         x, y = labels[f"wl{word}"]
         assert (x, y) == pytest.approx((-0.10, layout.strap_centre(word)))
+
+
+def test_decoder_fingers_are_the_schematic_devices():
+    lines = (ROOT / "circuits" / "rowsieve_row_decoder.sp").read_text().splitlines()
+
+    def widths(prefix):
+        return [float(field[2:]) for line in lines if line.startswith(prefix)
+                for field in line.split() if field.startswith("w=")]
+
+    drivers = widths("xd7p")
+    assert len(drivers) == len(decoder.INV_P["gates"]) == 4
+    assert drivers == pytest.approx([decoder.INV_P_Y[1] - decoder.INV_P_Y[0]] * 4)
+    nfets, pfets = widths("xpa2n"), widths("xpa2p")
+    assert len(nfets) == len(pfets) == decoder.PA_FINGERS == 2
+    assert (sum(nfets), sum(pfets)) == pytest.approx(decoder.PA_INV)
+    assert len(set(nfets)) == len(set(pfets)) == 1
