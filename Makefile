@@ -82,6 +82,7 @@ netlists:
 layout:
 	$(PYTHON) layout/rowsieve_column.py
 	$(PYTHON) layout/rowsieve_bank.py
+	$(PYTHON) layout/rowsieve_row_decoder.py
 	$(PYTHON) layout/rowsieve_data_io.py
 	$(SIGNOFF) extract signoff/rowsieve_column.toml rowsieve_column
 	$(PYTHON) layout/pair_imbalance.py
@@ -90,6 +91,9 @@ layout:
 	$(SIGNOFF) extract signoff/rowsieve_bank.toml rowsieve_bank
 	$(PYTHON) layout/extract_corners.py rowsieve_bank build/gds/rowsieve_bank.gds \
 	    --table build/corners/rowsieve_bank.csv
+	$(SIGNOFF) extract signoff/rowsieve_row_decoder.toml rowsieve_row_decoder
+	$(PYTHON) layout/extract_corners.py rowsieve_row_decoder build/gds/rowsieve_row_decoder.gds \
+	    --table build/corners/rowsieve_row_decoder.csv
 	$(SIGNOFF) extract signoff/rowsieve_data_io.toml rowsieve_data_io
 	$(PYTHON) layout/extract_corners.py rowsieve_data_io build/gds/rowsieve_data_io.gds \
 	    --table build/corners/rowsieve_data_io.csv
