@@ -301,3 +301,14 @@ first extraction gave 0.558 ns at ss_cold against 0.392 ns on the
 schematic, because the predecode lines at minimum spacing coupled about
 8 fF each and wl_en ran 0.14 um from static address lines. Lines at
 0.55 um pitch and a 0.44 um gap at wl_en gave 0.539 ns.
+
+With the bench's wordline ladder at each corner's own capacitance and 9 fF
+of wl_en route, the far end took 0.597 ns at ss_cold, within 3 ps of the
+decoder's 0.6 ns row. The four stages took 88 ps (NAND3), 157 ps (pa
+inverter), 91 ps (row NAND2) and 260 ps (driver). The pa inverters were
+doubled to two fingers a side and the drivers' pfets to four fingers of
+1.0 um, which gave 0.450 ns. A first try with the pa nfets left at 0.42 um
+and three driver fingers met the rise but moved the wordline's fall at
+ss_cold from 567 to 672 ps, so the nfets were doubled as well (fall
+620 ps).
+
