@@ -155,14 +155,21 @@ crossings: layout
 
 # read and column benches with the column's and the bank's wire capacitance
 # scaled to the corner's cap, two lanes of one core, logs into
-# runs/crossings/wirecap
+# runs/crossings/wirecap. Then the read at ss_cold and high cap with each
+# delay chain of runs/crossings/wirecap/chains and the product's, with every
+# cell nominal and with one cell 4 sigma weak in read current. The weak cell
+# sits on row 8 of column 12, the inner column with the least split there.
 WIRECAP_RUNS := ff_hot_rc_high:high ss_cold:high ss_hot:high ss_cold_rc_low:low ff_hot_low:low ff_cold:low
+WIRECAP_CHAINS := long_first_stage:runs/crossings/wirecap/chains/long_first_stage.sp \
+                  plain:runs/crossings/wirecap/chains/plain.sp product:circuits/rowsieve_delay_chain.sp
+WEAK_CELL := --row 8 --bit 12
 
 wirecap: layout
 	@mkdir -p build/wirecap/logs runs/crossings/wirecap/logs
 	$(SIGNOFF) extract runs/crossings/crossings.toml rowsieve_column rowsieve_bank --to build/wirecap/extracted --out build/wirecap/extract_log
 	$(PYTHON) layout/scale_extraction.py
 	$(PYTHON) layout/scale_extraction.py --source build/wirecap/extracted/rowsieve_bank.spice
+	$(PYTHON) layout/weak_cell.py $(WEAK_CELL)
 	@for cap in high low; do \
 	    ( for run in $(WIRECAP_RUNS); do \
 	        corner=$${run%%:*}; [ $${run##*:} = $$cap ] || continue; \
@@ -171,6 +178,14 @@ wirecap: layout
 	                --out build/wirecap/sim/$$bench/$$corner > build/wirecap/logs/$${bench}_$$corner.log 2>&1; \
 	            echo $$? > build/wirecap/logs/$${bench}_$$corner.status; \
 	        done; \
+	      done ) & \
+	done; wait
+	@for bench in read read_weak; do \
+	    ( for entry in $(WIRECAP_CHAINS); do \
+	        name=$${bench}_$${entry%%:*}; \
+	        $(SIGNOFF) sim runs/crossings/wirecap.toml $$bench --corner ss_cold -D wirecap=high -D chain=$${entry#*:} -j 1 \
+	            --out build/wirecap/sim/chains/$$name > build/wirecap/logs/$$name.log 2>&1; \
+	        echo $$? > build/wirecap/logs/$$name.status; \
 	      done ) & \
 	done; wait
 	@status=0; out=runs/crossings/wirecap/wirecap.csv; \
@@ -186,6 +201,17 @@ wirecap: layout
 	    tail -n +2 runs/crossings/wirecap/logs/read_$$c.csv | awk -F, -v c=$$c -v w=$$w '{print c "," w ",read," $$1 "," $$3 "," $$4}' >> $$out; \
 	    grep -E '^[a-z0-9_]+ = ' runs/crossings/wirecap/logs/column_$$c.run.log | awk -v c=$$c -v w=$$w \
 	        '{u=""; if ($$1 ~ /_ps$$/) u="ps"; if ($$1 ~ /_mv$$/) u="mV"; print c "," w ",column," $$1 "," $$3 "," u}' >> $$out; \
+	done; \
+	out=runs/crossings/wirecap/chains.csv; printf 'chain,cell,figure,value,unit\n' > $$out; \
+	for bench in read read_weak; do \
+	    for entry in $(WIRECAP_CHAINS); do \
+	        chain=$${entry%%:*}; name=$${bench}_$$chain; logs=build/wirecap/logs; \
+	        cat $$logs/$$name.log; cp $$logs/$$name.log runs/crossings/wirecap/logs/; \
+	        [ "$$(cat $$logs/$$name.status)" = 0 ] || status=1; \
+	        cp build/wirecap/sim/chains/$$name/spec/values.csv runs/crossings/wirecap/logs/$$name.csv || status=1; \
+	        tail -n +2 runs/crossings/wirecap/logs/$$name.csv | awk -F, -v c=$$chain -v w=$$bench \
+	            '{print c "," (w == "read" ? "nominal" : "weak") "," $$1 "," $$3 "," $$4}' >> $$out; \
+	    done; \
 	done; \
 	exit $$status
 

@@ -103,13 +103,12 @@ def ruled(title):
     return ["", "* " + "-" * 72, f"* {title}", "* " + "-" * 72]
 
 
-def sources(cycles, pins, tests):
+def sources(cycles, pins, tests, supplies=("vdd",)):
     """Supplies, the clock and ten, and each pin and its test twin through 1 kOhm."""
     lines = ruled("supplies")
-    lines += [
-        "vvdd   vdd    0  {vdd}",
-        "vload  vddl   0  {vdd}",
-    ]
+    width = max(len("v" + net) for net in list(supplies) + ["load"]) + 2
+    lines += [f"{'v' + net:<{width}s}{net:<{width}s}0  {{vdd}}" for net in supplies]
+    lines.append(f"{'vload':<{width}s}{'vddl':<{width}s}0  {{vdd}}")
     lines += ruled("clock and inputs through 1 kOhm")
     lines += [f"vclk   clk_s  0  {clock(len(cycles))}", "rclk   clk_s  clk  1k"]
     lines += [f"vten   ten_s  0  {test_enable(cycles)}", "rten   ten_s  ten  1k"]
@@ -119,16 +118,22 @@ def sources(cycles, pins, tests):
     return lines
 
 
-def stimulus(cycles):
-    """Sources, 1 kOhm source resistors, the macro and its dout loads."""
+def stimulus(cycles, blocks=False):
+    """Sources, 1 kOhm source resistors, the macro and its dout loads.
+
+    With blocks the macro is the level of block_macro, each block on a
+    supply of its own.
+    """
     pins = ["a0", "a1", "a2", "a3", "we"] + [f"d{i}" for i in range(BITS)]
     tests = ["ta0", "ta1", "ta2", "ta3", "twe"] + [f"td{i}" for i in range(BITS)]
-    lines = sources(cycles, pins, tests)
+    supplies = [BLOCK_SUPPLY[block] for block in BLOCKS] if blocks else ["vdd"]
+    lines = sources(cycles, pins, tests, supplies)
     lines += ruled("macro")
     lines += [
         "xm     clk ten a0 a1 a2 a3 we " + " ".join(f"d{i}" for i in range(BITS)),
         "+      ta0 ta1 ta2 ta3 twe " + " ".join(f"td{i}" for i in range(BITS)),
-        "+      " + " ".join(f"q{i}" for i in range(BITS)) + " vdd 0 rowsieve_macro",
+        "+      " + " ".join(f"q{i}" for i in range(BITS)) + " " + " ".join(supplies)
+        + (" 0 rowsieve_macro_blocks" if blocks else " 0 rowsieve_macro"),
     ]
     lines += ruled("dout loads, 20 fF of routing and a flop input stage")
     for bit in range(BITS):
@@ -142,6 +147,79 @@ def stimulus(cycles):
 
 def header(title):
     return [title, ".include ../circuits/rowsieve_macro.sp"]
+
+
+# ------------------------------------------------------------------------
+# macro level with a supply a block
+# ------------------------------------------------------------------------
+
+# Instances of the macro level by block, in the order of the energy figures.
+# The delay chain counts with the control that starts and ends it.
+BLOCKS = ("control", "decoder", "bank", "data")
+BLOCK_INSTANCES = {"control": r"xctl|xdly", "decoder": r"xdec", "bank": r"xbank", "data": r"xio\d+"}
+BLOCK_SUPPLY = {block: f"vdd_{block}" for block in BLOCKS}
+
+
+def joined_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def wrapped(words, width=100):
+    """One netlist line, its first word in a column of 7, continued with +."""
+    lines = [f"{words[0]:<6s}"]
+    for word in words[1:]:
+        if len(lines[-1]) + len(word) + 1 > width:
+            lines.append("+     ")
+        lines[-1] += " " + word
+    return lines
+
+
+def block_macro(text):
+    """rowsieve_macro.sp's level as rowsieve_macro_blocks, whose vdd port is
+    one supply a block, and the blocks' include lines.
+
+    An instance of no known block, a block with no instance, or an instance
+    off vdd fails, so that no block's current is left out of the figures.
+    """
+    lines = joined_lines(text)
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt rowsieve_macro ")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or not ends or ends[-1] < heads[0]:
+        raise ValueError("no rowsieve_macro subcircuit in the macro level")
+    ports = lines[heads[0]].split()[2:]
+    if "vdd" not in ports:
+        raise ValueError("the macro level has no vdd port")
+    index = ports.index("vdd")
+    ports[index:index + 1] = [BLOCK_SUPPLY[block] for block in BLOCKS]
+    includes = [line.replace(".include ", ".include ../circuits/", 1) for line in lines[:heads[0]]
+                if line.lower().startswith(".include ")]
+    body = wrapped([".subckt", "rowsieve_macro_blocks"] + ports)
+    found = set()
+    for line in lines[heads[0] + 1:ends[-1]]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if not words[0].lower().startswith("x"):
+            body += wrapped(words)
+            continue
+        blocks = [block for block in BLOCKS if re.fullmatch(BLOCK_INSTANCES[block], words[0])]
+        if not blocks:
+            raise ValueError(f"{words[0]} belongs to no block")
+        if "vdd" not in words[1:-1]:
+            raise ValueError(f"{words[0]} is not on vdd")
+        found.add(blocks[0])
+        body += wrapped([BLOCK_SUPPLY[blocks[0]] if word == "vdd" else word for word in words])
+    missing = [block for block in BLOCKS if block not in found]
+    if missing:
+        raise ValueError("no instance of " + ", ".join(missing))
+    return includes, body + [".ends rowsieve_macro_blocks"]
 
 
 def generated():
@@ -300,6 +378,7 @@ WORD = [1 - bit % 2 for bit in ALTERNATING] + [1 for _ in ALIKE]
 COMPLEMENT = [1 - bit for bit in WORD]
 READ_ROWS = (15, 0, 8, 7)
 KICK_MV = 20
+DUMMY_ROW = "xm.xctl.rwl"
 
 
 def stored_word(row):
@@ -438,17 +517,61 @@ def write_enable_lines(cycles):
 
 
 def energy_lines(cycles):
-    """Supply energy of the costliest read cycle, edge to edge."""
-    lines = ["", "* supply energy of each read cycle, edge to edge"]
-    names = []
+    """Supply energy of the costliest read cycle, edge to edge, in total and
+    by block.
+
+    The blocks' figures are those of the read that costs most in total, or
+    the mean of the reads that tie for it.
+    """
+    lines = ["", "* supply energy of each read cycle by block, edge to edge"]
+    reads = [index for index, cycle in enumerate(cycles) if not cycle.write]
+    for index in reads:
+        start, stop = edge_time(index), edge_time(index + 1)
+        for block in BLOCKS:
+            lines.append(f"meas tran charge_{block}{index} integ i(v{BLOCK_SUPPLY[block]}) from={start:g}n to={stop:g}n")
+            lines.append(f"let energy_{block}{index} = -charge_{block}{index}*vsup")
+        lines.append(f"let energy{index} = " + " + ".join(f"energy_{block}{index}" for block in BLOCKS))
+    lines += extreme([f"energy{index}" for index in reads], "read_energy", largest=True)
+    lines.append("let energy_pj = 1e12*read_energy")
+    lines += ["", "* the blocks in the costliest read"]
+    for index in reads:
+        lines.append(f"let pick{index} = energy{index} ge read_energy")
+    picks = " + ".join(f"pick{index}" for index in reads)
+    for block in BLOCKS:
+        terms = " + ".join(f"pick{index}*energy_{block}{index}" for index in reads)
+        lines.append(f"let energy_{block}_pj = 1e12*({terms})/({picks})")
+    return lines
+
+
+def sense_after_wordline_lines(cycles):
+    """se after the far-end wordline, and the dummy row's fall after it.
+
+    In every read, from the read row at bit 15 falling through 10% of the
+    supply to se rising through half supply, the least over the reads. Both
+    edges must fall in the read's own high phase, so a read whose se never
+    rises leaves its measure undefined and the run gives no figure. The
+    dummy row is compared with the same far end at half supply.
+    """
+    lines = ["", "* se after the far-end wordline, and the dummy row against it", "let p10 = 0.1*vsup"]
+    gaps, lags = [], []
     for index, cycle in enumerate(cycles):
         if cycle.write:
             continue
-        lines.append(f"meas tran charge{index} integ i(vvdd) from={edge_time(index):g}n to={edge_time(index + 1):g}n")
-        lines.append(f"let energy{index} = -charge{index}*vsup")
-        names.append(f"energy{index}")
-    lines += extreme(names, "read_energy", largest=True)
-    lines.append("let energy_pj = 1e12*read_energy")
+        start, stop = edge_time(index), edge_time(index) + PERIOD / 2
+        far = f"v({wordline_node(cycle.address, CRITICAL_BIT)})"
+        window = f"from={start:g}n to={stop:g}n"
+        lines += [f"meas tran wloff{index} when {far}=$&p10 fall=1 {window}",
+                  f"meas tran seon{index} when v(xm.se)=$&half rise=1 {window}",
+                  f"let wlse{index} = seon{index} - wloff{index}",
+                  f"meas tran wlhalf{index} when {far}=$&half fall=1 {window}",
+                  f"meas tran dummy{index} when v({DUMMY_ROW})=$&half fall=1 {window}",
+                  f"let lag{index} = dummy{index} - wlhalf{index}"]
+        gaps.append(f"wlse{index}")
+        lags.append(f"lag{index}")
+    lines += extreme(gaps, "least_wlse", largest=False)
+    lines.append("let wl_se_ps = 1e12*least_wlse")
+    lines += extreme(lags, "least_lag", largest=False)
+    lines.append("let dummy_lag_ps = 1e12*least_lag")
     return lines
 
 
@@ -475,37 +598,48 @@ def hold_lines(cycles):
     return lines
 
 
-def read():
+READ_FIGURES = ("access_ns", "split_mv", "wl_kick_pct", "wl_far_ns", "wl_se_ps", "dummy_lag_ps",
+                "wen_margin_ps", "energy_pj") + tuple(f"energy_{block}_pj" for block in BLOCKS) + ("dout_hold_ns",)
+
+
+def read(macro_text=None):
+    macro_text = macro_text if macro_text is not None else MACRO.read_text()
+    includes, level = block_macro(macro_text)
     cycles = read_cycles()
     stop = edge_time(len(cycles)) + 2.0
-    lines = header("* rowsieve_macro read access, split, kickback, far-end wordline, write enable and energy")
+    lines = ["* rowsieve_macro read access, split, kickback, far-end wordline, write enable and energy"]
+    lines += includes
     lines += generated()
-    lines += stimulus(cycles)
+    lines += ruled("macro level, a supply a block")
+    lines += level
+    lines += stimulus(cycles, blocks=True)
     lines += initial_lines(initial_cells(cycles, COMPLEMENT), outputs=COMPLEMENT)
     lines += ruled("analysis")
     lines.append(SOLVER)
     wordlines = [f"v({wordline_node(row, bit)})" for row in READ_ROWS for bit in range(BITS)]
     cells = [f"v({cell_nodes(row, bit)[0]})" for row in READ_ROWS for bit in range(BITS)]
     bitlines = [f"v({bitline_node('bl', bit)}) v({bitline_node('blb', bit)})" for bit in range(BITS)]
-    lines += [".save v(vdd) v(clk) v(xm.se) v(xm.wl_en) v(xm.pch_b) v(xm.wen) i(vvdd)",
+    supplies = " ".join(f"i(v{BLOCK_SUPPLY[block]})" for block in BLOCKS)
+    lines += [f".save v({BLOCK_SUPPLY['bank']}) v(clk) v(xm.se) v(xm.wl_en) v(xm.pch_b) v(xm.wen) v({DUMMY_ROW})",
+              f".save {supplies}",
               ".save " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               ".save " + " ".join(bitlines)]
     lines += [".save " + " ".join(wordlines[i:i + 16]) for i in range(0, len(wordlines), 16)]
     lines += [".save " + " ".join(cells[i:i + 16]) for i in range(0, len(cells), 16)]
     lines += [READ_TOLERANCE, f".tran {READ_STEP} {stop:g}n", "", ".control", "run", "",
-              "meas tran vsup find v(vdd) at=2n",
+              f"meas tran vsup find v({BLOCK_SUPPLY['bank']}) at=2n",
               "let half = vsup/2"]
     lines += flip_lines(cycles)
     lines += access_lines(cycles)
     lines += split_lines(cycles)
     lines += kick_lines(cycles)
     lines += far_end_lines(cycles)
+    lines += sense_after_wordline_lines(cycles)
     lines += write_enable_lines(cycles)
     lines += energy_lines(cycles)
     lines += hold_lines(cycles)
-    lines += ["", "print access_ns", "print split_mv", "print wl_kick_pct", "print wl_far_ns",
-              "print wen_margin_ps", "print energy_pj", "print dout_hold_ns",
-              ".endc", "", ".end", ""]
+    lines += [""] + [f"print {figure}" for figure in READ_FIGURES]
+    lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -604,12 +738,12 @@ def window_blocks(size, macro_text, bank_text):
     lines = ruled("control, delay chain, decoder, the drawn column and its data path")
     lines += [
         "xctl   clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe la0 la1 la2 la3",
-        "+      tsel tsel_b lt lt_b pch_b wl_en wen se dly_in dly_out vdd 0 rowsieve_control",
+        "+      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out vdd 0 rowsieve_control",
         "xdly   dly_in dly_out vdd 0 rowsieve_delay_chain",
         f"xdec   la0 la1 la2 la3 wl_en {wordlines} vdd 0 rowsieve_row_decoder",
         f"xcol   {column}",
         "+      bl blb pch_b wen se wd wdb outp outn vdd 0 rowsieve_column",
-        "xio    d td tsel tsel_b lt lt_b outp outn wd wdb q vdd 0 rowsieve_data_io",
+        "xio    d td tsel tsel_b ltw ltw_b outp outn wd wdb q vdd 0 rowsieve_data_io",
     ]
     lines += ruled("dout load, 20 fF of routing and a flop input stage")
     lines += ["cq     q 0 20f",
@@ -643,7 +777,7 @@ def window_blocks(size, macro_text, bank_text):
     for net, femtofarads in SPINE_WIRE.items():
         lines.append(f"{'cs_' + net:<10s}{net:<9s}0 {LOAD_COLUMNS * femtofarads:.4g}f")
     lines += ["* din latch and select gates of the other data paths"]
-    for net in ("lt", "lt_b", "tsel", "tsel_b"):
+    for net in ("ltw", "ltw_b", "tsel", "tsel_b"):
         lines += [gate_load(f"x{net}_n", net, NFET, LOAD_COLUMNS * 0.42, 0.15),
                   gate_load(f"x{net}_p", net, PFET, LOAD_COLUMNS * 0.42, 0.15)]
     lines += ["* spine wire to the control, as in the macro"]

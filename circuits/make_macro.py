@@ -11,8 +11,8 @@ HERE = Path(__file__).parent
 
 # Wire estimates at 0.15 fF/um. pch_b, se and wen cross the columns, whose
 # extraction carries that part, so only the 10 um to the control is left.
-# lt, lt_b, tsel and tsel_b run along the data path, 66 um.
-SPINES = {"pch_b": 1.5, "se": 1.5, "wen": 1.5, "lt": 10, "lt_b": 10, "tsel": 10, "tsel_b": 10}
+# ltw, ltw_b, tsel and tsel_b run along the data path, 66 um.
+SPINES = {"pch_b": 1.5, "se": 1.5, "wen": 1.5, "ltw": 10, "ltw_b": 10, "tsel": 10, "tsel_b": 10}
 
 
 def names(prefix, count):
@@ -43,7 +43,7 @@ def macro():
         "",
         "* control, delay chain and decoder",
         "xctl   clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe la0 la1 la2 la3",
-        "+      tsel tsel_b lt lt_b pch_b wl_en wen se dly_in dly_out vdd vss rowsieve_control",
+        "+      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out vdd vss rowsieve_control",
         "xdly   dly_in dly_out vdd vss rowsieve_delay_chain",
         f"xdec   la0 la1 la2 la3 wl_en {wordlines} vdd vss rowsieve_row_decoder",
         "",
@@ -58,8 +58,8 @@ def macro():
     ]
     lines += ["", "* data in and out"]
     for bit in range(BITS):
-        lines.append(f"xio{bit:<4d}d{bit} td{bit} tsel tsel_b lt lt_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} vdd vss rowsieve_data_io")
-    lines += ["", "* spine wire estimates on metal 2 (lt and lt_b are the clock spine)"]
+        lines.append(f"xio{bit:<4d}d{bit} td{bit} tsel tsel_b ltw ltw_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} vdd vss rowsieve_data_io")
+    lines += ["", "* spine wire estimates on metal 2 (ltw and ltw_b are the din latches' clock spine)"]
     for net, femtofarads in SPINES.items():
         lines.append(f"cw_{net:<8s}{net:<8s}vss  {femtofarads:g}f")
     lines += ["", ".ends rowsieve_macro", ""]

@@ -15,7 +15,7 @@
 * keeps the amplifier as sized and costs only access time.
 
 .subckt rowsieve_control clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe
-+ la0 la1 la2 la3 tsel tsel_b lt lt_b pch_b wl_en wen se dly_in dly_out vdd vss
++ la0 la1 la2 la3 tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out vdd vss
 
 * ------------------------------------------------------------------------
 * clock buffers
@@ -54,11 +54,20 @@ xndn2  ndm  ckdn vss  vss  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.4
 xndp1  nd   ckn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ closes the latches at the rising edge
 xndp2  nd   ckdn vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* latch clocks
-xltn   lt   nd   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 21 latches and the spine, closes within the 0.5 ns hold
-xltp   lt   nd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlbn   lt_b lt   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlbp   lt_b lt   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* address and we latch clocks
+xltn   lt   nd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ five latches, closes within the 0.5 ns hold
+xltp   lt   nd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xlbn   lt_b lt   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlbp   lt_b lt   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* din latch clocks, open only while the we latch holds a write, so the data
+* paths stay closed whatever the d pins do in a read
+xlwn1  ltw  nd   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 latches and the spine, closes with lt
+xlwn2  ltw  rd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlwp1  lwm  nd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62  $ series pair, opens well within the 1.5 ns setup
+xlwp2  ltw  rd   lwm  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xlwbn  ltw_b ltw vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlwbp  ltw_b ltw vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge
 xpcan  pn   nd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -158,8 +167,8 @@ x4fn2  s4   lt_b   f4n  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0
 x4fn1  f4n  wel    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * read select
-xrdn   rd   wel  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrdp   rd   wel  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrdn   rd   wel  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ the cut gate and the din latch clock
+xrdp   rd   wel  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ------------------------------------------------------------------------
 * wordline cut, ck and rd and the delayed wl_en edge
@@ -176,9 +185,15 @@ xcutp3 cut_b ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.
 * ------------------------------------------------------------------------
 * Each stage copies a gate of the real path with its load, so the dummy
 * row falls with the wordlines at every corner. It falls only at the cut
-* and rises at the falling edge after it, never at the rising edge. The
-* dummy row is lighter than a real one (about 25 against 33 fF), and the
-* detector's low threshold and the two gates after it cover that.
+* and rises at the falling edge after it, never at the rising edge.
+*
+* The dummy row carries a real row's load. A step from 0 to 1.8 V on row 7
+* of the drawn bank's extraction at tt draws 78 fC, 43 fF with the
+* decoder's 0.8 fF (26.7 fF of it is extracted wire, the rest the 32
+* access gates), and the same step on xr6c and the detector's gates draws
+* the same charge. A read's row falls from below full height, because the
+* cut comes before its far end has risen all the way, so the dummy row
+* falls 40 to 65 ps after the far end at half supply.
 
 * wlen_b gate
 xr1n1  r1   cut_b rm1  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -211,22 +226,22 @@ xr5p   r5   r4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.2
 * row driver into the dummy row
 xr6n   rwl  r5   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr6p   rwl  r5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr6c   vss  rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=1.0  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ about the gate area of 32 access devices
+xr6c   vss  rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=5.0  l=1.0  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 32 fF, with the detector's 11 fF a real row
 
 * ------------------------------------------------------------------------
 * sense enable, ck and the fallen dummy row
 * ------------------------------------------------------------------------
-xdetn  rwl_b rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong nfet, switches only below about a third of vdd
-xdetp  rwl_b rwl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdetn  rwl_b rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ switches near half supply, the dummy row lags the far end
+xdetp  rwl_b rwl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-xsen1  sen  rwl_b sn1  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the se inverter directly
-xsen2  sn1  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsep1  sen  rwl_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xsep2  sen  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsen1  sen  rwl_b sn1  vss  sky130_fd_pr__nfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives the se inverter directly, 30 um of gate
+xsen2  sn1  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsep1  sen  rwl_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xsep2  sen  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
 * se driver
-xse3n  se   sen  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 16 sense amplifiers and the spine, about 90 fF
-xse3p  se   sen  vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fires all amplifiers within the 0.3 ns resolve budget
+xse3n  se   sen  vss  vss  sky130_fd_pr__nfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 16 sense amplifiers and the spine, about 150 fF
+xse3p  se   sen  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24.0 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ se at least 50 ps after the far-end wordline at 10%, and no later
 
 * ------------------------------------------------------------------------
 * wordline enable, ended by the cut in a read

@@ -256,31 +256,41 @@ PCH_AT = 0.2       # pch_b ramps over 0.1 ns from here, 90% at +0.09
 KICK_AFTER = 0.05  # high bitline starts to fall this long after se
 
 
+# stand-in supply resistors of the blocks, each drawing a known current
+BLOCK_LOADS = {"control": 10e3, "decoder": 20e3, "bank": 5e3, "data": 40e3}
+DUMMY_AFTER = 0.02  # dummy row's fall after the read rows, ns
+
+
 def read_stand_in(drops=None, q_delays=None, far=None, wl_off=1.0, wen_at=0.4, kick=0.3,
-                  stuck_q=None, unflipped=None, wrong_line=None):
-    """An ideal rowsieve_macro for the read deck.
+                  stuck_q=None, unflipped=None, wrong_line=None, se_at=None, no_se=None, extra=None):
+    """An ideal macro level for the read deck, as block stand-ins and a
+    level that places them.
 
     drops maps (read number, bit) to the low bitline's fall in volts (0.3 V
     elsewhere), q_delays maps (read number, bit) to q's change after the edge
     (1.8 ns elsewhere), far maps a read number to the far end's rise after
-    wl_en (0.35 ns elsewhere). wl_off is when every read row falls, wen_at
+    wl_en (0.35 ns elsewhere), se_at a read number to se's rise after the
+    edge (SE_AT elsewhere). wl_off is when every read row falls, wen_at
     when wen ramps in a write, kick the high bitline's fall after se.
     stuck_q leaves one bit of q in place in one read, unflipped starts one
-    written cell already holding its data, and wrong_line lets the high
-    bitline fall in one read and bit.
+    written cell already holding its data, wrong_line lets the high bitline
+    fall in one read and bit, no_se leaves se low in one read, and extra
+    adds 1 mA for 1 ns to one block's supply in one read, as (block, read).
+    Returns the stand-in blocks and the macro level's text.
     """
-    drops, q_delays, far = drops or {}, q_delays or {}, far or {}
+    drops, q_delays, far, se_at = drops or {}, q_delays or {}, far or {}, se_at or {}
     cycles = benches.read_cycles()
     cells = benches.initial_cells(cycles, benches.COMPLEMENT)
     body = lambda points: "pwl(" + " ".join(f"{t:.4f}n {v:g}" for t, v in points) + ")"
     step = lambda points, at, value: points + [(at - 0.05, points[-1][1]), (at + 0.05, value)]
 
-    wl_en, pch, wen, se = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    wl_en, pch, wen, se, dummy = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
     rows = {(row, bit): [(0.0, 0.0)] for row in benches.READ_ROWS for bit in range(16)}
     q = {bit: [(0.0, benches.COMPLEMENT[bit] * VDD)] for bit in range(16)}
     bl = {bit: [(0.0, VDD)] for bit in range(16)}
     blb = {bit: [(0.0, VDD)] for bit in range(16)}
     state = {(row, bit): [(0.0, cells[row][bit] * VDD)] for row in benches.READ_ROWS for bit in range(16)}
+    pulses = {block: [] for block in BLOCK_LOADS}
     number = 0
     for index, cycle in enumerate(cycles):
         edge = benches.edge_time(index)
@@ -295,8 +305,12 @@ def read_stand_in(drops=None, q_delays=None, far=None, wl_off=1.0, wen_at=0.4, k
                 rows[(cycle.address, bit)] = step(step(rows[(cycle.address, bit)], edge + 0.6, VDD), edge + 9.0, 0.0)
             continue
         number += 1
-        fire = edge + SE_AT
-        se = step(step(se, fire, VDD), edge + 9.0, 0.0)
+        fire = edge + se_at.get(number, SE_AT)
+        if no_se != number:
+            se = step(step(se, fire, VDD), edge + 9.0, 0.0)
+        dummy = step(step(dummy, edge + 0.6, VDD), edge + wl_off + DUMMY_AFTER, 0.0)
+        if extra and extra[1] == number:
+            pulses[extra[0]] += [(edge + 2.0, 0.0), (edge + 2.01, 1e-3), (edge + 2.99, 1e-3), (edge + 3.0, 0.0)]
         stored = benches.stored_word(cycle.address)
         for bit in range(16):
             rise = edge + WL_EN_AT + far.get(number, 0.35) if bit == 15 else edge + 0.6
@@ -311,33 +325,55 @@ def read_stand_in(drops=None, q_delays=None, far=None, wl_off=1.0, wen_at=0.4, k
             if stuck_q != (number, bit):
                 q[bit] = step(q[bit], edge + q_delays.get((number, bit), 1.8), stored[bit] * VDD)
 
-    text = [".subckt bank vss"]
+    def supply(block):
+        lines = [f"rsupply vdd vss {BLOCK_LOADS[block]:g}"]
+        if pulses[block]:
+            lines.append(f"iextra vdd vss pwl(0 0 " + " ".join(f"{t:.4f}n {v:g}" for t, v in pulses[block]) + ")")
+        return lines
+
+    blocks = [".subckt stand_bank vdd vss"] + supply("bank")
     for bit in range(16):
         for row in benches.READ_ROWS:
-            text.append(f"v{row}_{bit} xcol{bit}_x{row}_q vss {body(state[(row, bit)])}")
-            text.append(f"vwl{row}_{bit} wl{row}_{bit} vss {body(rows[(row, bit)])}")
-        text += [f"vbl{bit} bl{bit} vss {body(bl[bit])}", f"vblb{bit} blb{bit} vss {body(blb[bit])}"]
-    text.append(".ends bank")
+            blocks.append(f"v{row}_{bit} xcol{bit}_x{row}_q vss {body(state[(row, bit)])}")
+            blocks.append(f"vwl{row}_{bit} wl{row}_{bit} vss {body(rows[(row, bit)])}")
+        blocks += [f"vbl{bit} bl{bit} vss {body(bl[bit])}", f"vblb{bit} blb{bit} vss {body(blb[bit])}"]
+    blocks.append(".ends stand_bank")
+    blocks += [".subckt stand_control se wl_en pch_b wen vdd vss"] + supply("control")
+    blocks += [f"vse se vss {body(se)}", f"vwlen wl_en vss {body(wl_en)}", f"vpch pch_b vss {body(pch)}",
+               f"vwen wen vss {body(wen)}", f"vrwl rwl vss {body(dummy)}", ".ends stand_control"]
+    blocks += [".subckt stand_decoder vdd vss"] + supply("decoder") + [".ends stand_decoder"]
+    outputs = " ".join(f"q{bit}" for bit in range(16))
+    blocks += [f".subckt stand_data {outputs} vdd vss"] + supply("data")
+    blocks += [f"vq{bit} q{bit} vss {body(q[bit])}" for bit in range(16)] + [".ends stand_data"]
+
     ports = ("clk ten a0 a1 a2 a3 we " + " ".join(f"d{i}" for i in range(16)) + " ta0 ta1 ta2 ta3 twe "
-             + " ".join(f"td{i}" for i in range(16)) + " " + " ".join(f"q{i}" for i in range(16)) + " vdd vss")
-    text += [f".subckt rowsieve_macro {ports}", "rsupply vdd vss 10k", "xbank vss bank",
-             f"vse se vss {body(se)}", f"vwlen wl_en vss {body(wl_en)}",
-             f"vpch pch_b vss {body(pch)}", f"vwen wen vss {body(wen)}"]
-    for bit in range(16):
-        text.append(f"vq{bit} q{bit} vss {body(q[bit])}")
-    text.append(".ends rowsieve_macro")
-    return "\n".join(text)
+             + " ".join(f"td{i}" for i in range(16)) + " " + outputs + " vdd vss")
+    level = [".include stand_in.sp", f".subckt rowsieve_macro {ports}",
+             "xctl   se wl_en pch_b wen vdd vss stand_control",
+             "xdec   vdd vss stand_decoder",
+             "xbank  vdd vss stand_bank",
+             f"xio0   {outputs} vdd vss stand_data",
+             "cw_se  se vss 1f",
+             ".ends rowsieve_macro"]
+    return "\n".join(blocks), "\n".join(level)
 
 
-READ_FIGURES = ("access_ns", "split_mv", "wl_kick_pct", "wl_far_ns", "wen_margin_ps", "energy_pj", "dout_hold_ns")
+READ_FIGURES = benches.READ_FIGURES
 
 
-def run_read(tmp_path, **stand_in):
-    deck = benches.read().split("\n")
-    kept = [line for line in deck if not line.startswith((".include", "xq", ".ic", "+ v("))]
+def run_read(tmp_path, required=READ_FIGURES, **stand_in):
+    blocks, level = read_stand_in(**stand_in)
+    (tmp_path / "stand_in.sp").write_text(blocks)
+    deck = benches.read(level).split("\n")
+    assert ".include ../circuits/stand_in.sp" in deck
+    kept = [line for line in deck if not line.startswith(("xq", ".ic", "+ v("))]
+    kept = [line.replace("../circuits/", "") for line in kept]
     kept.insert(1, f".param vdd={VDD}")
-    kept.insert(2, read_stand_in(**stand_in))
-    return simulate(tmp_path, "read", kept, READ_FIGURES)
+    return simulate(tmp_path, "read", kept, required)
+
+
+def block_energy(block):
+    return VDD ** 2 / BLOCK_LOADS[block] * 20e-9 * 1e12
 
 
 def test_read_figures_of_a_good_run(tmp_path):
@@ -347,8 +383,12 @@ def test_read_figures_of_a_good_run(tmp_path):
     assert figures["wl_far_ns"] == pytest.approx(0.5, abs=0.01)
     assert figures["wl_kick_pct"] == pytest.approx(0, abs=1)
     assert figures["wen_margin_ps"] == pytest.approx(160, abs=5)
-    assert figures["energy_pj"] == pytest.approx(VDD ** 2 / 10e3 * 20e-9 * 1e12, rel=0.01)
+    assert figures["energy_pj"] == pytest.approx(sum(block_energy(block) for block in BLOCK_LOADS), rel=0.01)
+    for block in BLOCK_LOADS:
+        assert figures[f"energy_{block}_pj"] == pytest.approx(block_energy(block), rel=0.01)
     assert figures["dout_hold_ns"] == pytest.approx(1.76, abs=0.02)
+    assert figures["wl_se_ps"] == pytest.approx(460, abs=5)
+    assert figures["dummy_lag_ps"] == pytest.approx(1000 * DUMMY_AFTER, abs=2)
 
 
 def test_worst_split_and_access_in_either_order(tmp_path):
@@ -383,6 +423,60 @@ def test_write_enable_before_precharge_off_is_negative(tmp_path):
 def test_far_end_rise_is_the_latest_in_either_order(tmp_path):
     assert run_read(tmp_path, far={1: 0.62, 3: 0.31})["wl_far_ns"] == pytest.approx(0.62, abs=0.01)
     assert run_read(tmp_path, far={1: 0.31, 3: 0.62})["wl_far_ns"] == pytest.approx(0.62, abs=0.01)
+
+
+def test_blocks_are_taken_from_the_costliest_read(tmp_path):
+    figures = run_read(tmp_path, extra=("decoder", 3))
+    pulse = 1e-3 * 1e-9 * VDD * 1e12
+    assert figures["energy_decoder_pj"] == pytest.approx(block_energy("decoder") + pulse, rel=0.02)
+    assert figures["energy_bank_pj"] == pytest.approx(block_energy("bank"), rel=0.01)
+    assert figures["energy_pj"] == pytest.approx(sum(block_energy(block) for block in BLOCK_LOADS) + pulse, rel=0.01)
+
+
+def test_sense_after_wordline_is_the_least_in_either_order(tmp_path):
+    assert run_read(tmp_path, se_at={1: 1.2, 4: 1.4})["wl_se_ps"] == pytest.approx(160, abs=5)
+    assert run_read(tmp_path, se_at={1: 1.4, 4: 1.2})["wl_se_ps"] == pytest.approx(160, abs=5)
+
+
+def test_sense_before_the_wordline_falls_is_negative(tmp_path):
+    figures = run_read(tmp_path, se_at={2: 0.9})
+    assert figures["wl_se_ps"] == pytest.approx(-140, abs=5)
+
+
+def test_read_without_se_gives_no_sense_figure(tmp_path):
+    with pytest.raises(RuntimeError, match="wl_se_ps"):
+        run_read(tmp_path, required=("wl_se_ps",), no_se=3)
+
+
+def test_block_level_keeps_every_block_on_its_own_supply():
+    text = "\n".join([".include rowsieve_control.sp", ".subckt rowsieve_macro a q vdd vss",
+                      "xctl a b vdd vss rowsieve_control", "xdly b c vdd vss rowsieve_delay_chain",
+                      "xdec c", "+      w vdd vss rowsieve_row_decoder", "xbank w vdd vss rowsieve_bank",
+                      "xio0 q w vdd vss rowsieve_data_io", "xio1 q w vdd vss rowsieve_data_io",
+                      "cw_se b vss 1f", ".ends rowsieve_macro"])
+    includes, level = benches.block_macro(text)
+    assert includes == [".include ../circuits/rowsieve_control.sp"]
+    words = [line.split() for line in level]
+    assert words[0] == [".subckt", "rowsieve_macro_blocks", "a", "q", "vdd_control", "vdd_decoder",
+                        "vdd_bank", "vdd_data", "vss"]
+    assert words[1][-3] == words[2][-3] == "vdd_control"
+    assert words[3] == ["xdec", "c", "w", "vdd_decoder", "vss", "rowsieve_row_decoder"]
+    assert [line[-3] for line in words[4:7]] == ["vdd_bank", "vdd_data", "vdd_data"]
+    assert words[7] == ["cw_se", "b", "vss", "1f"]
+    assert not any("vdd" in line for line in words[1:-1] for line in [line[:-3] + line[-2:]])
+
+
+def test_block_level_refuses_a_stray_or_missing_block():
+    head, tail = ".subckt rowsieve_macro a vdd vss", ".ends rowsieve_macro"
+    blocks = ["xctl a vdd vss c", "xdec a vdd vss d", "xbank a vdd vss b", "xio0 a vdd vss i"]
+    with pytest.raises(ValueError, match="xfoo"):
+        benches.block_macro("\n".join([head] + blocks + ["xfoo a vdd vss f", tail]))
+    with pytest.raises(ValueError, match="decoder"):
+        benches.block_macro("\n".join([head] + blocks[:1] + blocks[2:] + [tail]))
+    with pytest.raises(ValueError, match="not on vdd"):
+        benches.block_macro("\n".join([head] + blocks + ["xio1 a vddx vss i", tail]))
+    with pytest.raises(ValueError, match="no rowsieve_macro"):
+        benches.block_macro("\n".join(blocks))
 
 
 def test_read_with_no_output_edge_fails(tmp_path):

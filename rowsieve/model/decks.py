@@ -66,7 +66,7 @@ rclk   clk_s  clk  1k
         text += f"v{pin:<5s} {pin}_s 0 {n(level)}\nr{pin:<5s} {pin}_s {pin} 1k\n"
     text += f"""
 xctl   clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe la0 la1 la2 la3
-+      tsel tsel_b lt lt_b pch_b wl_en wen se dly_in dly_out vdd 0 rowsieve_control
++      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out vdd 0 rowsieve_control
 xdly   dly_in dly_out vdd 0 rowsieve_delay_chain
 xdec   la0 la1 la2 la3 wl_en {" ".join(f"wl{j}" for j in range(WORDS))} vdd 0 rowsieve_row_decoder
 
@@ -84,7 +84,7 @@ cse    se 0 {n(se_load)}
         text += f"cwl{row:<3d} wl{row} 0 {n(BITS * column.wire_capacitance(f'wl{row}'))}\n"
     for net in ("pch_b", "wen"):
         text += f"c{net:<6s} {net} 0 {n(BITS * column.wire_capacitance(net) + netlist.spine_capacitance(net))}\n"
-    for net in ("lt", "lt_b", "tsel", "tsel_b"):
+    for net in ("ltw", "ltw_b", "tsel", "tsel_b"):
         text += f"c{net:<6s} {net} 0 {n(netlist.spine_capacitance(net))}\n"
     text += f"""
 .save v(vdd) v(clk) v(dly_in) v(dly_out) v(se) v(wl15_15) v(pch_b)
