@@ -24,7 +24,7 @@ JOBS         ?= $(shell awk -v cores=$$(nproc) -v side=$(words $(wordlist 2,99,$
                                     print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
 SIGNOFF_LOGS := build/signoff_logs
 
-.PHONY: all layout layout_png pair_imbalance pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap pattern_tolerance
+.PHONY: all layout layout_png pair_imbalance pattern test build unit signoff netlists column tables corner_sweep sizing sizing_confirm sizing_compare clean crossings sizing_confirm_offset bist_cosim bist reset flow failure_tail wirecap wirecap_extract wirecap_chains pattern_tolerance
 
 # drawn column, then the pattern at the typical corner
 all: layout pattern
@@ -155,21 +155,16 @@ crossings: layout
 
 # read and column benches with the column's and the bank's wire capacitance
 # scaled to the corner's cap, two lanes of one core, logs into
-# runs/crossings/wirecap. Then the read at ss_cold and high cap with each
-# delay chain of runs/crossings/wirecap/chains and the product's, with every
-# cell nominal and with one cell 4 sigma weak in read current. The weak cell
-# sits on row 8 of column 12, the inner column with the least split there.
+# runs/crossings/wirecap
 WIRECAP_RUNS := ff_hot_rc_high:high ss_cold:high ss_hot:high ss_cold_rc_low:low ff_hot_low:low ff_cold:low
-WIRECAP_CHAINS := long_first_stage:runs/crossings/wirecap/chains/long_first_stage.sp \
-                  plain:runs/crossings/wirecap/chains/plain.sp product:circuits/rowsieve_delay_chain.sp
-WEAK_CELL := --row 8 --bit 12
 
-wirecap: layout
+wirecap_extract: layout
 	@mkdir -p build/wirecap/logs runs/crossings/wirecap/logs
 	$(SIGNOFF) extract runs/crossings/crossings.toml rowsieve_column rowsieve_bank --to build/wirecap/extracted --out build/wirecap/extract_log
 	$(PYTHON) layout/scale_extraction.py
 	$(PYTHON) layout/scale_extraction.py --source build/wirecap/extracted/rowsieve_bank.spice
-	$(PYTHON) layout/weak_cell.py $(WEAK_CELL)
+
+wirecap: wirecap_extract
 	@for cap in high low; do \
 	    ( for run in $(WIRECAP_RUNS); do \
 	        corner=$${run%%:*}; [ $${run##*:} = $$cap ] || continue; \
@@ -178,14 +173,6 @@ wirecap: layout
 	                --out build/wirecap/sim/$$bench/$$corner > build/wirecap/logs/$${bench}_$$corner.log 2>&1; \
 	            echo $$? > build/wirecap/logs/$${bench}_$$corner.status; \
 	        done; \
-	      done ) & \
-	done; wait
-	@for bench in read read_weak; do \
-	    ( for entry in $(WIRECAP_CHAINS); do \
-	        name=$${bench}_$${entry%%:*}; \
-	        $(SIGNOFF) sim runs/crossings/wirecap.toml $$bench --corner ss_cold -D wirecap=high -D chain=$${entry#*:} -j 1 \
-	            --out build/wirecap/sim/chains/$$name > build/wirecap/logs/$$name.log 2>&1; \
-	        echo $$? > build/wirecap/logs/$$name.status; \
 	      done ) & \
 	done; wait
 	@status=0; out=runs/crossings/wirecap/wirecap.csv; \
@@ -202,7 +189,28 @@ wirecap: layout
 	    grep -E '^[a-z0-9_]+ = ' runs/crossings/wirecap/logs/column_$$c.run.log | awk -v c=$$c -v w=$$w \
 	        '{u=""; if ($$1 ~ /_ps$$/) u="ps"; if ($$1 ~ /_mv$$/) u="mV"; print c "," w ",column," $$1 "," $$3 "," u}' >> $$out; \
 	done; \
-	out=runs/crossings/wirecap/chains.csv; printf 'chain,cell,figure,value,unit\n' > $$out; \
+	exit $$status
+
+# the read at ss_cold and high cap with each delay chain of
+# runs/crossings/wirecap/chains and the product's, every cell nominal and
+# one cell 4 sigma weak in read current, two lanes of one core, logs into
+# runs/crossings/wirecap/logs. The weak cell sits on row 8 of column 12,
+# the inner column with the least split there.
+WIRECAP_CHAINS := long_first_stage:runs/crossings/wirecap/chains/long_first_stage.sp \
+                  plain:runs/crossings/wirecap/chains/plain.sp product:circuits/rowsieve_delay_chain.sp
+WEAK_CELL := --row 8 --bit 12
+
+wirecap_chains: wirecap_extract
+	$(PYTHON) layout/weak_cell.py $(WEAK_CELL)
+	@for bench in read read_weak; do \
+	    ( for entry in $(WIRECAP_CHAINS); do \
+	        name=$${bench}_$${entry%%:*}; \
+	        $(SIGNOFF) sim runs/crossings/wirecap.toml $$bench --corner ss_cold -D wirecap=high -D chain=$${entry#*:} -j 1 \
+	            --out build/wirecap/sim/chains/$$name > build/wirecap/logs/$$name.log 2>&1; \
+	        echo $$? > build/wirecap/logs/$$name.status; \
+	      done ) & \
+	done; wait
+	@status=0; out=runs/crossings/wirecap/chains.csv; printf 'chain,cell,figure,value,unit\n' > $$out; \
 	for bench in read read_weak; do \
 	    for entry in $(WIRECAP_CHAINS); do \
 	        chain=$${entry%%:*}; name=$${bench}_$$chain; logs=build/wirecap/logs; \

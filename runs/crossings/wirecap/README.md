@@ -36,7 +36,12 @@ Every figure of this folder was made by `make wirecap` on the drawn bank with it
     python3 layout/scale_extraction.py --source build/wirecap/extracted/rowsieve_bank.spice
     signoff sim runs/crossings/wirecap.toml BENCH --corner CROSSING -D wirecap=CAP -j 1 --out build/wirecap/sim/BENCH/CROSSING
 
-The macro decks solve with KLU. wirecap.csv collects every figure of the logs. The runs on the column alone, before the bank was drawn, are kept in earlier/column_alone/, and those of the earlier control and read bench in earlier/, as they were.
+The macro decks solve with KLU. wirecap.csv collects every figure of the logs. The runs on the column alone, before the bank was drawn, are kept in earlier/column_alone/, and those of the earlier control and read bench in earlier/, as they were. The crossing runs of sections 4.1 and 4.2 predate the control with the faster se path and the delay chain of section 4.3, whose figures come from `make wirecap_chains`.
+
+`make wirecap_chains` runs the read at ss_cold with high wire capacitance once for each delay chain of chains/ and the product's chain, with every cell nominal (bench read) and with one cell 4 sigma weak in read current (bench read_weak). layout/weak_cell.py measures the read current's sigma and writes the weak deck.
+
+    python3 layout/weak_cell.py --row 8 --bit 12
+    signoff sim runs/crossings/wirecap.toml BENCH --corner ss_cold -D wirecap=high -D chain=CHAIN -j 1 --out build/wirecap/sim/chains/BENCH_NAME
 
 ## 4. Results
 
@@ -65,9 +70,47 @@ The column bench reads, writes and precharges one column with its data path, wit
 | Wordline to cell flip (ps) | 181.1 | 124.9 | 197.5 | 144.4 | 252.8 | 90.4 |
 | pch_b to bitline within 50 mV of vdd (ps) | 501.6 | 544.5 | 915.3 | 399.0 | 743.5 | 358.5 |
 
+### 4.3 Read window
+
+The read window is set by the delay chain, and its worst case is an inner row at ss_cold with the wire capacitance at the high corner, its neighbours on the alike data. Three chains were run there on the present control, the chain before this record's change, two plain inverters and the product's chain, each with every cell nominal and with the cell of row 8, column 12 (the inner column with the least split) 4 sigma weak in read current. Their figures are listed below (chains.csv, logs/read_CHAIN and logs/read_weak_CHAIN, extracted bank and column, schematic periphery).
+
+| Chain | First stage | Split, nominal (mV) | Split, weak cell (mV) | Access, nominal (ns) | Access, weak cell (ns) |
+|---|---|---|---|---|---|
+| long_first_stage | nfet 0.42/0.3 um, 0.84/0.5 um gate load | 244.2 | 74.8 | 2.005 | 2.020 |
+| plain | nfet 0.42/0.15 um, no load | 101.9 | PLAIN_WEAK | 1.964 | PLAIN_WEAK_ACCESS |
+| product | nfet 0.42/0.36 um, 0.84/0.5 um gate load | 288.1 | 104.0 | 2.022 | 2.030 |
+
+The product's chain is the shortest of the first-stage lengths tried (0.3, 0.36 and 0.45 um) that keeps 150 mV for a nominal cell and 100 mV for the weak one. The chain before the change gave the weak cell only 74.8 mV, so the window had to be lengthened, not shortened. The weak cell loses far more split than its 32% of read current, because the cut comes while the far end of the inner rows is still rising: its raised threshold delays and shortens the time that it conducts.
+
+### 4.4 Weak cell
+
+The read current's sigma was taken from 30 fixed-seed samples (seed 17) of the bitcell under the kit's mismatch at ss, 1.62 V, -40 C, with the wordline and the bitline at vdd (read_current.csv, schematic bitcell). The weak cell is the nominal cell with the threshold of its two access and two pull-down devices raised until its read current is 4 sigma low. The figures are listed below.
+
+| Figure | Value |
+|---|---|
+| Nominal read current | 101.4 uA |
+| Mean of the samples | 102.4 uA |
+| Sigma | 8.14 uA (8.0%) |
+| Read current 4 sigma low | 68.9 uA |
+| Threshold shift of the four devices | 190.2 mV |
+
+The shift is applied by altering the four devices' delvto in a copy of the read deck (build/wirecap/read_weak.sp), never in the product. A copy of the extraction with a series gate source on each device gives the same shift, but its operating point did not converge in 8 minutes of gmin stepping, so it was dropped.
+
+### 4.5 The plain chain's 90 mV
+
+The failure log gives two plain inverters 90 mV on the inner rows at ss_cold with the column's wire capacitance at the high factor, on the column alone and an older control, while the review of the worst read measured 295 mV for the same chain on the nominal extraction. The plain chain was run again on the present control and the drawn bank at ss_cold with three wire loads. The figures are listed below (scratch runs of the read bench under wirecap.toml with -D wirecap naming each extraction, extracted bank and column, schematic periphery).
+
+| Bank wiring | Bank wire capacitance (fF) | Split (mV) | Access (ns) |
+|---|---|---|---|
+| Magic's nominal extraction, ngspice() | 1648.19 | 304.9 | 1.917 |
+| The sign-off ss_cold netlist, ngspice(hrhc) | 2104.86 | 120.1 | 1.957 |
+| Nominal scaled by 1.37 (high) | 2258.03 | 101.9 | 1.964 |
+
+The difference is the wire capacitance, not the column or the control. With two plain inverters the cut comes before the far end of the inner rows has finished rising, so the split falls steeply with the wordline's RC: 305 mV at nominal wiring, 120 mV at the sign-off corner's own extraction and 102 mV at the high factor, near the failure log's 90 mV. The remaining 12 mV is the older control and the column alone, which were not rerun.
+
 ## 5. Findings
 
-Every block worked at every crossing, and every figure kept within the limit that it has at the sign-off corners. The smallest margin is the split at ss_cold with high wire capacitance, 237.5 mV against the specification's 100 mV, where the column alone gave 232.3 mV in the earlier record. The bank's shields add wire capacitance to every bitline and take away the neighbour's coupling, and the two nearly cancel at this crossing. The costliest read at ff_cold and at ss_cold_rc_low, 7.99 and 7.92 pJ, lies just under 8 pJ, although the specification sets read energy at tt only.
+Every block worked at every crossing, and every figure kept within the limit that it has at the sign-off corners. The smallest margin is the split at ss_cold with high wire capacitance, 237.5 mV against the specification's 100 mV, where the column alone gave 232.3 mV in the earlier record. The bank's shields add wire capacitance to every bitline and take away the neighbour's coupling, and the two nearly cancel at this crossing. The costliest read at ff_cold and at ss_cold_rc_low, 7.99 and 7.92 pJ, lies just under 8 pJ, although the specification sets read energy at tt only. On the present control the thinnest margin is the weak cell's 104.0 mV with the product's chain (section 4.3), against its own 100 mV.
 
 ## 6. Files
 
@@ -78,6 +121,10 @@ The files of this folder are listed below.
 | logs/BENCH_CROSSING.log | signoff's printed output of each bench at each crossing |
 | logs/read_CROSSING.csv | signoff's spec/values.csv of the read bench |
 | logs/column_CROSSING.run.log | the column bench's ngspice log, whose figures signoff cuts short |
-| wirecap.csv | every figure above, collected by `make wirecap` |
+| wirecap.csv | every figure of sections 4.1 and 4.2, collected by `make wirecap` |
+| chains.csv | every figure of section 4.3, collected by `make wirecap_chains` |
+| logs/read_CHAIN.log, logs/read_weak_CHAIN.log | signoff's printed output of each chain's read, nominal and weak cell |
+| read_current.csv | the bitcell's read current, its sigma and the weak cell's threshold shift |
+| chains/ | the delay chains compared with the product's |
 | earlier/column_alone/ | the same record on the column alone, before the bank |
 | earlier/ | the record of the earlier control and read bench |
