@@ -193,7 +193,7 @@ xcutp3 cut_b ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.
 * access gates), and the same step on xr6c and the detector's gates draws
 * the same charge. A read's row falls from below full height, because the
 * cut comes before its far end has risen all the way, so the dummy row
-* falls 40 to 65 ps after the far end at half supply.
+* falls 40 to 55 ps after the far end at half supply.
 
 * wlen_b gate
 xr1n1  r1   cut_b rm1  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -77,7 +77,7 @@ The read window is set by the delay chain, and its worst case is an inner row at
 | Chain | First stage | Split, nominal (mV) | Split, weak cell (mV) | Access, nominal (ns) | Access, weak cell (ns) |
 |---|---|---|---|---|---|
 | long_first_stage | nfet 0.42/0.3 um, 0.84/0.5 um gate load | 244.2 | 74.8 | 2.005 | 2.020 |
-| plain | nfet 0.42/0.15 um, no load | 101.9 | PLAIN_WEAK | 1.964 | PLAIN_WEAK_ACCESS |
+| plain | nfet 0.42/0.15 um, no load | 101.9 | 15.9 | 1.964 | 2.027 |
 | product | nfet 0.42/0.36 um, 0.84/0.5 um gate load | 288.1 | 104.0 | 2.022 | 2.030 |
 
 The product's chain is the shortest of the first-stage lengths tried (0.3, 0.36 and 0.45 um) that keeps 150 mV for a nominal cell and 100 mV for the weak one. The chain before the change gave the weak cell only 74.8 mV, so the window had to be lengthened, not shortened. The weak cell loses far more split than its 32% of read current, because the cut comes while the far end of the inner rows is still rising: its raised threshold delays and shortens the time that it conducts.
@@ -92,9 +92,9 @@ The read current's sigma was taken from 30 fixed-seed samples (seed 17) of the b
 | Mean of the samples | 102.4 uA |
 | Sigma | 8.14 uA (8.0%) |
 | Read current 4 sigma low | 68.9 uA |
-| Threshold shift of the four devices | 190.2 mV |
+| Threshold shift of the four devices | 163.8 mV |
 
-The shift is applied by altering the four devices' delvto in a copy of the read deck (build/wirecap/read_weak.sp), never in the product. A copy of the extraction with a series gate source on each device gives the same shift, but its operating point did not converge in 8 minutes of gmin stepping, so it was dropped.
+The shift is applied by altering the four devices' delvto in a copy of the read deck (build/wirecap/read_weak.sp), never in the product. A copy of the extraction with a series gate source on each device, which needs 190 mV for the same current, did not reach an operating point in 8 minutes of gmin stepping, so the threshold form was used.
 
 ### 4.5 The plain chain's 90 mV
 
