@@ -133,7 +133,7 @@ def stimulus(cycles, blocks=False):
         "xm     clk ten a0 a1 a2 a3 we " + " ".join(f"d{i}" for i in range(BITS)),
         "+      ta0 ta1 ta2 ta3 twe " + " ".join(f"td{i}" for i in range(BITS)),
         "+      " + " ".join(f"q{i}" for i in range(BITS)) + " " + " ".join(supplies)
-        + (" 0 rowsieve_macro_blocks" if blocks else " 0 rowsieve_macro"),
+        + (" 0 rowsieve_macro_blocks" if blocks else " 0 rowsieve_macro_routed"),
     ]
     lines += ruled("dout loads, 20 fF of routing and a flop input stage")
     for bit in range(BITS):
@@ -145,8 +145,11 @@ def stimulus(cycles, blocks=False):
     return lines
 
 
-def header(title):
-    return [title, ".include ../circuits/rowsieve_macro.sp"]
+def header(title, macro_text=None, routes_text=None):
+    """Title, the blocks' includes and the macro level with its routes."""
+    includes, level = block_macro(macro_text if macro_text is not None else MACRO.read_text(),
+                                  routes_text, per_block=False)
+    return [title] + includes + ruled("macro level with its routes") + level
 
 
 # ------------------------------------------------------------------------
@@ -181,13 +184,30 @@ def wrapped(words, width=100):
     return lines
 
 
-def block_macro(text):
-    """rowsieve_macro.sp's level as rowsieve_macro_blocks, whose vdd port is
-    one supply a block, and the blocks' include lines.
+def route_lines(text):
+    """Capacitor lines of the route file, ground as vss."""
+    lines = [line for line in joined_lines(text) if line.split() and line.split()[0].lower().startswith("c")]
+    if not lines:
+        raise ValueError("no route in the route file")
+    for line in lines:
+        words = line.split()
+        if len(words) != 4 or words[2] != "vss":
+            raise ValueError(f"not a route to vss: {line}")
+    return lines
 
-    An instance of no known block, a block with no instance, or an instance
-    off vdd fails, so that no block's current is left out of the figures.
+
+def block_macro(text, routes_text=None, per_block=True):
+    """rowsieve_macro.sp's level with the route file's loads, and the blocks'
+    include lines.
+
+    With per_block the level is rowsieve_macro_blocks, whose vdd port is one
+    supply a block. An instance of no known block, a block with no
+    instance, or an instance off vdd fails, so that no block's current is
+    left out of the figures. Without it the level is rowsieve_macro_routed,
+    with the macro's own ports. A route on a net that no instance uses
+    fails, so a renamed net cannot lose its load.
     """
+    routes = route_lines(routes_text if routes_text is not None else ROUTES.read_text())
     lines = joined_lines(text)
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt rowsieve_macro ")]
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -196,30 +216,40 @@ def block_macro(text):
     ports = lines[heads[0]].split()[2:]
     if "vdd" not in ports:
         raise ValueError("the macro level has no vdd port")
-    index = ports.index("vdd")
-    ports[index:index + 1] = [BLOCK_SUPPLY[block] for block in BLOCKS]
+    name = "rowsieve_macro_blocks" if per_block else "rowsieve_macro_routed"
+    if per_block:
+        index = ports.index("vdd")
+        ports[index:index + 1] = [BLOCK_SUPPLY[block] for block in BLOCKS]
     includes = [line.replace(".include ", ".include ../circuits/", 1) for line in lines[:heads[0]]
                 if line.lower().startswith(".include ")]
-    body = wrapped([".subckt", "rowsieve_macro_blocks"] + ports)
+    body = wrapped([".subckt", name] + ports)
     found = set()
+    nets = set()
     for line in lines[heads[0] + 1:ends[-1]]:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if not words[0].lower().startswith("x"):
-            body += wrapped(words)
-            continue
+            raise ValueError(f"the macro level holds an element that is not a block: {words[0]}")
+        nets.update(words[1:-1])
         blocks = [block for block in BLOCKS if re.fullmatch(BLOCK_INSTANCES[block], words[0])]
         if not blocks:
             raise ValueError(f"{words[0]} belongs to no block")
         if "vdd" not in words[1:-1]:
             raise ValueError(f"{words[0]} is not on vdd")
         found.add(blocks[0])
-        body += wrapped([BLOCK_SUPPLY[blocks[0]] if word == "vdd" else word for word in words])
+        if per_block:
+            words = [BLOCK_SUPPLY[blocks[0]] if word == "vdd" else word for word in words]
+        body += wrapped(words)
     missing = [block for block in BLOCKS if block not in found]
     if missing:
         raise ValueError("no instance of " + ", ".join(missing))
-    return includes, body + [".ends rowsieve_macro_blocks"]
+    body.append("* routes between the blocks, circuits/rowsieve_routes.sp")
+    for line in routes:
+        if line.split()[1] not in nets:
+            raise ValueError(f"route on a net that no block uses: {line}")
+        body += wrapped(line.split())
+    return includes, body + [f".ends {name}"]
 
 
 def generated():
@@ -602,9 +632,9 @@ READ_FIGURES = ("access_ns", "split_mv", "wl_kick_pct", "wl_far_ns", "wl_se_ps",
                 "wen_margin_ps", "energy_pj") + tuple(f"energy_{block}_pj" for block in BLOCKS) + ("dout_hold_ns",)
 
 
-def read(macro_text=None):
+def read(macro_text=None, routes_text=None):
     macro_text = macro_text if macro_text is not None else MACRO.read_text()
-    includes, level = block_macro(macro_text)
+    includes, level = block_macro(macro_text, routes_text)
     cycles = read_cycles()
     stop = edge_time(len(cycles)) + 2.0
     lines = ["* rowsieve_macro read access, split, kickback, far-end wordline, write enable and energy"]
@@ -659,15 +689,17 @@ def read_waveform():
 
 # The control, delay chain, decoder and the drawn column with its data
 # path, without the other 15 columns. The column sits at bit 15, the far
-# end of every wordline. Wire figures are the drawn column's extraction
-# (signoff extract), in fF a column.
+# end of every wordline. Wire figures are the drawn column's and the drawn
+# data path's extractions (signoff extract, nominal), in fF a column.
 WINDOW_ROWS = (8, 7)
 WINDOW_BIT = CRITICAL_BIT
 LOAD_COLUMNS = BITS - 1
 WORDLINE_WIRE = 1.76
 SPINE_WIRE = {"se": 4.59, "pch_b": 1.66, "wen": 1.11}
+DATA_SPINE_WIRE = {"ltw": 1.50, "ltw_b": 1.45, "tsel": 1.42, "tsel_b": 1.30}
 SIZES = HERE.parent / "circuits" / "rowsieve_sizes.sp"
 MACRO = HERE.parent / "circuits" / "rowsieve_macro.sp"
+ROUTES = HERE.parent / "circuits" / "rowsieve_routes.sp"
 BANK = HERE.parent / "circuits" / "rowsieve_bank.sp"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -732,7 +764,7 @@ def window_stimulus(cycles):
     return lines
 
 
-def window_blocks(size, macro_text, bank_text):
+def window_blocks(size, routes_text, bank_text):
     wordlines = " ".join(f"wl{row}" for row in range(WORDS))
     column = " ".join(f"wl{row}_{WINDOW_BIT}" for row in range(WORDS))
     lines = ruled("control, delay chain, decoder, the drawn column and its data path")
@@ -780,8 +812,12 @@ def window_blocks(size, macro_text, bank_text):
     for net in ("ltw", "ltw_b", "tsel", "tsel_b"):
         lines += [gate_load(f"x{net}_n", net, NFET, LOAD_COLUMNS * 0.42, 0.15),
                   gate_load(f"x{net}_p", net, PFET, LOAD_COLUMNS * 0.42, 0.15)]
-    lines += ["* spine wire to the control, as in the macro"]
-    lines += macro_lines(macro_text, r"cw_\w+")
+    for net, femtofarads in DATA_SPINE_WIRE.items():
+        lines.append(f"{'cd_' + net:<10s}{net:<9s}0 {LOAD_COLUMNS * femtofarads:.4g}f")
+    lines += ["* routes between the blocks, as the macro's decks take them"]
+    for line in route_lines(routes_text):
+        words = line.split()
+        lines.append(f"{words[0]:<10s}{words[1]:<9s}0 {words[3]}")
     return lines
 
 
@@ -831,9 +867,9 @@ def window_split_lines(cycles):
     return lines
 
 
-def window(size_text=None, macro_text=None, bank_text=None):
+def window(size_text=None, routes_text=None, bank_text=None):
     size = sizes(size_text if size_text is not None else SIZES.read_text())
-    macro_text = macro_text if macro_text is not None else MACRO.read_text()
+    routes_text = routes_text if routes_text is not None else ROUTES.read_text()
     bank_text = bank_text if bank_text is not None else BANK.read_text()
     cycles = window_cycles()
     stop = edge_time(len(cycles) - 1) + PERIOD / 2 + 1.0
@@ -845,7 +881,7 @@ def window(size_text=None, macro_text=None, bank_text=None):
              ".include ../circuits/rowsieve_data_io.sp"]
     lines += generated()
     lines += window_stimulus(cycles)
-    lines += window_blocks(size, macro_text, bank_text)
+    lines += window_blocks(size, routes_text, bank_text)
     lines += window_initial(cycles)
     lines += ruled("analysis")
     lines.append(SOLVER)
@@ -1028,8 +1064,10 @@ def bist_cosim():
                      [f"rpd{i:<3} 0 d{i} 1k" for i in range(BITS)])
     loads = "\n".join(f"cq{i:<3} q{i} 0 20f" for i in range(BITS))
     outputs = " ".join(f"q{i}" for i in range(BITS - 1, -1, -1))
+    includes, level = block_macro(MACRO.read_text(), per_block=False)
+    macro = "\n".join(includes + ruled("macro level with its routes") + level)
     return f"""* rowsieve_macro driven by the March C- sequencer through d_cosim
-.include ../circuits/rowsieve_macro.sp
+{macro}
 
 * Generated by benches/make_benches.py; edit the script, not this deck.
 
@@ -1076,7 +1114,7 @@ rtwe   twe_s twe 1k
 * ------------------------------------------------------------------------
 xm     clk ten a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +      ta0 ta1 ta2 ta3 twe td0 td1 td2 td3 td4 td5 td6 td7 td8 td9 td10 td11 td12 td13 td14 td15
-+      q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 rowsieve_macro
++      q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 rowsieve_macro_routed
 {loads}
 
 * ------------------------------------------------------------------------

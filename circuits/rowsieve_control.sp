@@ -205,6 +205,7 @@ xr2n   r2   r1   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.2
 xr2p   r2   r1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr2cn  vss  r2   vss  vss  sky130_fd_pr__nfet_01v8  w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
 xr2cp  vdd  r2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+xr2cw  vss  r2   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 9 fF, the metal-3 route of wl_en
 
 * predecoder NAND3
 xr3n1  r3   r2   rm3  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
@@ -213,8 +214,8 @@ xr3n3  rm4  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.3
 xr3p   r3   r2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * predecoder output with four row NAND2 inputs
-xr4n   r4   r3   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xr4p   r4   r3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xr4n   r4   r3   vss  vss  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ the decoder's pa inverter, two fingers a side
+xr4p   r4   r3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 xr4cn  vss  r4   vss  vss  sky130_fd_pr__nfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr4cp  vdd  r4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
 
@@ -225,7 +226,7 @@ xr5p   r5   r4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.2
 
 * row driver into the dummy row
 xr6n   rwl  r5   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr6p   rwl  r5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr6p   rwl  r5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the decoder's four driver fingers
 xr6c   vss  rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=5.0  l=1.0  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 32 fF, with the detector's 11 fF a real row
 
 * ------------------------------------------------------------------------

@@ -130,7 +130,7 @@ def stand_in(corrupt_row=None, corrupt_bit=None, drop_row=None):
                     stored = 1 - stored
                 last = outputs[bit][-1][1]
                 outputs[bit] += [(edge + 1.0, last), (edge + 1.1, stored * VDD)]
-    lines = [".subckt rowsieve_macro clk ten a0 a1 a2 a3 we "
+    lines = [".subckt rowsieve_macro_routed clk ten a0 a1 a2 a3 we "
              + " ".join(f"d{i}" for i in range(16)) + " ta0 ta1 ta2 ta3 twe "
              + " ".join(f"td{i}" for i in range(16)) + " " + " ".join(f"q{i}" for i in range(16)) + " vdd vss"]
     for j, points in rows.items():
@@ -139,8 +139,15 @@ def stand_in(corrupt_row=None, corrupt_bit=None, drop_row=None):
         lines.append(f"vwl{j} wl{j} vss pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")")
     for b, points in outputs.items():
         lines.append(f"vq{b} q{b} vss pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")")
-    lines.append(".ends rowsieve_macro")
+    lines.append(".ends rowsieve_macro_routed")
     return "\n".join(lines)
+
+
+def without_level(deck):
+    """The deck's lines without its macro level, which a stand-in replaces."""
+    start = deck.index(next(line for line in deck if line.startswith(".subckt rowsieve_macro_routed")))
+    stop = deck.index(".ends rowsieve_macro_routed")
+    return deck[:start] + deck[stop + 1:]
 
 
 def simulate(tmp_path, name, lines, required):
@@ -159,7 +166,7 @@ def simulate(tmp_path, name, lines, required):
 
 
 def run_pattern(tmp_path, **corruption):
-    deck = benches.pattern().split("\n")
+    deck = without_level(benches.pattern().split("\n"))
     kept = [line for line in deck if not line.startswith((".include", "xq", ".ic", "+ v("))]
     kept.insert(1, f".param vdd={VDD}")
     kept.insert(2, stand_in(**corruption))
@@ -353,7 +360,6 @@ def read_stand_in(drops=None, q_delays=None, far=None, wl_off=1.0, wen_at=0.4, k
              "xdec   vdd vss stand_decoder",
              "xbank  vdd vss stand_bank",
              f"xio0   {outputs} vdd vss stand_data",
-             "cw_se  se vss 1f",
              ".ends rowsieve_macro"]
     return "\n".join(blocks), "\n".join(level)
 
@@ -364,7 +370,7 @@ READ_FIGURES = benches.READ_FIGURES
 def run_read(tmp_path, required=READ_FIGURES, **stand_in):
     blocks, level = read_stand_in(**stand_in)
     (tmp_path / "stand_in.sp").write_text(blocks)
-    deck = benches.read(level).split("\n")
+    deck = benches.read(level, "cr_se  se  vss  1f").split("\n")
     assert ".include ../circuits/stand_in.sp" in deck
     kept = [line for line in deck if not line.startswith(("xq", ".ic", "+ v("))]
     kept = [line.replace("../circuits/", "") for line in kept]
@@ -448,13 +454,15 @@ def test_read_without_se_gives_no_sense_figure(tmp_path):
         run_read(tmp_path, required=("wl_se_ps",), no_se=3)
 
 
+BLOCK_LEVEL = [".include rowsieve_control.sp", ".subckt rowsieve_macro a q vdd vss",
+               "xctl a b vdd vss rowsieve_control", "xdly b c vdd vss rowsieve_delay_chain",
+               "xdec c", "+      w vdd vss rowsieve_row_decoder", "xbank w vdd vss rowsieve_bank",
+               "xio0 q w vdd vss rowsieve_data_io", "xio1 q w vdd vss rowsieve_data_io",
+               ".ends rowsieve_macro"]
+
+
 def test_block_level_keeps_every_block_on_its_own_supply():
-    text = "\n".join([".include rowsieve_control.sp", ".subckt rowsieve_macro a q vdd vss",
-                      "xctl a b vdd vss rowsieve_control", "xdly b c vdd vss rowsieve_delay_chain",
-                      "xdec c", "+      w vdd vss rowsieve_row_decoder", "xbank w vdd vss rowsieve_bank",
-                      "xio0 q w vdd vss rowsieve_data_io", "xio1 q w vdd vss rowsieve_data_io",
-                      "cw_se b vss 1f", ".ends rowsieve_macro"])
-    includes, level = benches.block_macro(text)
+    includes, level = benches.block_macro("\n".join(BLOCK_LEVEL), "* route\ncr_b   b   vss  1f")
     assert includes == [".include ../circuits/rowsieve_control.sp"]
     words = [line.split() for line in level]
     assert words[0] == [".subckt", "rowsieve_macro_blocks", "a", "q", "vdd_control", "vdd_decoder",
@@ -462,8 +470,37 @@ def test_block_level_keeps_every_block_on_its_own_supply():
     assert words[1][-3] == words[2][-3] == "vdd_control"
     assert words[3] == ["xdec", "c", "w", "vdd_decoder", "vss", "rowsieve_row_decoder"]
     assert [line[-3] for line in words[4:7]] == ["vdd_bank", "vdd_data", "vdd_data"]
-    assert words[7] == ["cw_se", "b", "vss", "1f"]
+    assert words[8] == ["cr_b", "b", "vss", "1f"]
+    assert words[9] == [".ends", "rowsieve_macro_blocks"]
     assert not any("vdd" in line for line in words[1:-1] for line in [line[:-3] + line[-2:]])
+
+
+def test_routed_level_keeps_the_macro_ports():
+    _, level = benches.block_macro("\n".join(BLOCK_LEVEL), "cr_w w vss 2.5f\ncr_c c vss 1f", per_block=False)
+    words = [line.split() for line in level]
+    assert words[0] == [".subckt", "rowsieve_macro_routed", "a", "q", "vdd", "vss"]
+    assert words[3] == ["xdec", "c", "w", "vdd", "vss", "rowsieve_row_decoder"]
+    assert words[-3:] == [["cr_w", "w", "vss", "2.5f"], ["cr_c", "c", "vss", "1f"], [".ends", "rowsieve_macro_routed"]]
+
+
+def test_routes_must_land_on_the_level_and_the_level_hold_only_blocks():
+    text = "\n".join(BLOCK_LEVEL)
+    with pytest.raises(ValueError, match="no block uses"):
+        benches.block_macro(text, "cr_lt lt vss 1f")
+    with pytest.raises(ValueError, match="not a route"):
+        benches.block_macro(text, "cr_b b 0 1f")
+    with pytest.raises(ValueError, match="no route"):
+        benches.block_macro(text, "* nothing")
+    with pytest.raises(ValueError, match="not a block"):
+        benches.block_macro(text.replace(".ends", "cw_b b vss 1f\n.ends"), "cr_b b vss 1f")
+
+
+def test_macro_decks_take_every_route():
+    routes = benches.route_lines(benches.ROUTES.read_text())
+    assert len(routes) == 14
+    for deck in (benches.pattern(), benches.read(), benches.leakage(), benches.bist_cosim()):
+        for line in routes:
+            assert line.split() in [row.split() for row in deck.splitlines()]
 
 
 def test_block_level_refuses_a_stray_or_missing_block():
@@ -618,8 +655,6 @@ def test_macro_lines_are_copied_with_the_bench_ground():
     text = (CASES / "macro_short.sp").read_text()
     straps = benches.macro_lines(text, r"rwl\d+_\d+")
     assert [line.split()[:3] for line in straps] == [["rwl3_0", "wl3", "wl3_0"], ["rwl3_1", "wl3_0", "wl3_1"]]
-    spines = benches.macro_lines(text, r"cw_\w+")
-    assert [line.split() for line in spines] == [["cw_se", "se", "0", "1.5f"], ["cw_lt", "lt", "0", "10f"]]
     with pytest.raises(ValueError, match="no line"):
         benches.macro_lines(text, r"rwl\d+_\d+x")
 
@@ -635,7 +670,7 @@ def test_gate_load_carries_its_junctions_on_its_rail():
 
 
 def window_deck():
-    return benches.window((CASES / "sizes_good.sp").read_text(), benches.MACRO.read_text())
+    return benches.window((CASES / "sizes_good.sp").read_text(), "cr_se  se  vss  1.5f")
 
 
 def test_window_loads_the_read_rows_with_the_other_columns():
@@ -656,7 +691,8 @@ def test_window_spine_loads_scale_with_the_sizes():
     assert float(tail[1]) == pytest.approx(15 * 2.0)
     assert float(tail[2]) == pytest.approx(0.2)
     assert re.search(r"^cs_se\s+se\s+0 68\.85f$", deck, re.M)
-    assert re.search(r"^cw_se\s+se\s+0\s+1\.5f$", deck, re.M)
+    assert re.search(r"^cr_se\s+se\s+0\s+1\.5f$", deck, re.M)
+    assert re.search(r"^cd_ltw\s+ltw\s+0 22\.5f$", deck, re.M)
 
 
 def test_window_initial_state_of_the_column_and_the_load_cells():

@@ -72,7 +72,11 @@ xdec   la0 la1 la2 la3 wl_en {" ".join(f"wl{j}" for j in range(WORDS))} vdd 0 ro
 
 * se load, 16 amplifiers with the columns' se wire and the spine
 cse    se 0 {n(se_load)}
+
+* routes of the timed edges between the blocks
 """
+    for net in ("wl_en", "la0", "la1", "la2", "la3", "dly_in", "dly_out"):
+        text += f"c{net:<6s} {net} 0 {n(netlist.spine_capacitance(net))}\n"
     for bit in range(BITS):
         text += f"xsa{bit:<3d} vdd bln se sp{bit} sn{bit} vdd 0 rowsieve_sense_amp\n"
     text += "\n* row 15 on its straps, each column's two access gates and wordline wire\n"

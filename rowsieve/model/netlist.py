@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 MACRO = ROOT / "circuits" / "rowsieve_macro.sp"
+ROUTES = ROOT / "circuits" / "rowsieve_routes.sp"
 BANK = ROOT / "circuits" / "rowsieve_bank.sp"
 SIZES = ROOT / "circuits" / "rowsieve_sizes.sp"
 
@@ -168,9 +169,21 @@ def bitcell_devices():
 
 def macro_text():
     """rowsieve_macro.sp without its .include lines, so that every block
-    comes from signoff's cells.spice."""
-    return "\n".join(line for line in MACRO.read_text().splitlines()
-                     if not line.lower().startswith(".include")) + "\n"
+    comes from signoff's cells.spice, and with the routes between the
+    blocks inside the level."""
+    lines = [line for line in MACRO.read_text().splitlines() if not line.lower().startswith(".include")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends rowsieve_macro")]
+    if len(ends) != 1:
+        raise RuntimeError("no end of rowsieve_macro in the macro level")
+    return "\n".join(lines[:ends[0]] + routes() + lines[ends[0]:]) + "\n"
+
+
+def routes():
+    """The route file's capacitor lines."""
+    lines = [line for line in joined(ROUTES.read_text()) if line.split()[:1] and line.split()[0].startswith("cr_")]
+    if not lines:
+        raise RuntimeError("no route in the route file")
+    return lines
 
 
 def wordline_ladder(row):
@@ -182,8 +195,9 @@ def wordline_ladder(row):
 
 
 def spine_capacitance(net):
-    for line in joined(MACRO.read_text()):
+    """The route estimate on a net between the blocks, in farads."""
+    for line in routes():
         words = line.split()
-        if words[:1] == [f"cw_{net}"]:
+        if words[1] == net:
             return float(words[3].rstrip("f")) * 1e-15
-    raise RuntimeError(f"the macro has no spine capacitor on {net}")
+    raise RuntimeError(f"no route on {net}")
