@@ -551,7 +551,8 @@ def energy_lines(cycles):
     by block.
 
     The blocks' figures are those of the read that costs most in total, or
-    the mean of the reads that tie for it.
+    the mean of the reads within a millionth of it, because the largest is
+    found by arithmetic that can round its last digit.
     """
     lines = ["", "* supply energy of each read cycle by block, edge to edge"]
     reads = [index for index, cycle in enumerate(cycles) if not cycle.write]
@@ -565,7 +566,7 @@ def energy_lines(cycles):
     lines.append("let energy_pj = 1e12*read_energy")
     lines += ["", "* the blocks in the costliest read"]
     for index in reads:
-        lines.append(f"let pick{index} = energy{index} ge read_energy")
+        lines.append(f"let pick{index} = energy{index} ge read_energy - 1e-6*abs(read_energy)")
     picks = " + ".join(f"pick{index}" for index in reads)
     for block in BLOCKS:
         terms = " + ".join(f"pick{index}*energy_{block}{index}" for index in reads)
@@ -813,11 +814,11 @@ def window_blocks(size, routes_text, bank_text):
         lines += [gate_load(f"x{net}_n", net, NFET, LOAD_COLUMNS * 0.42, 0.15),
                   gate_load(f"x{net}_p", net, PFET, LOAD_COLUMNS * 0.42, 0.15)]
     for net, femtofarads in DATA_SPINE_WIRE.items():
-        lines.append(f"{'cd_' + net:<10s}{net:<9s}0 {LOAD_COLUMNS * femtofarads:.4g}f")
+        lines.append(f"{'cd_' + net:<11s}{net:<9s}0 {LOAD_COLUMNS * femtofarads:.4g}f")
     lines += ["* routes between the blocks, as the macro's decks take them"]
     for line in route_lines(routes_text):
         words = line.split()
-        lines.append(f"{words[0]:<10s}{words[1]:<9s}0 {words[3]}")
+        lines.append(f"{words[0]:<11s}{words[1]:<9s}0 {words[3]}")
     return lines
 
 
