@@ -1,10 +1,11 @@
-* far-end wordline rise from wl_en, rowsieve_row_decoder into the bank's wordline load
+* far-end wordline rise and fall from wl_en, rowsieve_row_decoder into the bank's wordline load
 .include ../circuits/rowsieve_row_decoder.sp
 
 * Rows 7, 8, 0 and 15 are selected in turn, one access every 5 ns, and the
 * figure is the slowest of the four. Rows 7 and 8 are an inner pair, one of
 * each mirrored orientation, with the heaviest wordline; 0 and 15 are the
-* end rows, at the ends of the predecode lines.
+* end rows, at the ends of the predecode lines. The fall from the wl_en
+* edge that ends each access is printed as far_end_fall_ns, and is no row.
 
 * ------------------------------------------------------------------------
 * wordline of the bank, decoder end to column 15
@@ -137,7 +138,7 @@ xrow14 wl14 far14 vdd 0 wordline_ladder
 xrow15 wl15 far15 vdd 0 wordline_ladder cw={wl_wire_row15}
 
 .save v(vdd) v(wl_en) v(far0) v(far7) v(far8) v(far15)
-.tran 2p 20n
+.tran 2p 21n
 
 .control
 run
@@ -164,6 +165,17 @@ print row7_ns
 print row8_ns
 print row0_ns
 print row15_ns
+
+* wordline fall, each row's far end after the wl_en edge that ends its read
+meas tran fall7  trig v(wl_en) val=$&half fall=1 targ v(far7)  val=$&half fall=1 td=2n
+meas tran fall8  trig v(wl_en) val=$&half fall=2 targ v(far8)  val=$&half fall=1 td=7n
+meas tran fall0  trig v(wl_en) val=$&half fall=3 targ v(far0)  val=$&half fall=1 td=12n
+meas tran fall15 trig v(wl_en) val=$&half fall=4 targ v(far15) val=$&half fall=1 td=17n
+
+let inner_fall = (fall7 + fall8 + abs(fall7 - fall8))/2
+let ends_fall = (fall0 + fall15 + abs(fall0 - fall15))/2
+let far_end_fall_ns = 1e9*(inner_fall + ends_fall + abs(inner_fall - ends_fall))/2
+print far_end_fall_ns
 .endc
 
 .end

@@ -47,15 +47,16 @@ VDD_TRUNK = -0.81
 TRUNK_WIDTH = 0.26
 
 # x of contacts (c) and gates (g), right to left, at the contacted pitch
-INV_N = {"wl": -1.015, "i3": -1.23, "vss": -1.445, "edges": (-1.59, -0.87)}
-INV_P = {"vdd": (-2.255, -3.115, -3.975), "wl": (-2.685, -3.545), "gates": (-2.47, -2.90, -3.33, -3.76),
-         "edges": (-4.12, -2.11)}
-NAND_P = {"vdd_right": -4.925, "pb": -5.14, "wl_b": -5.355, "pa": -5.57, "vdd_left": -5.785, "edges": (-5.93, -4.78)}
-NAND_N = {"wl_b": -6.675, "pa": -6.89, "pb": -7.32, "vss": -7.535, "edges": (-7.68, -6.53)}
-ROW_WELL = (-6.11, -1.93)
-INV_PAD = -4.45
-PA_PAD = (-6.255, 0.60)
-PB_PAD = -7.98
+INV_N = {"vss": (-1.015, -1.875), "wl": -1.445, "gates": (-1.23, -1.66), "edges": (-2.02, -0.87)}
+INV_P = {"vdd": (-2.685, -3.545, -4.405), "wl": (-3.115, -3.975), "gates": (-2.90, -3.33, -3.76, -4.19),
+         "edges": (-4.55, -2.54)}
+NAND_P = {"vdd": (-5.355, -6.215), "pb": -5.57, "wl_b": (-5.785, -6.645), "pa": (-6.00, -6.43),
+          "edges": (-6.79, -5.21)}
+NAND_N = {"wl_b": -7.535, "pa": -7.75, "pb": -8.18, "vss": -8.395, "edges": (-8.54, -7.39)}
+ROW_WELL = (-6.97, -2.36)
+INV_PAD = -4.88
+PA_PAD = (-7.115, 0.60)
+PB_PAD = -8.84
 
 # y spans of the diffusions (widths from rowsieve_row_decoder.sp)
 NAND_N_Y = (0.40, 1.40)
@@ -67,8 +68,8 @@ PB_BAR = (HEIGHT - 0.075, HEIGHT + 0.075)
 INV_BAR = (1.665, 1.815)
 INV_PAD_Y = 1.68
 WLB_ROUTE = (1.575, 1.745)
-NTAP = (-3.20, -2.17)
-PTAP = (-7.76, -7.31)
+NTAP = (-3.63, -2.60)
+PTAP = (-8.62, -8.17)
 
 
 def row_frame(word):
@@ -138,20 +139,23 @@ def draw_row(shapes, word):
     column_of(NAND_N["vss"], NAND_N_Y, HEIGHT + 0.085)
     column_of(NAND_N["vss"], NAND_N_Y, -0.165)
     column_of(NAND_N["wl_b"], NAND_N_Y, WLB_ROUTE[1])
-    for x in (NAND_P["vdd_left"], NAND_P["vdd_right"]):
+    for x in NAND_P["vdd"]:
         column_of(x, NAND_P_Y, -0.085)
     for x in INV_P["vdd"]:
         column_of(x, INV_P_Y, -0.085)
-    column_of(NAND_P["wl_b"], NAND_P_Y, WLB_ROUTE[1])
+    for x in NAND_P["wl_b"]:
+        column_of(x, NAND_P_Y, WLB_ROUTE[1])
     for x in INV_P["wl"]:
         column_of(x, INV_P_Y, 0.325)
-    column_of(INV_N["vss"], INV_N_Y, HEIGHT + 0.085)
+    for x in INV_N["vss"]:
+        column_of(x, INV_N_Y, HEIGHT + 0.085)
     column_of(INV_N["wl"], INV_N_Y, 0.325)
 
-    # pa: one bar under both gates, contacted in the well gap
+    # pa: one bar under the three gates, contacted in the well gap
     gate_poly(frame, NAND_N["pa"], PA_BAR[0], NAND_N_Y[1] + 0.13)
-    gate_poly(frame, NAND_P["pa"], PA_BAR[0], NAND_P_Y[1] + 0.13)
-    frame.add(POLY, NAND_N["pa"] - GATE_L / 2, PA_BAR[0], NAND_P["pa"] + GATE_L / 2, PA_BAR[1])
+    for gate in NAND_P["pa"]:
+        gate_poly(frame, gate, PA_BAR[0], NAND_P_Y[1] + 0.13)
+    frame.add(POLY, NAND_N["pa"] - GATE_L / 2, PA_BAR[0], max(NAND_P["pa"]) + GATE_L / 2, PA_BAR[1])
     pad_x, pad_y = PA_PAD
     frame.add(POLY, pad_x - 0.135, PA_BAR[0], pad_x + 0.135, pad_y)
     frame.pad(pad_x, pad_y, along_x=False)
@@ -169,8 +173,9 @@ def draw_row(shapes, word):
     frame.add(LI, NAND_N["wl_b"] - CUT / 2, WLB_ROUTE[0], INV_PAD + 0.175, WLB_ROUTE[1])
     for gate in INV_P["gates"]:
         gate_poly(frame, gate, INV_P_Y[0] - 0.13, INV_BAR[1])
-    gate_poly(frame, INV_N["i3"], INV_N_Y[0] - 0.13, INV_BAR[1])
-    frame.add(POLY, INV_PAD - 0.165, INV_BAR[0], INV_N["i3"] + GATE_L / 2, INV_BAR[1])
+    for gate in INV_N["gates"]:
+        gate_poly(frame, gate, INV_N_Y[0] - 0.13, INV_BAR[1])
+    frame.add(POLY, INV_PAD - 0.165, INV_BAR[0], max(INV_N["gates"]) + GATE_L / 2, INV_BAR[1])
     frame.pad(INV_PAD, INV_PAD_Y, along_x=True)
 
     # The pads of a mirrored pair face each other 0.11 apart across the vss
@@ -192,9 +197,9 @@ def draw_row(shapes, word):
     frame.add(MET1, NAND_P["edges"][0], -RAIL_HALF, VDD_TRUNK + 0.13, RAIL_HALF)
     frame.add(MET1, NAND_N["edges"][0], HEIGHT - RAIL_HALF, 0, HEIGHT + RAIL_HALF)
     frame.add(MET1, min(INV_P["wl"]) - 0.145, STRAP[0], 0, STRAP[1])
-    for x in (NAND_P["vdd_left"], NAND_P["vdd_right"]) + INV_P["vdd"]:
+    for x in NAND_P["vdd"] + INV_P["vdd"]:
         frame.cut(MCON, x, 0)
-    for x in (NAND_N["vss"], INV_N["vss"]):
+    for x in (NAND_N["vss"],) + INV_N["vss"]:
         frame.cut(MCON, x, HEIGHT)
     for x in INV_P["wl"] + (INV_N["wl"],):
         frame.cut(MCON, x, (STRAP[0] + STRAP[1]) / 2)
@@ -214,6 +219,8 @@ def draw_row(shapes, word):
 # Gates are at a 0.48 pitch so that every pad fits in one row across the
 # n/p gap. A NAND's n stack has contacts only at its ends.
 PITCH_G = 0.48
+WIDE_STEP = 0.035
+POLY_DIFF = 0.075
 GAP = 0.74
 TAP_CLEAR = 0.475
 
@@ -228,31 +235,45 @@ class RowKind:
 
 
 # sizes from rowsieve_row_decoder.sp: (n, p) of the NAND and its inverter;
-# the pa inverter is folded into two fingers
+# the pa inverter is folded into two fingers, and the NAND3's pfet on wl_en
+# is one wider device
 PA_NAND, PA_INV = (1.26, 0.84), (1.68, 3.36)
 PA_FINGERS = 2
+PA_ENABLE_P = 1.68
 PB_NAND, PB_INV = (0.84, 0.84), (0.42, 0.84)
 ADDRESS_INV = (0.42, 0.84)
 ROW_A = RowKind(1.26, 1.68)
 ROW_B = RowKind(0.84, 0.84)
 
 
-def draw_gate(frame, kind, x_left, inputs, size, fingers=1):
+def draw_gate(frame, kind, x_left, inputs, size, fingers=1, first_p=None):
     """NAND of k inputs, or for k = 1 an inverter of equal fingers, with its
-    left edge at x_left; returns the pads' x, the output's metal-1 x and the
-    device mid-heights."""
+    left edge at x_left; first_p widens the pfet on the first input. Returns
+    the pads' x, the output's metal-1 x and the device mid-heights."""
     wn, wp = size
     count = max(inputs, fingers)
-    contacts = [x_left + 0.145 + PITCH_G * i for i in range(count + 1)]
-    gates = [c + PITCH_G / 2 for c in contacts[:-1]]
+    step = WIDE_STEP if first_p is not None else 0.0
+    contacts = [x_left + 0.145 + PITCH_G * i + (step if i > 1 else 0.0) for i in range(count + 1)]
+    gates = [x_left + 0.145 + PITCH_G * (i + 0.5) + (step if i > 0 else 0.0) for i in range(count)]
     x_right = contacts[-1] + 0.145
     n_span = (kind.n_top - wn / fingers, kind.n_top)
     p_span = (kind.p_bottom, kind.p_bottom + wp / fingers)
     frame.add(DIFF, x_left, n_span[0], x_right, n_span[1])
     frame.add(DIFF, x_left, p_span[0], x_right, p_span[1])
 
-    for x in gates:
-        gate_poly(frame, x, n_span[0] - 0.13, p_span[1] + 0.13)
+    # The wider first pfet stops a poly spacing short of the next gate, which
+    # sits WIDE_STEP further on so that the source keeps a full column of
+    # contacts. Magic refuses a diffusion edge that meets the gate's end.
+    p_spans = [p_span] * len(contacts)
+    p_tops = [p_span[1]] * len(gates)
+    if first_p is not None:
+        wide = (kind.p_bottom, kind.p_bottom + first_p)
+        frame.add(DIFF, x_left, wide[0], gates[1] - GATE_L / 2 - POLY_DIFF, wide[1])
+        p_spans[:2] = [wide, wide]
+        p_tops[0] = wide[1]
+
+    for x, top in zip(gates, p_tops):
+        gate_poly(frame, x, n_span[0] - 0.13, top + 0.13)
         frame.pad(x, kind.gap_y, along_x=False)
         frame.cut(MCON, x, kind.gap_y)
     frame.add(NPC, gates[0] - 0.185, kind.gap_y - 0.185, gates[-1] + 0.185, kind.gap_y + 0.185)
@@ -273,8 +294,8 @@ def draw_gate(frame, kind, x_left, inputs, size, fingers=1):
 
     # p: output and vdd alternate
     outputs = []
-    for i, x in enumerate(contacts):
-        _, high = frame.contacts(x, *p_span)
+    for i, (x, span) in enumerate(zip(contacts, p_spans)):
+        _, high = frame.contacts(x, *span)
         if i % 2:
             li_column(frame, x, high, kind.height)
         else:
@@ -294,11 +315,12 @@ def draw_gate(frame, kind, x_left, inputs, size, fingers=1):
     return {"pads": gates, "out": out_x, "right": x_right, "n_mid": n_mid, "p_mid": p_mid}
 
 
-def draw_slice(frame, kind, x_left, inputs, nand, inverter, fingers=1):
+def draw_slice(frame, kind, x_left, inputs, nand, inverter, fingers=1, first_p=None):
     """NAND and its output inverter; the NAND's pads face the channel."""
     inv = draw_gate(frame, kind, x_left, 1, inverter, fingers)
-    x_nand = inv["right"] + 0.40
-    gate = draw_gate(frame, kind, x_nand, inputs, nand)
+    # a wide first pfet starts the NAND early, keeping its later pads in place
+    x_nand = inv["right"] + 0.40 - (WIDE_STEP if first_p is not None else 0.0)
+    gate = draw_gate(frame, kind, x_nand, inputs, nand, first_p=first_p)
     frame.add(MET1, inv["pads"][0] - 0.145, kind.gap_y - 0.13, gate["out"] + 0.115, kind.gap_y + 0.13)
     return {"pads": gate["pads"], "out": inv["out"], "n_mid": inv["n_mid"], "p_mid": inv["p_mid"],
             "right": gate["right"]}
@@ -453,7 +475,7 @@ def draw_decoder():
             if net in PREDECODE:
                 inputs = PREDECODE[net]
                 if net.startswith("pa"):
-                    slice_ = draw_slice(frame, kind, x, len(inputs), PA_NAND, PA_INV, PA_FINGERS)
+                    slice_ = draw_slice(frame, kind, x, len(inputs), PA_NAND, PA_INV, PA_FINGERS, PA_ENABLE_P)
                 else:
                     slice_ = draw_slice(frame, kind, x, len(inputs), PB_NAND, PB_INV)
                 pads += [(pad, frame.y(kind.gap_y), name) for pad, name in zip(slice_["pads"], inputs)]

@@ -236,7 +236,30 @@ def test_decoder_fingers_are_the_schematic_devices():
     drivers = widths("xd7p")
     assert len(drivers) == len(decoder.INV_P["gates"]) == 4
     assert drivers == pytest.approx([decoder.INV_P_Y[1] - decoder.INV_P_Y[0]] * 4)
+    pulldown = widths("xd7n")
+    assert len(pulldown) == len(decoder.INV_N["gates"]) == 2
+    assert pulldown == pytest.approx([decoder.INV_N_Y[1] - decoder.INV_N_Y[0]] * 2)
+    nand = widths("xw7p1")
+    assert len(nand) == len(decoder.NAND_P["pa"]) == 2
+    assert nand == pytest.approx([decoder.NAND_P_Y[1] - decoder.NAND_P_Y[0]] * 2)
     nfets, pfets = widths("xpa2n"), widths("xpa2p")
     assert len(nfets) == len(pfets) == decoder.PA_FINGERS == 2
     assert (sum(nfets), sum(pfets)) == pytest.approx(decoder.PA_INV)
     assert len(set(nfets)) == len(set(pfets)) == 1
+    assert widths("xa2p") == pytest.approx([decoder.PA_ENABLE_P, decoder.PA_NAND[1], decoder.PA_NAND[1]])
+
+
+def test_decoder_wide_enable_pfet_stops_at_the_next_gate():
+    shapes = layout.Shapes()
+    kind = decoder.ROW_A
+    gate = decoder.draw_gate(decoder.Frame(shapes, 0.0, 1), kind, 0.0, 3, decoder.PA_NAND,
+                             first_p=decoder.PA_ENABLE_P)
+    diffusion = [tuple(round(value, 3) for value in rect[1:]) for rect in shapes.rects if rect[0] == layout.DIFF]
+    tall = [rect for rect in diffusion if rect[3] - rect[1] == pytest.approx(decoder.PA_ENABLE_P)]
+    assert len(tall) == 1
+    gates = gate["pads"]
+    assert tall[0][2] == pytest.approx(gates[1] - decoder.GATE_L / 2 - 0.075)
+    assert tall[0][2] - (gates[0] + decoder.GATE_L / 2) >= 0.25
+    contacted = sorted({round(rect[1] + 0.085, 3) for rect in shapes.rects
+                        if rect[0] == layout.LICON and rect[2] > kind.p_bottom + decoder.PA_NAND[1]})
+    assert len(contacted) == 2 and contacted[1] + 0.085 + 0.04 <= tall[0][2] + 1e-9
