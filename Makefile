@@ -202,22 +202,23 @@ wirecap: wirecap_extract
 
 # the read at ss_cold and high cap with each delay chain of
 # runs/crossings/wirecap/chains and the product's, every cell nominal and
-# one cell 4 sigma weak in read current, two lanes of one core, logs into
+# one cell 4 sigma weak in read current, one core a run, logs into
 # runs/crossings/wirecap/logs. The weak cell sits on row 8 of column 12,
 # the inner column with the least split there.
 WIRECAP_CHAINS := long_first_stage:runs/crossings/wirecap/chains/long_first_stage.sp \
+                  longer_first_stage:runs/crossings/wirecap/chains/longer_first_stage.sp \
                   plain:runs/crossings/wirecap/chains/plain.sp product:circuits/rowsieve_delay_chain.sp
 WEAK_CELL := --row 8 --bit 12
 
 wirecap_chains: wirecap_extract
 	$(PYTHON) layout/weak_cell.py $(WEAK_CELL)
 	@for bench in read read_weak; do \
-	    ( for entry in $(WIRECAP_CHAINS); do \
+	    for entry in $(WIRECAP_CHAINS); do \
 	        name=$${bench}_$${entry%%:*}; \
-	        $(SIGNOFF) sim runs/crossings/wirecap.toml $$bench --corner ss_cold -D wirecap=high -D chain=$${entry#*:} -j 1 \
+	        ( $(SIGNOFF) sim runs/crossings/wirecap.toml $$bench --corner ss_cold -D wirecap=high -D chain=$${entry#*:} -j 1 \
 	            --out build/wirecap/sim/chains/$$name > build/wirecap/logs/$$name.log 2>&1; \
-	        echo $$? > build/wirecap/logs/$$name.status; \
-	      done ) & \
+	          echo $$? > build/wirecap/logs/$$name.status ) & \
+	    done; \
 	done; wait
 	@status=0; out=runs/crossings/wirecap/chains.csv; printf 'chain,cell,figure,value,unit\n' > $$out; \
 	for bench in read read_weak; do \

@@ -60,7 +60,7 @@ rtselb tselb_s tsel_b  1k
 * column, data path and dout load
 * ------------------------------------------------------------------------
 xcol   wl0 wl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl blb pch_b wen se wd wdb outp outn vdd vss  rowsieve_column
-xio    d td tsel tsel_b lt lt_b outp outn wd wdb q vdd vss  rowsieve_data_io
+xio    d td tsel tsel_b lt lt_b outp outn wd wdb q vss vdd vss  rowsieve_data_io
 
 * routing estimate and a flop input
 cq     q      vss  20f

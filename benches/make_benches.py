@@ -697,7 +697,8 @@ WINDOW_BIT = CRITICAL_BIT
 LOAD_COLUMNS = BITS - 1
 WORDLINE_WIRE = 1.76
 SPINE_WIRE = {"se": 4.59, "pch_b": 1.66, "wen": 1.11}
-DATA_SPINE_WIRE = {"ltw": 1.50, "ltw_b": 1.45, "tsel": 1.42, "tsel_b": 1.30}
+DATA_SPINE_WIRE = {"ltw": 1.50, "ltw_b": 1.45, "tsel": 1.42, "tsel_b": 1.30, "rdq": 1.45}
+RDQ_GATES = (0.42, 1.68)
 SIZES = HERE.parent / "circuits" / "rowsieve_sizes.sp"
 MACRO = HERE.parent / "circuits" / "rowsieve_macro.sp"
 ROUTES = HERE.parent / "circuits" / "rowsieve_routes.sp"
@@ -771,12 +772,12 @@ def window_blocks(size, routes_text, bank_text):
     lines = ruled("control, delay chain, decoder, the drawn column and its data path")
     lines += [
         "xctl   clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe la0 la1 la2 la3",
-        "+      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out vdd 0 rowsieve_control",
+        "+      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out rdq vdd 0 rowsieve_control",
         "xdly   dly_in dly_out vdd 0 rowsieve_delay_chain",
         f"xdec   la0 la1 la2 la3 wl_en {wordlines} vdd 0 rowsieve_row_decoder",
         f"xcol   {column}",
         "+      bl blb pch_b wen se wd wdb outp outn vdd 0 rowsieve_column",
-        "xio    d td tsel tsel_b ltw ltw_b outp outn wd wdb q vdd 0 rowsieve_data_io",
+        "xio    d td tsel tsel_b ltw ltw_b outp outn wd wdb q rdq vdd 0 rowsieve_data_io",
     ]
     lines += ruled("dout load, 20 fF of routing and a flop input stage")
     lines += ["cq     q 0 20f",
@@ -813,6 +814,8 @@ def window_blocks(size, routes_text, bank_text):
     for net in ("ltw", "ltw_b", "tsel", "tsel_b"):
         lines += [gate_load(f"x{net}_n", net, NFET, LOAD_COLUMNS * 0.42, 0.15),
                   gate_load(f"x{net}_p", net, PFET, LOAD_COLUMNS * 0.42, 0.15)]
+    lines += [gate_load("xrdq_n", "rdq", NFET, LOAD_COLUMNS * 2 * RDQ_GATES[0], 0.15),
+              gate_load("xrdq_p", "rdq", PFET, LOAD_COLUMNS * 2 * RDQ_GATES[1], 0.15)]
     for net, femtofarads in DATA_SPINE_WIRE.items():
         lines.append(f"{'cd_' + net:<11s}{net:<9s}0 {LOAD_COLUMNS * femtofarads:.4g}f")
     lines += ["* routes between the blocks, as the macro's decks take them"]
@@ -1033,7 +1036,7 @@ def bank():
               "+      vdd 0 rowsieve_bank"]
     for bit in range(BITS):
         lines += [
-            f"xio{bit:<4d} d{bit} 0 tsel tsel_b lt lt_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} vdd 0 rowsieve_data_io",
+            f"xio{bit:<4d} d{bit} 0 tsel tsel_b lt lt_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} 0 vdd 0 rowsieve_data_io",
             f"cq{bit:<4d} q{bit} 0 20f",
             f"xq{bit}n  qo{bit} q{bit} 0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
             f"xq{bit}p  qo{bit} q{bit} vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",

@@ -37,7 +37,7 @@ rn     nd    blb  1k
 * column and its output latch, data inputs held low
 xcol   lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 +      bl blb hi lo se wd wdb outp outn vdd 0 rowsieve_column
-xio    lo    lo   lo  hi  lo  hi  outp  outn  wd  wdb  q  vdd  0  rowsieve_data_io
+xio    lo    lo   lo  hi  lo  hi  outp  outn  wd  wdb  q  lo  vdd  0  rowsieve_data_io
 cq     q     0    20f
 
 .save v(q) v(se) v(vdd)

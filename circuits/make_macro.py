@@ -43,7 +43,7 @@ def macro():
         "",
         "* control, delay chain and decoder",
         "xctl   clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe la0 la1 la2 la3",
-        "+      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out vdd vss rowsieve_control",
+        "+      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out rdq vdd vss rowsieve_control",
         "xdly   dly_in dly_out vdd vss rowsieve_delay_chain",
         f"xdec   la0 la1 la2 la3 wl_en {wordlines} vdd vss rowsieve_row_decoder",
         "",
@@ -58,7 +58,7 @@ def macro():
     ]
     lines += ["", "* data in and out"]
     for bit in range(BITS):
-        lines.append(f"xio{bit:<4d}d{bit} td{bit} tsel tsel_b ltw ltw_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} vdd vss rowsieve_data_io")
+        lines.append(f"xio{bit:<4d}d{bit} td{bit} tsel tsel_b ltw ltw_b outp{bit} outn{bit} wd{bit} wdb{bit} q{bit} rdq vdd vss rowsieve_data_io")
     lines += ["", ".ends rowsieve_macro", ""]
     return "\n".join(lines)
 

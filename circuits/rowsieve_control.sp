@@ -15,7 +15,7 @@
 * keeps the amplifier as sized and costs only access time.
 
 .subckt rowsieve_control clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe
-+ la0 la1 la2 la3 tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out vdd vss
++ la0 la1 la2 la3 tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out rdq vdd vss
 
 * ------------------------------------------------------------------------
 * clock buffers
@@ -68,6 +68,21 @@ xlwp1  lwm  nd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.7
 xlwp2  ltw  rd   lwm  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xlwbn  ltw_b ltw vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlwbp  ltw_b ltw vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* read flag for the whole cycle, open while ck is high
+* rdq keeps the data paths' write data low in a read. It follows rd only in
+* the high phase, when the we latch is closed, and holds it through the
+* open phase, where the we pin may already show the next cycle's value.
+xrqtn  rqx  ck   rd   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, rd is settled before the edge
+xrqtp  rqx  ckn  rd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrqin  rqx_b rqx vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrqip  rqx_b rqx vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrqfp1 rqfp rqx_b vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ clocked feedback, off while ck is high
+xrqfp2 rqx  ck   rqfp vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrqfn2 rqx  ckn  rqfn vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrqfn1 rqfn rqx_b vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrqdn  rdq  rqx_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 32 NOR inputs and the spine, about 110 fF, only at a change of operation
+xrqdp  rdq  rqx_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge
 xpcan  pn   nd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -183,66 +198,68 @@ xcutp3 cut_b ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.
 * ------------------------------------------------------------------------
 * copy of the wordline fall path, from the cut to a dummy row
 * ------------------------------------------------------------------------
-* Each stage copies a gate of the real path with its load, so the dummy
-* row falls with the wordlines at every corner. It falls only at the cut
-* and rises at the falling edge after it, never at the rising edge.
+* Each stage copies a gate of the real path at half its width with half
+* its load, so the dummy row falls with the wordlines at every corner for
+* half the energy. The loads copy the decoder's drawn wire and the metal-3
+* route of wl_en at the kit's high capacitance, so the copy is never the
+* faster of the two. It falls only at the cut and rises at the falling
+* edge after it, never at the rising edge.
 *
-* The dummy row carries a real row's load. A step from 0 to 1.8 V on row 7
-* of the drawn bank's extraction at tt draws 78 fC, 43 fF with the
-* decoder's 0.8 fF (26.7 fF of it is extracted wire, the rest the 32
-* access gates), and the same step on xr6c and the detector's gates draws
-* the same charge. A read's row falls from below full height, because the
-* cut comes before its far end has risen all the way, so the dummy row
-* falls 40 to 55 ps after the far end at half supply.
+* The dummy row carries half a real row's load at ss_cold: row 7 of the
+* bank's high-capacitance extraction draws the charge of 53.5 fF, and
+* xr6c with the detector's gates draws half of it.
 
 * wlen_b gate
-xr1n1  r1   cut_b rm1  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xr1n2  rm1  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xr1p   r1   cut_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr1n1  r1   cut_b rm1  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr1n2  rm1  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr1p   r1   cut_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wl_en inverter with four NAND3 inputs
-xr2n   r2   r1   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2p   r2   r1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2cn  vss  r2   vss  vss  sky130_fd_pr__nfet_01v8  w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+* wl_en inverter with four NAND3 inputs, the route and the decoder's wl_en wire
+xr2n   r2   r1   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr2p   r2   r1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2cn  vss  r2   vss  vss  sky130_fd_pr__nfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xr2cp  vdd  r2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
-xr2cw  vss  r2   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 9 fF, the metal-3 route of wl_en
+xr2cw  vss  r2   vss  vss  sky130_fd_pr__nfet_01v8  w=0.95 l=1.0  ad=0.28 as=0.28 pd=2.48 ps=2.48  $ about 8 fF, half of 9 fF of route and 7.2 fF of decoder wire
 
 * predecoder NAND3
-xr3n1  r3   r2   rm3  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xr3n2  rm3  vdd  rm4  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xr3n3  rm4  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xr3n1  r3   r2   rm3  vss  sky130_fd_pr__nfet_01v8  w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xr3n2  rm3  vdd  rm4  vss  sky130_fd_pr__nfet_01v8  w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xr3n3  rm4  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
 xr3p   r3   r2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr3cw  vss  r3   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half the pa_b wire
 
-* predecoder output with four row NAND2 inputs
-xr4n   r4   r3   vss  vss  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ the decoder's pa inverter, two fingers a side
-xr4p   r4   r3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
-xr4cn  vss  r4   vss  vss  sky130_fd_pr__nfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* predecoder output with four row NAND2 inputs and its line
+xr4n   r4   r3   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr4p   r4   r3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xr4cn  vss  r4   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr4cp  vdd  r4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+xr4cw  vss  r4   vss  vss  sky130_fd_pr__nfet_01v8  w=0.95 l=1.0  ad=0.28 as=0.28 pd=2.48 ps=2.48  $ half the 15.7 fF pa line
 
 * row NAND2
-xr5n1  r5   r4   rm5  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr5n2  rm5  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr5n1  r5   r4   rm5  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr5n2  rm5  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xr5p   r5   r4   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr5cw  vss  r5   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.3  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half the wl_b wire
 
 * row driver into the dummy row
 xr6n   rwl  r5   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr6p   rwl  r5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the decoder's four driver fingers
-xr6c   vss  rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=5.0  l=1.0  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 32 fF, with the detector's 11 fF a real row
+xr6p   rwl  r5   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr6c   vss  rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=2.6  l=1.0  ad=0.75 as=0.75 pd=5.78 ps=5.78  $ with the detector's gates, half of 53.5 fF
 
 * ------------------------------------------------------------------------
 * sense enable, ck and the fallen dummy row
 * ------------------------------------------------------------------------
-xdetn  rwl_b rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ switches near half supply, the dummy row lags the far end
-xdetp  rwl_b rwl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdetn  rwl_b rwl  vss  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ switches near half supply, after the far end is below 10%
+xdetp  rwl_b rwl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
-xsen1  sen  rwl_b sn1  vss  sky130_fd_pr__nfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives the se inverter directly, 30 um of gate
-xsen2  sn1  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsep1  sen  rwl_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xsep2  sen  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xsen1  sen  rwl_b sn1  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the se inverter directly
+xsen2  sn1  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsep1  sen  rwl_b vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xsep2  sen  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 
 * se driver
-xse3n  se   sen  vss  vss  sky130_fd_pr__nfet_01v8  w=6.0  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 16 sense amplifiers and the spine, about 150 fF
-xse3p  se   sen  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24.0 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ se at least 50 ps after the far-end wordline at 10%, and no later
+xse3n  se   sen  vss  vss  sky130_fd_pr__nfet_01v8  w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 16 sense amplifiers and the spine, about 150 fF
+xse3p  se   sen  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ se 100 to 250 ps after the far end is below 10%, with the half-size copy
 
 * ------------------------------------------------------------------------
 * wordline enable, ended by the cut in a read

@@ -22,7 +22,7 @@ rn$index   nd  inn$index  1k
 cp$index   inp$index  0  20f
 cn$index   inn$index  0  20f
 x$index    inp$index  inn$index  se  outp$index  outn$index  vdd  0  $sense
-xio$index  lo  lo  lo  hi  lo  hi  outp$index  outn$index  wd$index  wdb$index  q$index  vdd  0  rowsieve_data_io
+xio$index  lo  lo  lo  hi  lo  hi  outp$index  outn$index  wd$index  wdb$index  q$index  lo  vdd  0  rowsieve_data_io
 cq$index   q$index  0  20f
 *@once
 .save v(se)

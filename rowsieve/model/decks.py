@@ -66,7 +66,7 @@ rclk   clk_s  clk  1k
         text += f"v{pin:<5s} {pin}_s 0 {n(level)}\nr{pin:<5s} {pin}_s {pin} 1k\n"
     text += f"""
 xctl   clk ten a0 a1 a2 a3 we ta0 ta1 ta2 ta3 twe la0 la1 la2 la3
-+      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out vdd 0 rowsieve_control
++      tsel tsel_b ltw ltw_b pch_b wl_en wen se dly_in dly_out rdq vdd 0 rowsieve_control
 xdly   dly_in dly_out vdd 0 rowsieve_delay_chain
 xdec   la0 la1 la2 la3 wl_en {" ".join(f"wl{j}" for j in range(WORDS))} vdd 0 rowsieve_row_decoder
 
@@ -198,7 +198,7 @@ rhi    hi    vdd 1k
 vwl{k}   wl{k}  0  {pwl(*wordline)}
 vse{k}   se{k}  0  {pwl(*se_wave)}
 xcol{k}  {lows(WORDS - 1)} wl{k} bl{k} blb{k} pch lo se{k} wd{k} wdb{k} outp{k} outn{k} vdd 0 rowsieve_column
-xio{k}   lo lo lo hi lo hi outp{k} outn{k} wd{k} wdb{k} q{k} vdd 0 rowsieve_data_io
+xio{k}   lo lo lo hi lo hi outp{k} outn{k} wd{k} wdb{k} q{k} lo vdd 0 rowsieve_data_io
 cq{k}    q{k} 0 20f
 {FLOP.format(k=k)}
 """
@@ -272,7 +272,7 @@ rn     nd    blb 1k
 
 * column and its output latch, data inputs held low
 xcol   {lows(WORDS)} bl blb hi lo se wd wdb outp outn vdd 0 rowsieve_column
-xio    lo lo lo hi lo hi outp outn wd wdb q vdd 0 rowsieve_data_io
+xio    lo lo lo hi lo hi outp outn wd wdb q lo vdd 0 rowsieve_data_io
 cq     q     0  20f
 
 .save v(outp) v(outn)
