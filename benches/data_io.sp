@@ -32,7 +32,7 @@ vinn   inn    0  pwl(0 {vdd-split}  7n {vdd-split}   7.1n {vdd})
 vse    se_s   0  pwl(0 0  2n 0  2.1n {vdd}  6n {vdd}  6.1n 0  10n 0  10.1n {vdd})
 rse    se_s   se  1k
 
-* latch closed and pins selected, as in a read
+* latch closed, pins selected and rdq high, as in a read
 vlt    lt_s   0  0
 rlt    lt_s   lt      1k
 vltb   ltb_s  0  {vdd}
@@ -45,12 +45,14 @@ vd     d_s    0  0
 rd     d_s    d       1k
 vtd    td_s   0  0
 rtd    td_s   td      1k
+vrdq   rdq_s  0  {vdd}
+rrdq   rdq_s  rdq     1k
 
 * ------------------------------------------------------------------------
 * amplifier, data path and loads
 * ------------------------------------------------------------------------
 xsa    inp inn se outp outn vdd 0  rowsieve_sense_amp
-xio    d td tsel tsel_b lt lt_b outp outn wd wdb q vdd 0  rowsieve_data_io
+xio    d td tsel tsel_b lt lt_b outp outn wd wdb q rdq vdd 0  rowsieve_data_io
 
 * outp and outn wiring inside the drawn column (signoff extract of
 * rowsieve_column at nominal, 2.75 fF a side, 0.77 fF of it between them)

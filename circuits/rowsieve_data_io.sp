@@ -8,7 +8,7 @@
 * winning output sags to about 1.1 V at 1.62 V before it recovers, so the
 * inverters have a low switching point.
 
-.subckt rowsieve_data_io d td tsel tsel_b lt lt_b outp outn wd wdb q vdd vss
+.subckt rowsieve_data_io d td tsel tsel_b lt lt_b outp outn wd wdb q rdq vdd vss
 
 * ------------------------------------------------------------------------
 * pin/test select
@@ -34,11 +34,15 @@ xlbp2  din    lt     fbp    vdd    sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1
 xlbn2  din    lt_b   fbn    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlbn1  fbn    din_b  vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* write data drivers
-xwdbn  wdb    din    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one write driver gate, settles in the low phase
-xwdbp  wdb    din    vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwdn   wd     din_b  vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwdp   wd     din_b  vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* write data drivers, both held low through a read by rdq
+xwdbn1 wdb    din    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one write driver gate, settles in the low phase
+xwdbn2 wdb    rdq    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwdbp1 wdb    rdq    wdbm   vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ series pair, twice the inverter's 0.84 pfet
+xwdbp2 wdbm   din    vdd    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xwdn1  wd     din_b  vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwdn2  wd     rdq    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwdp1  wd     din_b  wdm    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xwdp2  wdm    rdq    vdd    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ------------------------------------------------------------------------
 * output set-reset latch, set by outn low, reset by outp low

@@ -328,45 +328,60 @@ def draw_shapes():
     y = tap_bottom(rails["vdd"][-1])
 
     # ------------------------------------------------------------------
-    # write data drivers and the forward inverter, pfets above
+    # write data NORs and the forward inverter, pfets above
     # ------------------------------------------------------------------
-    # The two din gates share one pad on a poly bar over their common source.
+    # The wdb NOR and the forward inverter share one strip, so the two din
+    # gates share one pad on a poly bar over their common source. The rdq
+    # gates take their pads under the rdq spine. Each NOR's output leaves
+    # its nfets one node from its pfets, so it steps across on metal 1.
     p_top = y - TAP_CLEAR
-    p_edge = p_top - 0.84
+    p_edge = p_top - 1.68
     level = p_edge - PAD_CLEAR
-    n_edge = level - PAD_CLEAR
+    rdq_y = level - LEVEL
+    n_edge = rdq_y - PAD_CLEAR
     n_far = n_edge - 0.42
     bands += [((y + p_top) / 2, PSDM), ((p_edge + n_edge) / 2, NSDM)]
     wells.append((well_top, (p_edge + n_edge) / 2))
-    left = [TRACK["wdb"], TRACK["wdb"] + STEP, TRACK["wdb"] + 2 * STEP]
-    right = [TRACK["wd"] - STEP, TRACK["wd"]]
-    wdb_x, din_b_x, wd_x = left[0], left[2], right[1]
-    for edge, sign, width in ((p_edge, 1, 0.84), (n_edge, -1, 0.42)):
-        din_gates = strip(shapes, edge, sign, nodes(left), [width, width])
-        din_b_gate, = strip(shapes, edge, sign, nodes(right), [width])
-    bridge(shapes, din_gates + [din_b_gate], n_edge, p_edge)
+    left = [TRACK["wdb"] + index * STEP for index in range(4)]
+    right = [TRACK["wd"] - (2 - index) * STEP for index in range(3)]
+    wdb_x, din_b_x, wd_x = left[0], left[3], right[2]
+    rdq_gate, *din_gates = strip(shapes, p_edge, 1, nodes(left, (1,)), [1.68, 1.68, 0.84])
+    strip(shapes, n_edge, -1, nodes(left), [0.42] * 3)
+    rdq_b_gate, din_b_gate = strip(shapes, p_edge, 1, nodes(right, (1,)), [1.68, 1.68])
+    strip(shapes, n_edge, -1, nodes(right), [0.42] * 2)
+    bridge(shapes, [rdq_gate, *din_gates, rdq_b_gate, din_b_gate], n_edge, p_edge)
     vss_y = n_far - TAP_CLEAR - 0.205
-    for x in (left[1], right[0]):
+    for x in (left[2], right[0]):
         li_bar(shapes, x, p_top - 0.2, rails["vdd"][-1])
+    for x in (left[0], left[2], right[0], right[2]):
         li_bar(shapes, x, n_far + 0.2, vss_y)
-    for x in (wdb_x, din_b_x, wd_x):
-        li_bar(shapes, x, n_far + 0.2, p_edge + 0.2)
+    li_bar(shapes, din_b_x, n_far + 0.2, p_edge + 0.2)
 
-    din_pad = left[1]
+    din_pad = left[2]
     shapes.add(POLY, din_gates[0], level - 0.165, din_gates[1] + GATE, level + 0.165)
     column.poly_contact(shapes, din_pad, level, along_x=False)
-    column.stack(shapes, din_pad, level)
+    li_run(shapes, TRACK["din"], din_pad, level)
+    column.stack(shapes, TRACK["din"], level)
     din_y = level
 
-    din_b_pad = pad(shapes, din_b_gate, n_edge, level, wd_x - 0.34)
+    din_b_pad = pad(shapes, din_b_gate, n_edge, level)
     li_run(shapes, din_b_x, din_b_pad, level)
     column.stack(shapes, TRACK["din_b"], level)
     din_b_y = level
 
+    for gate in (rdq_gate, rdq_b_gate):
+        mcon(shapes, pad(shapes, gate, n_edge, rdq_y), rdq_y)
+    shapes.add(MET1, 0, rdq_y - 0.115, PITCH, rdq_y + 0.115)
+    shapes.text("rdq", column.MET1_LABEL, 0.3, rdq_y)
+
     write_y = (p_edge + p_top) / 2
-    for x in (wdb_x, wd_x):
+    n_strip_y = (n_edge + n_far) / 2
+    for x, drain in ((wdb_x, left[1]), (wd_x, right[1])):
         column.stack(shapes, x, write_y)
-        trunk(shapes, x, write_y, jog_y)
+        trunk(shapes, x, n_strip_y, jog_y)
+        mcon(shapes, drain, n_strip_y)
+        wire(shapes, drain, x, n_strip_y)
+        column.via(shapes, x, n_strip_y)
 
     rails["vss"].append(rail(shapes, n_far - TAP_CLEAR, "vss"))
     bands.append(((n_far + n_far - TAP_CLEAR) / 2, PSDM))
