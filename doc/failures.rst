@@ -312,3 +312,70 @@ and three driver fingers met the rise but moved the wordline's fall at
 ss_cold from 567 to 672 ps, so the nfets were doubled as well (fall
 620 ps).
 
+
+24. The earlier read window failed a weak cell
+===============================================
+
+Read at ss_cold with the wire capacitance at the kit's high corner (`make
+wirecap_chains`, runs/crossings/wirecap/), one cell of row 8 in column 12
+made 4 sigma weak in read current (8.0% a sigma from 30 fixed-seed samples,
+a threshold shift of 163.8 mV on its four devices in a copy of the deck).
+With the decoder's schematic and its old 2 um drivers, the chain whose
+first nfet is 0.3 um long gave that cell 74.8 mV, because the cut came
+while the far end of the row was still rising, so the cell's raised
+threshold cost far more than its 32% of current. A 0.36 um first nfet gave
+104.0 mV. A series gate source on the access devices, the first way tried
+to make the cell weak, gave no operating point after 8 minutes of gmin
+stepping, so the threshold shift is set on the devices themselves.
+
+25. se before the far end had fallen, once the decoder was drawn
+=================================================================
+
+Read bench on the drawn decoder's and bank's extractions, signoff sim at
+every corner. The drawn decoder's four-finger drivers raise every row to
+full height, where the schematic's rows never got there before the cut, and
+its extracted wire (7.2 fF on wl_en, 15.7 fF on a pa line at the kit's high
+capacitance) and the 9 fF metal-3 route of wl_en were not in the replica.
+The far end fell 35 to 186 ps after the dummy row at half supply, and se
+rose 88 ps before the far end was below 10% at ss_cold (-66 ps at fs_hot),
+so the wordline stood at 26% of vdd at the amplifier's kickback. The replica
+now copies every stage of the fall path at half width with half of the
+drawn wire and the route at the high corner as gate loads, and its dummy
+row carries half of a real row's 53.5 fF at ss_cold.
+
+26. The wordline fell slower than it rose
+==========================================
+
+rowsieve_row_decoder, its own bench at ss_cold. With the drivers sped up for
+the rise, the fall from wl_en to the far end took 620 ps against 450 ps
+for the rise, because the NAND3's wl_en pfet (0.84 um) raised pa_b into
+the doubled pa inverter, the row NAND2's pa pfet (0.84 um) raised wl_b
+into the four-finger driver, and a 1.0 um nfet pulled the row down. The read
+window therefore stayed open long after the cut, every column split 1.3 to
+1.9 V, and the read at tt took 8.43 pJ against the 8 pJ limit. The three
+groups were doubled (the fall now 417 ps at ss_cold, the rise 499 ps).
+Drawing them met Magic's poly.4 where the widened diffusion touched the
+next gate, then metal-2 spacing beside the a1_b inverter, both redrawn.
+The decoder's planted strap fault was first stopped by the layout build's
+own LVS before the bench ran, so its build now only draws the decoder.
+
+27. Din latches that follow the pins in the read bench
+=======================================================
+
+Read bench at tt, energy by block. Keeping the din latches closed unless
+the we latch holds a write saved nothing in the bench, because its pins
+carry the complement of their value outside the setup and hold window, so
+the we pin reads "write" for most of every read's open phase. din then
+followed the d pins twice a cycle and drove wd and wdb into the bank's
+write driver gates. A din latch pulsed open after the rising edge of a
+write was rejected, because at ss_cold the pulse would close within a few
+ps of the 0.5 ns hold. wd and wdb are now NOR gates with rdq, a read flag
+that the control holds for the whole cycle, so they stay low in a read.
+
+28. Energy by block divided by zero
+====================================
+
+Read bench, energy by block. The blocks' figures were taken from the read
+whose total equalled the costliest, found by (a + b + |a - b|)/2, which can
+round its last digit, so no read matched at tt and ff_cold and the deck
+divided by zero. The match now allows a millionth.

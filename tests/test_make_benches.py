@@ -562,7 +562,7 @@ def bank_stand_in(splits=None, wrong_line=None):
             high += [(start + 0.3, VDD), (start + 9.5, VDD)]
         text += [f"vbl{bit} bl{bit} vss {body(bl)}", f"vblb{bit} blb{bit} vss {body(blb)}"]
     text += [".ends rowsieve_bank",
-             ".subckt rowsieve_data_io d td tsel tsel_b lt lt_b outp outn wd wdb q vdd vss", "rq q vss 1k",
+             ".subckt rowsieve_data_io d td tsel tsel_b lt lt_b outp outn wd wdb q rdq vdd vss", "rq q vss 1k",
              ".ends rowsieve_data_io"]
     return "\n".join(text)
 
