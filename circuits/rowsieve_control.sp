@@ -69,20 +69,18 @@ xlwp2  ltw  rd   lwm  vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15 ad=0.73 as=0.7
 xlwbn  ltw_b ltw vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlwbp  ltw_b ltw vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* read flag for the whole cycle, open while ck is high
-* rdq keeps the data paths' write data low in a read. It follows rd only in
-* the high phase, when the we latch is closed, and holds it through the
-* open phase, where the we pin may already show the next cycle's value.
-xrqtn  rqx  ck   rd   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, rd is settled before the edge
-xrqtp  rqx  ckn  rd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrqin  rqx_b rqx vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrqip  rqx_b rqx vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrqfp1 rqfp rqx_b vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ clocked feedback, off while ck is high
-xrqfp2 rqx  ck   rqfp vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrqfn2 rqx  ckn  rqfn vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrqfn1 rqfn rqx_b vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrqdn  rdq  rqx_b vss vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 32 NOR inputs and the spine, about 110 fF, only at a change of operation
-xrqdp  rdq  rqx_b vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* write data gate, low only in the high phase of a write
+* rdq holds the data paths' wd and wdb low except while a write drives the
+* bitlines. It rises at the write's falling edge, so in a read that follows
+* a write wd and wdb have settled long before the wordline opens.
+xrqn1  rqx  ck   rqm  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ NAND2 of ck and the we latch
+xrqn2  rqm  wel  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrqp1  rqx  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrqp2  rqx  wel  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrqin  rqx_b rqx vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrqip  rqx_b rqx vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xrqdn  rdq  rqx_b vss vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 32 NOR inputs and the spine, about 110 fF, only in writes
+xrqdp  rdq  rqx_b vdd vdd  sky130_fd_pr__pfet_01v8  w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge
 xpcan  pn   nd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -2,9 +2,9 @@
 * long_first_stage.sp  delay chain with a long first nfet
 **************************************************************************
 
-* The chain of the macro at the start of this record's last change: its
-* first stage's nfet is 0.3 um long and carries a gate load. Kept for the
-* wire capacitance record only.
+* The chain with its first nfet 0.3 um long and a gate load, as the macro
+* had it before its weak-cell window. Kept for the wire capacitance record
+* only.
 
 .subckt rowsieve_delay_chain in out vdd vss
 
