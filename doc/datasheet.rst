@@ -116,15 +116,25 @@ Every rising clock edge starts one access. At the edge the input latches
 close, precharge ends and the decoded wordline rises. In a read, a
 two-inverter delay chain that starts from a copy of the wordline enable cuts
 wl_en, and the wordline falls through the decoder's own gates. Sense enable
-(se) fires only once a copy of that fall path, the same gates with their
-loads driving a dummy row of about 25 fF, has fallen below about a third of
-the supply. The wordline is therefore closed before the amplifiers' input
-pairs pull the floating bitlines down as their tail nodes fall (kickback,
-0.4 to 0.75 V), and no cell sees that disturbance. The sense amplifiers then
-set the output latches. In a write, wen rises only after pch_b, which enters
-its gate, so the write drivers never fight the precharge and equalizer. The
+(se) fires only once a copy of that fall path has fallen through half the
+supply. The copy repeats every gate of the path at half its width, with half
+of the decoder's drawn wire and of the wl_en route at the kit's high
+capacitance as gate loads, into a dummy row of half a real row's 53.5 fF, so
+it falls 35 to 70 ps after the real far end at every corner. The wordline is
+therefore below 10% of the supply before the amplifiers' input pairs pull
+the floating bitlines down as their tail nodes fall (kickback, 0.4 to
+0.75 V), and no cell sees that disturbance. The sense amplifiers then set the
+output latches. In a write, wen rises only after pch_b, which enters its
+gate, so the write drivers never fight the precharge and equalizer. The
 drivers hold one bitline of each column low for the high phase, and q keeps
 the last word read.
+
+The din latches open in the open phase only while the we latch holds a
+write, and the write data lines wd and wdb are NOR gates with rdq, which
+the control holds high except in the high phase of a write. In a read
+neither wd nor wdb moves, whatever the d pins do, and rdq rises at a
+write's falling edge, so in a read that follows a write wd and wdb are low
+long before the wordline opens.
 
 At the falling edge the wordline and the write enable fall first.
 Precharge and every input latch reopen only from a delayed copy of the
@@ -220,6 +230,94 @@ On the column's earlier matching the shields raised the worst split from
 the bank
 as drawn gives 1.515 ns, 822 mV and 7.00 pJ against the column's 1.496 ns,
 877 mV and 6.52 pJ.
+
+Drawing the decoder and the data path and reworking the read path moved
+the read figures as listed below. Both columns come from the present read
+bench through `signoff sim`, one run at each corner: before is the design
+at the start of that work (bank extracted, decoder, control and data path
+as schematics with wire estimates), after is the design as built (bank,
+decoder and data path extracted at the corner's capacitance, the routes
+between blocks estimated). Energy is the costliest of the four reads, with
+its blocks on their own supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - ff_cold, before
+     - ff_cold, after
+   * - Read access (ns)
+     - 1.515
+     - 1.475
+     - 2.327
+     - 2.219
+     - 1.068
+     - 1.037
+   * - Worst signed split (mV)
+     - 822
+     - 916
+     - 279
+     - 311
+     - 1087
+     - 1139
+   * - Far-end wordline at 10% to se (ps)
+     - 218
+     - 148
+     - 374
+     - 215
+     - 176
+     - 123
+   * - Read energy (pJ)
+     - 7.00
+     - 7.69
+     - 5.59
+     - 6.23
+     - 8.14
+     - 8.89
+   * - Control and delay chain (pJ)
+     - 1.89
+     - 2.55
+     - 1.54
+     - 2.12
+     - 2.23
+     - 3.02
+   * - Decoder (pJ)
+     - 0.33
+     - 0.66
+     - 0.26
+     - 0.56
+     - 0.38
+     - 0.75
+   * - Bank (pJ)
+     - 2.58
+     - 2.65
+     - 2.03
+     - 2.09
+     - 2.92
+     - 2.98
+   * - Data path (pJ)
+     - 2.20
+     - 1.83
+     - 1.76
+     - 1.46
+     - 2.61
+     - 2.14
+
+The aim of 5.5 pJ at tt and 7 pJ at ff_cold was not reached. The drawn
+decoder's wire and larger drivers and the estimated routes between the
+blocks added about 0.6 pJ to the control and decoder, and gating wd and
+wdb saved about 0.4 pJ in the data path. The read bench's d and we pins
+carry their complement outside the setup and hold window, so the we pin
+reads "write" for most of every read's open phase and the din latches still
+open there, which costs din and the latches themselves but no longer wd and
+wdb. The bank's energy is mostly the amplifiers' reset after the falling
+edge and hardly follows the split. The wait from the far end to se is 123 to
+235 ps over the corners (section 5) and is not trimmed further, because the
+copy of the fall path must never be the faster at any corner.
 
 The pattern prints the peak of every unselected wordline (section 5). It
 comes from the selected wordline's rise and fall coupled into its mirrored
@@ -935,8 +1033,11 @@ there.
 
 .. image:: shmoo.png
 
-8. Column and bank
-==================
+8. Drawn blocks
+===============
+
+8.1 Column and bank
+-------------------
 
 The column is drawn by one gdstk script, layout/rowsieve_column.py, and the
 bank of 16 columns side by side by layout/rowsieve_bank.py (`make layout`,
@@ -1076,6 +1177,62 @@ from the kit. Only 0.4 um of it is marked, because Magic puts a marked
 body's capacitance on a floating net of its own (doc/failures.rst, entry
 18), and the 38 Ohm of a whole row against its 33 fF moves the far end by
 about 1 ps.
+
+8.2 Row decoder
+---------------
+
+The row decoder is drawn by layout/rowsieve_row_decoder.py in the bank's
+coordinates, its right edge against the bank's left edge, so each driver's
+metal-1 output meets its row's strap at the strap's own height with no jog.
+The 16 drivers (row NAND2 and inverter) sit at the bitcell's 1.92 um row
+pitch, mirrored in pairs as the rows are. The eight predecoded lines run
+vertically in metal 2 at 0.55 um pitch beside the drivers, and the
+predecoders, the address inverters and the wl_en inputs sit below them,
+beside the column periphery. Each driver's pfet is four fingers of 1.0 um
+and its nfet two, and the pa inverters, the row NAND2's pa pfet and the
+NAND3's wl_en pfet are doubled, so the wordline falls about as fast as it
+rises and the read window ends at the cut (doc/failures.rst, entry 26).
+
+.. image:: row_decoder_layout.png
+
+8.3 Data path
+-------------
+
+One rowsieve_data_io is drawn at the column's 4.6 um pitch by
+layout/rowsieve_data_io.py, and rowsieve_data_path places 16 of them side by
+side below the bank's amplifiers. outn, wdb, wd and outp leave its top edge
+at the x where the column's trunks reach its bottom edge, so each column
+meets its own data path. lt, lt_b, tsel, tsel_b, rdq and the rails run
+across in metal 1 and abut from one data path to the next, and d, td and q
+are labelled at the bottom edge.
+
+.. image:: data_io_layout.png
+
+The drawn decoder and data path are listed below. DRC, LVS and each block's
+own row come from its configuration in the CI run of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Row decoder
+     - Data path
+   * - Width by height
+     - 15.03 by 53.22 um
+     - 4.60 by 27.80 um (73.60 by 27.80 um for 16)
+   * - Area
+     - 799.8 um2
+     - 127.9 um2 (2046 um2 for 16)
+   * - Own row
+     - decoder_far_end, wl_en to the far end of a ladder of the bank's extracted wordline at each corner's wire capacitance, with 9 fF of wl_en route, at most 0.6 ns
+     - data_out, outp or outn falling as the schematic amplifier drives them to q at half supply into 20 fF and a flop input, at most 0.6 ns
+   * - Own row at tt, ss_cold, ff_cold
+     - 0.319, 0.499 and 0.227 ns (fall 0.277, 0.417 and 0.199 ns, printed, not a row)
+     - 0.352, 0.563 and 0.254 ns (q rising the slower)
+
+Both configurations extract their cell once, at nominal wire capacitance,
+for every corner (signoff/pending, analog_corners). The models configuration
+simulates both at each corner's own capacitance in every macro run.
 
 9. Bitcell and sense amplifier
 ==============================

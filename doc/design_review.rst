@@ -15,10 +15,9 @@ and the sequencer against faults written apart from the project, added R18
 to R24, and a reading of the change that follows from them added R25 to R29.
 A fourth review, of the read path's worst case, added R30 to R35, and a
 reading of the plan for the drawn macro added R36 to R40. The table in
-section 2 records each serious finding up to R29 and R35, its severity, the
-fix now in the design, and the test or run that covers it. R30 to R34 and
-R36 to R40 belong to the periphery and the whole macro, which are not drawn
-yet.
+section 2 records each finding up to R33 and R35 to R38, its severity, the
+fix now in the design, and the test or run that covers it. R39 and R40
+belong to the macro's views and to a later mode, which are not built yet.
 
 2. Findings
 ===========
@@ -211,6 +210,41 @@ The findings and their coverage are listed below.
      - Serious
      - The behavioural macro returns a fixed word for an address that opens no row and a fixed bit for a stuck-open cell, chosen per fault with both polarities among the cases. The bench also injects state coupling within and between words, incorrect reads, read disturb of the next word and retention. The datasheet's section 6 states what March C- cannot see (deceptive destructive reads, retention slower than 31 or 61 cycles) and every class that one background misses.
      - The bist bench (bist_bench row, 63 faults, its per-class table in the datasheet) and `make bist_one_background` (runs/bist_one_background/). The gaps of 31, 28 and 61 cycles are unit tests of the behavioural array under March C- (tests/test_bist_runner.py).
+   * - R30
+     - se waited 214 to 365 ps behind the far-end wordline at 10% of vdd, mostly in the detector's 0.42 um pull-up and the se driver.
+     - Serious
+     - The replica copies every gate of the fall path at half width with half of the decoder's drawn wire and the wl_en route, the detector switches near half supply and the se stage is stronger. The project's row se_after_wordline holds the far-end wordline at 10% to se at half supply, in every read, to at least 50 ps at every corner. The wait is still 150 to 235 ps, set by the copy being at least as slow as the real path at the kit's high capacitance, and is not trimmed further.
+     - se_after_wordline and wordline_at_kickback at every corner (read bench, README section 2), and access.
+   * - R31
+     - The read window was two to five times longer than sensing needs, and the chain spread over the corners.
+     - Serious
+     - The window is set by a cell 4 sigma weak in read current on an inner row at ss_cold with the wire at the kit's high capacitance, on the drawn decoder's and bank's extractions: it must keep 100 mV, and a nominal cell 150 mV. The drawn decoder's faster fall makes the window end at the cut, and a first-stage nfet of 0.33 um is the shortest of 0.30, 0.33 and 0.36 um that keeps the weak cell at 100 mV (123 mV, 93 mV at 0.30 um). The earlier 90 mV against 295 mV was the wire capacitance, reproduced in the wirecap record.
+     - `make wirecap_chains` (runs/crossings/wirecap/, the chains side by side, nominal and weak), the split row at every corner.
+   * - R32
+     - Read energy was spent in the periphery, and the fast corner was within 5% of the limit.
+     - Serious
+     - The read bench prints the energy by block (control with delay chain, decoder, bank, data path), each on its own supply. The din latches open only while the we latch holds a write, and wd and wdb are gated by rdq so that they stay low in a read. The replica is half size. The aim of 5.5 pJ at tt and 7 pJ at ff_cold is not reached: the drawn decoder and the routes between blocks added about 0.6 pJ, and the bench's d and we pins carry their complement outside the setup and hold window, so the din latches still follow them.
+     - read_energy at tt, and the per-block figures at tt, ss_cold and ff_cold in the datasheet's section 4.
+   * - R36
+     - A dummy row drawn as a 17th array row would pull every bitline down; the lumped dummy row was lighter than a real row.
+     - Serious
+     - The dummy row stays a lumped gate load in the control, sized from the charge that row 7 of the bank's high-capacitance extraction draws (53.5 fF at ss_cold), at half scale with the rest of the copy.
+     - dummy_lag_ps printed by the read bench at every corner (dummy row at half supply after the far end), and se_after_wordline.
+   * - R37
+     - Block rows could not fail for faults between blocks, and the macro level held ideal capacitors that LVS refuses.
+     - Serious
+     - The routes between blocks moved to circuits/rowsieve_routes.sp, which only the simulation decks include inside the macro level. Every route that carries a timing edge has one (wl_en, la0 to la3, dly_in, dly_out, pch_b, wen, se, ltw, ltw_b, tsel, tsel_b, rdq), and a route on a net that no block uses fails the deck generator. The macro's own row on the whole extraction waits for the macro's drawing.
+     - tests/test_make_benches.py (every macro deck takes every route), and the rows of the models configuration.
+   * - R38
+     - CI could not close within 30 minutes with every block drawn.
+     - Serious
+     - The read bench keeps 8 cycles, every block row is block-sized, the timing fault is aimed at the window bench, and the offset ramp takes 98 decisions in place of 250 with the same 2 mV steps within 60 mV. The unit tests run beside the sign-off.
+     - doc/ci_budget.rst, from the clean-clone run.
+   * - R30 to R32, minor
+     - The dummy row was lighter than a real row and fell ahead of it, the unsafe direction, and a window cut for a nominal cell leaves a weak cell short.
+     - Minor
+     - The dummy row and the copy's wire loads are sized at the kit's high capacitance, so the copy falls after the real far end at every corner, and the window is cut against the weak cell.
+     - dummy_lag_ps in the read bench, and the wirecap record's weak-cell reads.
 
 3. Rules of the sequencer and the model
 =======================================

@@ -1,6 +1,6 @@
 # rowsieve
 
-rowsieve is a 16-word by 16-bit single-port 6T SRAM hard macro in SKY130 (sky130_fd_pr 1.8 V devices, logic design rules) with a March C- self-test, for an industrial motor-control chip. It writes or reads one word in every cycle of a 50 MHz clock, from 1.62 to 1.98 V and from -40 to 125 C. The bitcell and the StrongARM sense amplifier are sized by an in-loop Monte Carlo yield optimizer (`rowsieve.sizing`) that runs ngspice Monte Carlo only on the best-objective member of each k-means cluster of feasible candidates. Every analog block is a hand-written SPICE subcircuit on the kit's transistors. The column and the bank of 16 columns side by side are drawn by short gdstk scripts, and the macro is simulated whole at transistor level with the bank taken from its extraction at each corner's wire capacitance. The self-test sequencer is synthesisable SystemVerilog, hardened with the kit's stock OpenROAD flow on sky130hd, and a Python model (`rowsieve.model`) gives the read timing, offset, a noise estimate and the bit-failure probability from block runs at each corner.
+rowsieve is a 16-word by 16-bit single-port 6T SRAM hard macro in SKY130 (sky130_fd_pr 1.8 V devices, logic design rules) with a March C- self-test, for an industrial motor-control chip. It writes or reads one word in every cycle of a 50 MHz clock, from 1.62 to 1.98 V and from -40 to 125 C. The bitcell and the StrongARM sense amplifier are sized by an in-loop Monte Carlo yield optimizer (`rowsieve.sizing`) that runs ngspice Monte Carlo only on the best-objective member of each k-means cluster of feasible candidates. Every analog block is a hand-written SPICE subcircuit on the kit's transistors. The column, the bank of 16 columns side by side, the row decoder and the data path are drawn by short gdstk scripts, and the macro is simulated whole at transistor level with those blocks taken from their extractions at each corner's wire capacitance. The self-test sequencer is synthesisable SystemVerilog, hardened with the kit's stock OpenROAD flow on sky130hd, and a Python model (`rowsieve.model`) gives the read timing, offset, a noise estimate and the bit-failure probability from block runs at each corner.
 
 ## 1. Block diagram
 
@@ -20,7 +20,7 @@ rowsieve is a 16-word by 16-bit single-port 6T SRAM hard macro in SKY130 (sky130
  |                        16 NAND2 + inverter wordline drivers                           |
  |  rowsieve_bank: 16 x rowsieve_column (16 rowsieve_bitcell, rowsieve_precharge,        |
  |                 rowsieve_write_driver, rowsieve_sense_amp), vss shields, straps       |
- |  rowsieve_data_io x16: pin/test din latch, output set-reset latch, dout buffer        |
+ |  rowsieve_data_io x16: pin/test din latch, write data gated by rdq, output latch, dout |
  +---------------------------------------------------------------------------------------+
 ```
 
@@ -87,10 +87,10 @@ The project needs these tools, all of which stand on the machine outside the rep
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off. `signoff run signoff/rowsieve.toml` runs every bench at its corners and holds each figure to the specification's limits, `signoff run signoff/rowsieve_column.toml` holds the drawn column to DRC, LVS and its offset row, and `signoff run signoff/rowsieve_bank.toml` the drawn bank to DRC, LVS and its coupling row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list. The flow's constraints source signoff's own sdc.tcl for the port reference. |
+| signoff | The project's sign-off. `signoff run signoff/rowsieve.toml` runs every bench at its corners and holds each figure to the specification's limits, `signoff run signoff/rowsieve_column.toml` holds the drawn column to DRC, LVS and its offset row, and the configurations of the bank, the row decoder and the data path (signoff/rowsieve_bank.toml, signoff/rowsieve_row_decoder.toml, signoff/rowsieve_data_io.toml) hold each of them to DRC, LVS and its own row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list. The flow's constraints source signoff's own sdc.tcl for the port reference. |
 | ngspice 45 | Every circuit simulation, with XSPICE's d_cosim for the mixed-signal run |
 | SKY130 PDK (sky130A in $PDK_ROOT) | Device models, from libs.tech/combined, the layers and rules of the drawn column, and the sky130_fd_sc_hd cells and Liberty of the sequencer |
-| Magic, Netgen, KLayout | DRC, extraction and LVS of the drawn column and bank, run by signoff, and the column's and bank's extraction at each corner's wire capacitance (layout/extract_corners.py, Magic's ngspice(hrhc) and ngspice(lrlc) styles) |
+| Magic, Netgen, KLayout | DRC, extraction and LVS of the drawn blocks, run by signoff, and their extraction at each corner's wire capacitance (layout/extract_corners.py, Magic's ngspice(hrhc) and ngspice(lrlc) styles) |
 | Icarus Verilog 13 | The sequencer's cocotb bench, its reset test and the mixed-signal run |
 | OpenROAD-flow-scripts ($FLOW_HOME), Yosys, OpenROAD | The stock flow of the sequencer on sky130hd, run by flow/run_flow.sh |
 | Python 3.11 | numpy, scipy, scikit-learn (KMeans with k-means++), pymoo (NSGA-II), gdstk, matplotlib, pytest and cocotb, from requirements.txt |
@@ -102,8 +102,8 @@ The two set-up commands are listed below.
 
 | Command | Action |
 |---|---|
-| `make` | Draws the column and the bank (build/gds/), extracts them at each corner, then simulates the pattern (checkerboard and inverse at 50 MHz) at the typical corner and prints bits_correct |
-| `make test` | Regenerates the generated netlists and decks and checks that they equal the committed ones, draws and extracts the column and the bank, runs the unit tests, then `signoff run` on every configuration in signoff/, side by side, each into build/signoff_logs/ |
+| `make` | Draws the column, the bank, the row decoder and the data path (build/gds/), extracts them at each corner, then simulates the pattern (checkerboard and inverse at 50 MHz) at the typical corner and prints bits_correct |
+| `make test` | Regenerates the generated netlists and decks and checks that they equal the committed ones, draws and extracts the drawn blocks, then runs the unit tests beside `signoff run` on every configuration in signoff/, side by side, each into build/signoff_logs/ |
 
 `.ci/run` installs what these use (Debian packages after `apt-get update`, and a Python environment from requirements.txt) and runs `make test`.
 
@@ -119,12 +119,14 @@ Longer runs are make targets whose results are committed under runs/.
 | `make sizing_compare` | The clustered front against 500-sample Monte Carlo on one population of 20 |
 | `make crossings` | Each block's shortest bench at the crossings of the supply, temperature and process ranges (runs/crossings/) |
 | `make wirecap` | The column and read benches with the column's and the bank's wire capacitance scaled to the kit's high and low corners, at the crossings (runs/crossings/wirecap/) |
+| `make wirecap_chains` | The read at ss_cold with the wire at the kit's high capacitance for each delay chain of runs/crossings/wirecap/chains and the product's, every cell nominal and one cell 4 sigma weak in read current (runs/crossings/wirecap/chains.csv) |
 | `make failure_tail` | The model's read SNM tail against counted Monte Carlo failures at 0.28 V (runs/failure/) |
 | `make bist_cosim` | The whole March C-, with one data background, from the sequencer in Icarus into the transistor macro at ss_cold and ff_cold (runs/bist_cosim/) |
 | `make pattern_tolerance` | The pattern at ss_cold at the default truncation tolerance and at trtol=1, side by side (runs/pattern_tolerance/) |
 | `make bist`, `make reset`, `make flow` | The sequencer's cocotb bench, its reset test and its stock ORFS flow, as signoff runs them |
+| `make bist_one_background` | The cocotb bench with one data background, its coverage table into runs/bist_one_background/ |
 | `make column` | One column's read, write and precharge timing at tt |
-| `make layout` | Draws the column and the bank into build/gds/, prints the column's pair imbalances, and writes each corner's extraction of both into build/CORNER/ |
+| `make layout` | Draws the column, the bank, the row decoder and the data path into build/gds/, prints the column's pair imbalances, and writes each corner's extraction of the four into build/CORNER/ |
 | `make layout_png` | Draws the column, the bank's edge and the amplifier, doc/column_layout.png |
 | `make pair_imbalance` | The column's matched pairs, capacitance of each side from its extraction |
 | `make netlists` | Rewrites the generated column, bank, macro and bench files |
@@ -135,11 +137,11 @@ The datasheet's other plots are drawn by the scripts in doc/plots/, each of whic
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One SPICE subcircuit a block. rowsieve_column.sp, rowsieve_bank.sp, rowsieve_macro.sp and rowsieve_sizes.sp are generated, by make_column.py, make_bank.py, make_macro.py and `make sizing`. |
+| circuits/ | One SPICE subcircuit a block. rowsieve_column.sp, rowsieve_bank.sp, rowsieve_macro.sp and rowsieve_sizes.sp are generated, by make_column.py, make_bank.py, make_macro.py and `make sizing`. rowsieve_routes.sp holds the estimated routes between the blocks, which only the simulation decks include. |
 | rtl/ | rowsieve_bist.sv, the March C- sequencer |
 | benches/ | Sign-off decks. pattern.sp, read.sp, read_waveform.sp, window.sp, bank.sp, leakage.sp and bist_cosim.sp are generated by make_benches.py. benches/sizing/ holds the optimizer's N-instance decks, benches/bist/ and benches/reset/ the sequencer's cocotb bench and reset test, benches/bist_cosim/ the sequencer's wrapper for d_cosim. |
 | flow/ | The ORFS configuration, constraints and script of the sequencer, and its report reader |
-| layout/ | rowsieve_column.py and rowsieve_bank.py, the gdstk scripts of the column and the bank, extract_corners.py for each corner's extraction, pair_imbalance.py for the column's matching, and scale_extraction.py for the wire-capacitance record |
+| layout/ | rowsieve_column.py, rowsieve_bank.py, rowsieve_row_decoder.py and rowsieve_data_io.py, the gdstk scripts of the drawn blocks, extract_corners.py for each corner's extraction, pair_imbalance.py for the column's matching, scale_extraction.py for the wire-capacitance record and weak_cell.py for its weak cell |
 | rowsieve/ | Python: the kit's model sections (kit.py), the yield optimizer (sizing/) and the model (model/), with the behavioural macro of the cocotb bench |
 | signoff/ | The macro's configuration, the drawn column's and the drawn bank's configurations, the locked limits and the pending list |
 | tests/ | Unit tests, their inputs (cases/) and the planted faults (faults/) |
