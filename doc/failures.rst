@@ -379,3 +379,26 @@ Read bench, energy by block. The blocks' figures were taken from the read
 whose total equalled the costliest, found by (a + b + |a - b|)/2, which can
 round its last digit, so no read matched at tt and ff_cold and the deck
 divided by zero. The match now allows a millionth.
+
+29. Write data falling inside the read after a write
+=====================================================
+
+Read bench at ss_cold, first read after the writes. The first gate of wd
+and wdb was a latch that took the cycle's read flag while ck was high. It
+rose about 1 ns after the edge into its 110 fF of NOR inputs and spine, so
+wdb fell while row 15 was open, and its write driver's gate coupled the
+high bitline down by 70 mV. The worst split fell from 274 to 204 mV. rdq is
+now a NAND of ck and the we latch, low only in the high phase of a write,
+so it rises at the write's falling edge and wd and wdb are low before the
+next read begins (worst split 232 mV with the same chain).
+
+30. A window at 0.3 um left the weak cell short once the decoder was drawn
+===========================================================================
+
+`make wirecap_chains` with the drawn decoder's and data path's extractions
+at the kit's high capacitance. With the decoder's schematic the chain with a
+0.3 um first nfet gave the weak cell 282 mV; with the decoder's extraction
+it gave 93 mV, because the pa lines and wl_en carry 15.7 and 7.2 fF of
+drawn wire and the row rises later. The first nfet is 0.33 um (123 mV,
+277 mV for a nominal cell). The record now takes the decoder and the data
+path from their extractions.
