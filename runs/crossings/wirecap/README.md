@@ -36,7 +36,7 @@ Every figure of this folder was made by `make wirecap` on the drawn bank with it
     python3 layout/scale_extraction.py --source build/wirecap/extracted/rowsieve_bank.spice
     signoff sim runs/crossings/wirecap.toml BENCH --corner CROSSING -D wirecap=CAP -j 1 --out build/wirecap/sim/BENCH/CROSSING
 
-The macro decks solve with KLU. wirecap.csv collects every figure of the logs. The runs on the column alone, before the bank was drawn, are kept in earlier/column_alone/, and those of the earlier control and read bench in earlier/, as they were. The crossing runs of sections 4.1 and 4.2 predate the control with the faster se path and the delay chain of section 4.3, whose figures come from `make wirecap_chains`.
+The macro decks solve with KLU. wirecap.csv collects every figure of the logs. The runs on the column alone, before the bank was drawn, are kept in earlier/column_alone/, and those of the earlier control and read bench in earlier/, as they were. The crossing runs of sections 4.1 and 4.2 predate the drawn decoder and data path, the present control and the delay chain of section 4.3, whose figures come from `make wirecap_chains`.
 
 `make wirecap_chains` runs the read at ss_cold with high wire capacitance once for each delay chain of chains/ and the product's chain, with every cell nominal (bench read) and with one cell 4 sigma weak in read current (bench read_weak). layout/weak_cell.py measures the read current's sigma and writes the weak deck.
 
@@ -72,15 +72,16 @@ The column bench reads, writes and precharges one column with its data path, wit
 
 ### 4.3 Read window
 
-The read window is set by the delay chain, and its worst case is an inner row at ss_cold with the wire capacitance at the high corner, its neighbours on the alike data. Three chains were run there on the present control, the chain before this record's change, two plain inverters and the product's chain, each with every cell nominal and with the cell of row 8, column 12 (the inner column with the least split) 4 sigma weak in read current. Their figures are listed below (chains.csv, logs/read_CHAIN and logs/read_weak_CHAIN, extracted bank and column, schematic periphery).
+The read window is set by the delay chain, and its worst case is an inner row at ss_cold with the wire capacitance at the high corner, its neighbours on the alike data. Four chains were run there on the present design, with the drawn decoder and data path from their extractions at the kit's high capacitance (ngspice(hrhc)), each with every cell nominal and with the cell of row 8, column 12 (the inner column with the least split) 4 sigma weak in read current. Their figures are listed below (chains.csv, logs/read_CHAIN and logs/read_weak_CHAIN, `make wirecap_chains`, extracted bank, column, decoder and data path, schematic control and chain).
 
 | Chain | First stage | Split, nominal (mV) | Split, weak cell (mV) | Access, nominal (ns) | Access, weak cell (ns) |
 |---|---|---|---|---|---|
-| long_first_stage | nfet 0.42/0.3 um, 0.84/0.5 um gate load | 244.2 | 74.8 | 2.005 | 2.020 |
-| plain | nfet 0.42/0.15 um, no load | 101.9 | 15.9 | 1.964 | 2.027 |
-| product | nfet 0.42/0.36 um, 0.84/0.5 um gate load | 288.1 | 104.0 | 2.022 | 2.030 |
+| long_first_stage, the chain before the weak-cell window | nfet 0.42/0.3 um, 0.84/0.5 um gate load | 204.7 | 92.6 | 2.225 | 2.225 |
+| product | nfet 0.42/0.33 um, 0.84/0.5 um gate load | 276.7 | 123.1 | 2.231 | 2.230 |
+| longer_first_stage | nfet 0.42/0.36 um, 0.84/0.5 um gate load | 326.1 | 154.0 | 2.233 | 2.235 |
+| plain, two inverters | nfet 0.42/0.15 um, no load | no figure, split -0.5 mV | no figure, split -0.5 mV | no output edge | no output edge |
 
-The product's chain is the shortest of the first-stage lengths tried (0.3, 0.36 and 0.45 um) that keeps 150 mV for a nominal cell and 100 mV for the weak one. The chain before the change gave the weak cell only 74.8 mV, so the window had to be lengthened, not shortened. The weak cell loses far more split than its 32% of read current, because the cut comes while the far end of the inner rows is still rising: its raised threshold delays and shortens the time that it conducts.
+The product's chain is the shortest of the first-stage lengths tried (0.3, 0.33 and 0.36 um) that keeps 150 mV for a nominal cell and 100 mV for the weak one. With two plain inverters the cut comes before the drawn decoder has raised the row at all, every split stays within 6 mV of zero and the reads return no output edge, so those two runs give no figure and `make wirecap_chains` exits with an error for them. The weak cell loses far more split than its 32% of read current, because the cut comes soon after the far end of the inner rows has risen: its raised threshold delays and shortens the time that it conducts. With the decoder's schematic, before the decoder was drawn and with the earlier replica, the same runs gave 244.2 and 74.8 mV for the 0.3 um chain and 288.1 and 104.0 mV for 0.36 um; the decoder's drawn wire slows the row's rise.
 
 ### 4.4 Weak cell
 
@@ -98,7 +99,7 @@ The shift is applied by altering the four devices' delvto in a copy of the read 
 
 ### 4.5 The plain chain's 90 mV
 
-The failure log gives two plain inverters 90 mV on the inner rows at ss_cold with the column's wire capacitance at the high factor, on the column alone and an older control, while the review of the worst read measured 295 mV for the same chain on the nominal extraction. The plain chain was run again on the present control and the drawn bank at ss_cold with three wire loads. The figures are listed below (scratch runs of the read bench under wirecap.toml with -D wirecap naming each extraction, extracted bank and column, schematic periphery).
+The failure log gives two plain inverters 90 mV on the inner rows at ss_cold with the column's wire capacitance at the high factor, on the column alone and an older control, while the review of the worst read measured 295 mV for the same chain on the nominal extraction. The plain chain was run again on the control and the drawn bank at ss_cold with three wire loads, before the decoder was drawn (decoder's schematic). The figures are listed below (scratch runs of the read bench under wirecap.toml with -D wirecap naming each extraction, extracted bank and column, schematic periphery).
 
 | Bank wiring | Bank wire capacitance (fF) | Split (mV) | Access (ns) |
 |---|---|---|---|
@@ -110,7 +111,7 @@ The difference is the wire capacitance, not the column or the control. With two 
 
 ## 5. Findings
 
-Every block worked at every crossing, and every figure kept within the limit that it has at the sign-off corners. The smallest margin is the split at ss_cold with high wire capacitance, 237.5 mV against the specification's 100 mV, where the column alone gave 232.3 mV in the earlier record. The bank's shields add wire capacitance to every bitline and take away the neighbour's coupling, and the two nearly cancel at this crossing. The costliest read at ff_cold and at ss_cold_rc_low, 7.99 and 7.92 pJ, lies just under 8 pJ, although the specification sets read energy at tt only. On the present control the thinnest margin is the weak cell's 104.0 mV with the product's chain (section 4.3), against its own 100 mV.
+Every block worked at every crossing, and every figure kept within the limit that it has at the sign-off corners. The smallest margin is the split at ss_cold with high wire capacitance, 237.5 mV against the specification's 100 mV, where the column alone gave 232.3 mV in the earlier record. The bank's shields add wire capacitance to every bitline and take away the neighbour's coupling, and the two nearly cancel at this crossing. The costliest read at ff_cold and at ss_cold_rc_low, 7.99 and 7.92 pJ, lies just under 8 pJ, although the specification sets read energy at tt only. On the present design the thinnest margin is the weak cell's 123.1 mV with the product's chain (section 4.3), against its own 100 mV.
 
 ## 6. Files
 
