@@ -172,16 +172,7 @@ def draw_picture(bank, tops, path=PICTURE):
                      "cells 0 and 1, precharge")
     column.draw_view(axes[3], flat, tops["bottom"] - 0.3, tops["sense_amp"] + 0.3, "sense amplifier")
     axes[0].set_ylabel("y (um)", fontsize=7)
-    for axis in axes:
-        axis.set_xlabel("x (um)", fontsize=7)
-    handles = [Patch(label=name, facecolor="none" if hatch else colour, edgecolor=colour, hatch=hatch, alpha=0.45)
-               for name, _, colour, hatch in column.PICTURE_LAYERS]
-    handles.append(Patch(label="metal-1 resistor", facecolor="#000000", alpha=0.8))
-    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=6, frameon=False)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    column.save_picture(figure, axes, path, extra=[Patch(label="metal-1 resistor", facecolor="#000000", alpha=0.8)])
 
 
 def main():

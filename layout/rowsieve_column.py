@@ -875,6 +875,23 @@ def draw_view(axes, flat, low, high, title, labels=True):
     axes.tick_params(labelsize=6)
 
 
+def save_picture(figure, axes, path, extra=()):
+    """x labels, the layer legend below the views, then the PNG."""
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Patch
+
+    for axis in axes:
+        axis.set_xlabel("x (um)", fontsize=7)
+    handles = [Patch(label=name, facecolor="none" if hatch else colour, edgecolor=colour, hatch=hatch, alpha=0.45)
+               for name, _, colour, hatch in PICTURE_LAYERS]
+    handles += list(extra)
+    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=6, frameon=False)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 # ------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------

@@ -547,7 +547,6 @@ def draw_picture(data_io, row, path=PICTURE):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.patches import Patch
 
     flat = data_io.copy("rowsieve_data_io_flat").flatten()
     (_, bottom), _ = flat.bounding_box()
@@ -558,15 +557,7 @@ def draw_picture(data_io, row, path=PICTURE):
     three = row.copy("rowsieve_data_path_flat").flatten()
     column.draw_view(axes[1], three, bottom - 0.3, 0.3, "bits 0 to 2 of the 16", labels=False)
     axes[1].set_xlim(-0.3, 3 * PITCH + 0.3)
-    for axis in axes:
-        axis.set_xlabel("x (um)", fontsize=7)
-    handles = [Patch(label=name, facecolor="none" if hatch else colour, edgecolor=colour, hatch=hatch, alpha=0.45)
-               for name, _, colour, hatch in column.PICTURE_LAYERS]
-    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=6, frameon=False)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    column.save_picture(figure, axes, path)
 
 
 # ------------------------------------------------------------------------

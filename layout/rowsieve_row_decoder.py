@@ -560,7 +560,6 @@ def draw_picture(cell, path=PICTURE):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.patches import Patch
 
     (left, bottom), (right, ceiling) = cell.bounding_box()
     figure, axes = plt.subplots(1, 3, figsize=(9.6, 6.4), dpi=100, gridspec_kw={"width_ratios": [1, 1.5, 1.6]})
@@ -573,15 +572,7 @@ def draw_picture(cell, path=PICTURE):
                      labels=False)
     axes[2].set_xlim(left - 0.3, right + 0.3)
     axes[0].set_ylabel("y (um)", fontsize=7)
-    for axis in axes:
-        axis.set_xlabel("x (um)", fontsize=7)
-    handles = [Patch(label=name, facecolor="none" if hatch else colour, edgecolor=colour, hatch=hatch, alpha=0.45)
-               for name, _, colour, hatch in column.PICTURE_LAYERS]
-    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=6, frameon=False)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    column.save_picture(figure, axes, path)
 
 
 def main():
