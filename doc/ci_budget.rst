@@ -33,21 +33,21 @@ the kernel, so `make test` never runs more macro jobs than memory holds.
 2. Sign-off run
 ===============
 
-`make test` runs the three configurations side by side, each into its own
-log under build/signoff_logs. signoff/rowsieve.toml takes all cores but
-one (7 jobs on this machine), and signoff/rowsieve_column.toml and
-signoff/rowsieve_bank.toml take one job each. The bank's configuration
-finishes within minutes, so the macro's shares its core with it only at
-the start.
+`make test` runs the five configurations side by side, each into its own
+log under build/signoff_logs, with the unit tests beside them.
+signoff/rowsieve.toml takes all cores but one (7 jobs on this machine),
+and the configurations of the column, the bank, the row decoder and the
+data path take one job each. Those four finish within 10 minutes, so the
+macro's shares its cores with them only at the start.
 
 The table below lists each run of `make test` with its count and its time,
-from the clean-clone CI run of commit 26b074d. Every macro run simulates
-the bank's extraction at the corner's own wire capacitance, and the offset
-bench and the model's column runs the column's. Each figure is the time
-from the run's deck to its log as signoff wrote them, one ngspice thread a
-run. Runs that waited for a free job count their wait too, so the fault
-rows overstate their CPU time. The generated macro decks solve with KLU,
-and the read deck sets trtol=1 (doc/failures.rst, entry 10).
+from the clean-clone CI run of commit bb358c7. Every macro run simulates
+the bank's, the decoder's and the data paths' extractions at the corner's
+own wire capacitance, and the offset bench and the model's column runs the
+column's. Each figure is the time from the run's deck to its log as
+signoff wrote them, one ngspice thread a run. Runs that waited for a free
+job count their wait too. The generated macro decks solve with KLU, and the
+read deck sets trtol=1 (doc/failures.rst, entry 10).
 
 .. list-table::
    :header-rows: 1
@@ -58,98 +58,90 @@ and the read deck sets trtol=1 (doc/failures.rst, entry 10).
      - CPU in all
    * - pattern (64 cycles)
      - 5
-     - 569 to 1,367 s (ff_cold the longest, tt 620 s)
-     - about 67 min
+     - 428 to 907 s (ff_cold the longest)
+     - about 49 min
    * - read (8 cycles, four writes and four reads)
      - 5
-     - 173 to 407 s
-     - about 22 min
+     - 129 to 301 s
+     - about 16 min
    * - leakage (125 C)
      - 5
-     - 158 to 205 s
-     - about 14 min
+     - 95 to 106 s
+     - about 8 min
    * - model (block runs and a two-cycle macro read)
      - 5, and 1 more for the model fault at tt
-     - 164 to 209 s
-     - about 18 min
+     - 105 to 130 s
+     - about 11 min
    * - failure (block runs and the bitcell's sensitivities)
      - 5
-     - 93 to 109 s
-     - about 8 min
+     - 56 to 61 s
+     - about 5 min
    * - window (control, chain, decoder and one column, 4 cycles)
      - 5, and 5 more under the timing fault
-     - 11 to 63 s
-     - about 4 min
+     - 7 to 17 s
+     - about 2 min
    * - butterfly and write_margin
      - 300 each
      - under 1 s
-     - about 3 min
+     - about 2 min
    * - offset inside the extracted column, macro configuration and its sizes fault
      - 40 and 40
-     - 15 to 40 s
-     - about 30 min
+     - 4 to 13 s
+     - about 8 min
    * - offset inside the extracted column, column configuration and its layout fault
      - 40 and 40
-     - 15 to 58 s
-     - about 42 min
+     - 4 to 21 s
+     - about 13 min
    * - bank bench, bank configuration
      - 3
-     - 95 to 234 s
-     - about 9 min
+     - 81 to 154 s
+     - about 6 min
+   * - decoder bench, decoder configuration and its fault
+     - 3 and 3
+     - 30 to 87 s
+     - about 6 min
+   * - data path bench, data path configuration
+     - 3
+     - 1 to 7 s
+     - under 1 min
    * - flow of the sequencer (two cores, three timing corners), bist bench, reset test and the logic fault
      - 4
-     - under 100 s
-     - about 4 min
-   * - DRC, LVS and extraction of the column and the bank, and each corner's extraction
+     - under 50 s
+     - about 2 min
+   * - DRC, LVS and extraction of the four drawn blocks, and each corner's extraction
      - once in the build and once in every fault that rebuilds the layout
      - under 60 s
-     - about 4 min
+     - about 5 min
    * - unit tests, with two short sizing runs in ngspice
      - 1
-     - 69 s
+     - 70 s
      - about 1 min
 
-The whole run is about 225 CPU minutes by these times, which count a
-run's wait for a loaded machine as well, so the offset rows overstate it. It
-grew from about 199 CPU minutes because every macro run now simulates the
-bank with its neighbours' coupling (the pattern from 62 to 67 CPU minutes),
-the bank's configuration adds its own bench, and the offset bench is judged
-four times, 160 samples, by the two offset rows and their faults. Aiming the
-timing fault at the window bench took its five macro reads, about 35 CPU
-minutes, out of the run.
+The whole run is about 135 CPU minutes by these times, against about 225 in
+the run before the decoder and data path were drawn. The offset ramp now
+takes 98 decisions in place of 250, with the same 2 mV steps and the same
+decision inputs within 60 mV of zero, which cut the four offset rows from
+about 72 to about 21 CPU minutes and the sizes fault, which signoff runs at
+one job after the rows, from 626 to 161 s. The pattern at ff_cold took
+907 s against 1,367 s, with its decoder and data path drawn and its read
+window ended by the faster wordline fall.
 
 3. Measured CI duration
 =======================
 
-The whole of `.ci/run` on a clean clone of commit 26b074d, on the 8-core
+The whole of `.ci/run` on a clean clone of commit bb358c7, on the 8-core
 machine of this session with an empty HOME and ../shared beside it, took
-2,122 s (35 minutes) and exited 0, with SIGNOFF PASS for all three
+1,109 s (18.5 minutes) and exited 0, with SIGNOFF PASS for all five
 configurations. It covers the Debian and Python installs, the rebuild of
-the generated files, the drawing and extraction of the column and the bank,
-the unit tests (303 passed in 69 s) and the three sign-off runs side by
-side. Two earlier clean-clone runs with the same design and figures took
-2,384 s (commit daf8937, the macro's configuration on 6 jobs) and 2,233 s
-(commit fee2b65), and a later one of commit 7bf0d17, in which two layout
-scripts share scale_extraction.py's value reader, took 2,274 s with the
-same figures. The spread of 2,122 to 2,384 s is the machine's, not the
-design's.
-
-This is above the specification's aim of 30 minutes and above the 200
-CPU minutes that keep CI within 120 minutes on a 2-core machine. The run
-was not repeated on a 2-core machine, where by the CPU figures above it
-would take about 105 to 120 minutes. Three things stand in the way, and
-none of them can be shortened without shortening a row:
-
-- signoff/rowsieve.toml's spec check took 1,370 s and its faults 644 s,
-  one after the other. The spec check is set by the pattern at ff_cold
-  (1,367 s, section 4) and by the 145 CPU minutes of its runs on 7 jobs.
-- signoff runs a fault's rows at one job. The sizes fault's 40 offset
-  samples, about 16 s each, therefore took 626 s, and the layout fault's
-  40 in the column's configuration 677 s.
-- The offset bench is 250 decisions of 4 ns, and a coarser print step,
-  which saved 26% of its time, moved 4 of 8 samples by one 2 mV decision
-  (scratch run of 8 samples at tt), too much with the layout fault caught by
-  2.6 mV. It is kept as it is.
+the generated files, the drawing and extraction of the four drawn blocks,
+the unit tests (349 passed in 70 s, beside the sign-off) and the five
+sign-off runs side by side. signoff/rowsieve.toml's spec check took 909 s
+and its faults 173 s. This is within the specification's aim of 30 minutes
+and under the 200 CPU minutes that keep CI within 120 minutes on a 2-core
+machine. The run was not repeated on a 2-core machine, where by the CPU
+figures above it would take about 70 to 80 minutes. Later commits change
+only the layout pictures' shared legend code, which CI does not run, and the
+documents.
 
 4. The pattern at ff_cold
 =========================

@@ -120,7 +120,7 @@ wl_en, and the wordline falls through the decoder's own gates. Sense enable
 supply. The copy repeats every gate of the path at half its width, with half
 of the decoder's drawn wire and of the wl_en route at the kit's high
 capacitance as gate loads, into a dummy row of half a real row's 53.5 fF, so
-it falls 35 to 70 ps after the real far end at every corner. The wordline is
+it falls 36 to 62 ps after the real far end at every corner. The wordline is
 therefore below 10% of the supply before the amplifiers' input pairs pull
 the floating bitlines down as their tail nodes fall (kickback, 0.4 to
 0.75 V), and no cell sees that disturbance. The sense amplifiers then set the
@@ -316,7 +316,7 @@ reads "write" for most of every read's open phase and the din latches still
 open there, which costs din and the latches themselves but no longer wd and
 wdb. The bank's energy is mostly the amplifiers' reset after the falling
 edge and hardly follows the split. The wait from the far end to se is 123 to
-235 ps over the corners (section 5) and is not trimmed further, because the
+226 ps over the corners (section 5) and is not trimmed further, because the
 copy of the fall path must never be the faster at any corner.
 
 The pattern prints the peak of every unselected wordline (section 5). It
@@ -340,12 +340,13 @@ the floating bitlines, which precharge restores in the low phase.
 
 The figures below are the worst over the five sign-off corners (tt 1.80 V
 27 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C, sf_cold 1.62 V -40 C, fs_hot
-1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit 26b074d.
-Every macro run simulates the drawn bank's extraction at the corner's own
-wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at
-ff_cold), and the other blocks are schematics with estimated wire loads. The
-offset rows simulate the drawn column's extraction, the bitcell rows the
-bitcell's schematic, and the model rows the model.
+1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit bb358c7.
+Every macro run simulates the drawn bank's, decoder's and data paths'
+extractions at the corner's own wire capacitance (Magic's ngspice(hrhc)
+style at ss_cold, ngspice(lrlc) at ff_cold), the control and delay chain as
+schematics, and the routes between the blocks as estimates. The offset rows
+simulate the drawn column's extraction, the bitcell rows the bitcell's
+schematic, and the model rows the model.
 
 .. list-table::
    :header-rows: 1
@@ -361,42 +362,47 @@ bitcell's schematic, and the model rows the model.
      - 512
      - extracted bank
    * - Read access from clk, latest bit of four reads
-     - 2.33 ns
+     - 2.22 ns
      - ss_cold
      - 5.0 ns
      - extracted bank
    * - Read access, typical
-     - 1.51 ns
+     - 1.47 ns
      - tt
      - 3.0 ns (stretch)
      - extracted bank
    * - Bitline split at sense enable, signed by the stored bit, worst column of four reads
-     - 280 mV
+     - 311 mV
      - ss_cold
      - 100 mV
      - extracted bank
    * - Bitline split at sense enable, window bench, rows 8 and 7 of the drawn column
-     - 471 mV
+     - 475 mV
      - ss_cold
      - 100 mV (own row)
      - extracted column
    * - Wordline rise at bit 15 from wl_en
-     - 0.427 ns
+     - 0.522 ns
      - ss_cold
      - 0.6 ns (own row)
      - extracted bank
    * - Read wordline when the high bitline has fallen 20 mV after se
-     - 0.14% of vdd
+     - -0.03% of vdd
      - fs_hot
      - 10% (own row)
      - extracted bank
+   * - se at half supply after the far-end wordline at 10% of vdd, least of four reads
+     - 122.8 ps
+     - ff_cold
+     - 50 ps (own row)
+     - extracted bank
    * - wen at half supply after pch_b at 90%
-     - 97.5 ps
+     - 89.3 ps
      - ff_cold
      - 0 ps (own row)
      - extracted bank
    * - Read energy, costliest of four reads
-     - 7.00 pJ
+     - 7.69 pJ
      - tt
      - 8.0 pJ
      - extracted bank
@@ -411,12 +417,12 @@ bitcell's schematic, and the model rows the model.
      - 200 mV
      - schematic
    * - Sense amplifier offset inside the column, sigma of 40
-     - 8.97 mV
+     - 8.93 mV
      - tt
      - 15 mV
      - extracted column
    * - Sense amplifier offset inside the column, mean -+ 3 sigma of 40
-     - -26.9 to 27.0 mV
+     - -27.2 to 27.2 mV
      - tt
      - within 45 mV (own row, column configuration)
      - extracted column
@@ -426,12 +432,12 @@ bitcell's schematic, and the model rows the model.
      - 0.35 (own row, bank configuration)
      - extracted bank, nominal wire capacitance
    * - Model access against the transistor read
-     - 1.13%
+     - 1.31%
      - ff_cold
      - 10%
      - model and extracted bank
    * - Offset sigma from the model's sensitivities
-     - 9.83 mV
+     - 9.91 mV
      - tt
      - 15 mV (own row)
      - model
@@ -441,7 +447,7 @@ bitcell's schematic, and the model rows the model.
      - 1e-6 (stretch)
      - model
    * - Standby current, clock stopped, 125 C
-     - 32.7 uA
+     - 42.3 uA
      - ff process, 1.98 V
      - reported
      - extracted bank
@@ -474,64 +480,63 @@ is the earliest change of any dout bit after the edge that ends a read.
      - Energy (pJ)
      - Standby at 125 C (uA)
    * - tt
-     - 1.515
-     - 1.507
-     - 822
-     - 0.260
-     - 143
-     - 1.401
-     - 7.00
-     - 3.88
+     - 1.475
+     - 1.466
+     - 916
+     - 0.321
+     - 135
+     - 1.342
+     - 7.69
+     - 5.85
    * - ss_cold
-     - 2.327
-     - 2.311
-     - 280
-     - 0.427
-     - 227
-     - 2.147
-     - 5.59
-     - 0.67
+     - 2.219
+     - 2.201
+     - 311
+     - 0.522
+     - 221
+     - 1.988
+     - 6.23
+     - 1.18
    * - ff_cold
-     - 1.068
-     - 1.065
-     - 1087
-     - 0.188
-     - 97
-     - 0.988
-     - 8.14
-     - 32.68
+     - 1.037
+     - 1.034
+     - 1139
+     - 0.220
+     - 89
+     - 0.943
+     - 8.89
+     - 42.25
    * - sf_cold
-     - 1.998
-     - 1.984
-     - 588
-     - 0.361
-     - 186
-     - 1.829
-     - 5.27
-     - 1.15
+     - 1.861
+     - 1.844
+     - 516
+     - 0.421
+     - 173
+     - 1.655
+     - 5.72
+     - 1.53
    * - fs_hot
-     - 1.872
-     - 1.859
-     - 687
-     - 0.304
-     - 185
-     - 1.741
-     - 6.31
-     - 10.00
+     - 1.864
+     - 1.848
+     - 740
+     - 0.403
+     - 180
+     - 1.708
+     - 7.06
+     - 15.41
 
 The read energy row is set at tt. At ff_cold the costliest read takes
-8.14 pJ, above the 8 pJ that the specification sets at tt, and
-the read at ss_cold with the kit's high wire capacitance takes
-5.59 pJ. The wordline at the kickback lay between -0.10 and
-0.14% of vdd at every corner. The pattern's peak on any unselected wordline
-was 18.5 to 53.9 mV over the corners (largest at fs_hot), and every word's
-own wordline was the only one above half supply in its write and read
-cycles. The worst split lies on an inner row (8, or 7 at sf_cold) in the
-columns whose neighbours hold the same data, 2 to 3% below the worst
-column with alternating neighbours at every corner. The read bench's access
-is taken on its own 8-cycle run and the model's transistor read on a
-separate two-cycle run of row 15, so the two transistor figures differ
-slightly.
+8.89 pJ, above the 8 pJ that the specification sets at tt, and the read at
+ss_cold with the kit's high wire capacitance takes 6.23 pJ. The wordline at
+the kickback lay between -0.08 and -0.03% of vdd at every corner, and se
+rose 123 to 226 ps after the far end of the read row was below 10% of vdd.
+The pattern's peak on any unselected wordline was 18.5 to 46.1 mV over the
+corners, and every word's own wordline was the only one above half supply in
+its write and read cycles. The worst split lies on an inner row (7, or 8 at
+fs_hot) in the columns whose neighbours hold the same data, 2 to 3% below
+the worst column with alternating neighbours. The read bench's access is
+taken on its own 8-cycle run and the model's transistor read on a separate
+two-cycle run of row 15, so the two transistor figures differ slightly.
 
 6. Self-test
 ============
@@ -826,124 +831,124 @@ corner's wire capacitance).
      - sf_cold
      - fs_hot
    * - Access, model (ns)
-     - 1.507
-     - 2.311
-     - 1.065
-     - 1.984
-     - 1.859
+     - 1.466
+     - 2.201
+     - 1.034
+     - 1.844
+     - 1.848
    * - Access, transistor read (ns)
-     - 1.520
-     - 2.330
-     - 1.077
-     - 1.999
-     - 1.870
+     - 1.477
+     - 2.214
+     - 1.048
+     - 1.858
+     - 1.857
    * - Error (%), row model_access at most 10
-     - 0.86
-     - 0.81
-     - 1.13
-     - 0.74
-     - 0.58
+     - 0.73
+     - 0.60
+     - 1.31
+     - 0.72
+     - 0.49
    * - t_clock, clk pin to chain input (ns)
-     - 0.176
-     - 0.242
-     - 0.130
-     - 0.207
-     - 0.222
+     - 0.189
+     - 0.262
+     - 0.140
+     - 0.226
+     - 0.237
    * - t_chain (ns)
-     - 0.113
-     - 0.150
-     - 0.078
-     - 0.122
+     - 0.134
+     - 0.179
+     - 0.093
      - 0.149
+     - 0.176
    * - t_se_buffer, through the copy of the fall path (ns)
-     - 0.712
-     - 1.078
-     - 0.517
-     - 0.962
-     - 0.845
+     - 0.653
+     - 0.944
+     - 0.469
+     - 0.815
+     - 0.809
    * - t_wordline, chain input to far-end rise (ns)
-     - 0.279
-     - 0.455
-     - 0.205
-     - 0.381
-     - 0.326
+     - 0.387
+     - 0.629
+     - 0.275
+     - 0.517
+     - 0.471
    * - t_wordline_end, chain input to far-end fall (ns)
-     - 0.521
-     - 0.731
-     - 0.367
-     - 0.619
-     - 0.680
+     - 0.589
+     - 0.838
+     - 0.408
+     - 0.685
+     - 0.759
    * - Window (ns)
-     - 0.243
-     - 0.276
-     - 0.162
-     - 0.238
-     - 0.354
+     - 0.202
+     - 0.209
+     - 0.133
+     - 0.168
+     - 0.288
    * - I_cell (uA)
-     - 75.9
-     - 27.0
-     - 138.6
-     - 60.9
-     - 44.5
+     - 96.3
+     - 35.5
+     - 167.3
+     - 67.8
+     - 55.9
    * - C_BL, wire and devices (fF)
      - 16.9
-     - 19.9
+     - 19.7
      - 14.9
-     - 16.4
+     - 16.3
      - 17.8
    * - Split, model (mV)
-     - 1093
-     - 374
-     - 1505
-     - 888
-     - 886
+     - 1152
+     - 376
+     - 1494
+     - 701
+     - 905
    * - Split, transistor read (mV)
-     - 894
-     - 326
-     - 1093
-     - 700
-     - 737
+     - 974
+     - 321
+     - 1207
+     - 603
+     - 766
    * - t_sense (ns)
-     - 0.169
-     - 0.280
-     - 0.103
-     - 0.191
-     - 0.263
+     - 0.142
+     - 0.220
+     - 0.087
+     - 0.152
+     - 0.227
    * - t_output (ns)
-     - 0.337
-     - 0.561
-     - 0.238
-     - 0.501
-     - 0.381
+     - 0.348
+     - 0.594
+     - 0.244
+     - 0.502
+     - 0.398
    * - Offset sigma (mV)
-     - 9.83
-     - 8.78
-     - 9.68
-     - 9.00
-     - 9.43
+     - 9.91
+     - 8.85
+     - 9.73
+     - 9.06
+     - 9.51
    * - Noise, estimate, input-referred rms (uV)
-     - 579
-     - 404
-     - 487
-     - 418
-     - 670
+     - 608
+     - 442
+     - 537
+     - 459
+     - 706
    * - Noise bandwidth of the estimate (GHz)
-     - 2.95
-     - 1.79
-     - 4.86
-     - 2.61
-     - 1.90
+     - 3.51
+     - 2.27
+     - 5.72
+     - 3.29
+     - 2.20
 
-The model's split runs 15 to 38% above the transistor read's, because the
+The model's split runs 16 to 24% above the transistor read's, because the
 cell current falls as its bitline falls while the model holds the mean
 current of the window's start, and because the model's block runs take the
 column alone, whose bitlines carry 8.3 fF of wire against 10.1 fF in the
 bank with its shields. The error enters the access only through t_sense,
 which changes little above a few hundred millivolts, so the access agrees
-within 1.13%.
+within 1.31%.
 
-On the column as drawn now the model's offset sigma at tt is 9.83 mV and
-the 40-sample row 8.97 mV (sign-off run of section 5). The figures that
+On the column as drawn now the model's offset sigma at tt is 9.91 mV and
+the 40-sample row 8.93 mV (sign-off run of section 5). The figures that
 follow come from the column before its mirrored rails and dummies. The
 model's offset sigma of 10.75 mV at tt then agreed with the extracted Monte
 Carlo. A 200-sample run of the sense_offset bench at tt (benches/offset.sp

@@ -28,43 +28,46 @@ Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of h
 
 ## 2. Results
 
-The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit 26b074d, which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml and signoff/rowsieve_bank.toml. Each is the worst over the corners and samples that its row names. The column and the bank of 16 columns side by side are drawn. Every macro run simulates the bank's capacitance-only extraction at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The decoder, control, delay chain and data path are simulated from their schematics with estimated wire loads, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the blocks around the bank are schematics, while each run's cells.spice includes the bank and the column as their Magic extractions.
+The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit bb358c7, which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml, signoff/rowsieve_bank.toml, signoff/rowsieve_row_decoder.toml and signoff/rowsieve_data_io.toml. Each is the worst over the corners and samples that its row names. The column, the bank of 16 columns side by side, the row decoder and the data path are drawn. Every macro run simulates the bank's, the decoder's and the data paths' capacitance-only extractions at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The control and the delay chain are simulated from their schematics, the routes between the blocks from the estimates of circuits/rowsieve_routes.sp, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the control and delay chain are schematics, while each run's cells.spice includes the drawn blocks as their Magic extractions.
 
 | Row | Figure | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
-| function_tt | pattern.bits_correct | 512 of 512 | tt | exactly 512 | met, extracted bank |
-| function | pattern.bits_correct | 512 of 512 | every corner | exactly 512 | met, extracted bank |
-| access | read.access_ns, latest bit of four reads | 2.33 ns | ss_cold | at most 5.0 ns | met, extracted bank |
-| split | read.split_mv, signed by the stored bit, worst column of four reads | 279.6 mV | ss_cold | at least 100 mV | met, extracted bank |
-| read_energy | read.energy_pj, costliest of four reads | 7.00 pJ | tt | at most 8.0 pJ | met, extracted bank |
+| function_tt | pattern.bits_correct | 512 of 512 | tt | exactly 512 | met, extracted blocks |
+| function | pattern.bits_correct | 512 of 512 | every corner | exactly 512 | met, extracted blocks |
+| access | read.access_ns, latest bit of four reads | 2.22 ns | ss_cold | at most 5.0 ns | met, extracted blocks |
+| split | read.split_mv, signed by the stored bit, worst column of four reads | 310.5 mV | ss_cold | at least 100 mV | met, extracted blocks |
+| read_energy | read.energy_pj, costliest of four reads | 7.69 pJ | tt | at most 8.0 pJ | met, extracted blocks |
 | read_snm | butterfly.snm_mv, mean - 3 sigma of 30 | 173.7 mV | sf process, 125 C, 1.62 V | at least 80 mV | met, schematic |
 | write_margin | write_margin.margin_mv, mean - 3 sigma of 30 | 366.6 mV | fs process, 125 C, 1.62 V | at least 200 mV | met, schematic |
-| sense_offset | offset.offset_mv, sigma of 40 | 8.97 mV | tt | at most 15 mV | met, extracted column |
-| model_access | model.access_error_pct | 1.13% | ff_cold | at most 10% | met, model against the extracted bank |
-| access_tt (stretch) | read.access_ns | 1.51 ns | tt | at most 3.0 ns | met, extracted bank |
+| sense_offset | offset.offset_mv, sigma of 40 | 8.93 mV | tt | at most 15 mV | met, extracted column and data path |
+| model_access | model.access_error_pct | 1.31% | ff_cold | at most 10% | met, model against the extracted blocks |
+| access_tt (stretch) | read.access_ns | 1.47 ns | tt | at most 3.0 ns | met, extracted blocks |
 | bit_fail (stretch) | failure.bit_fail_probability | 5.0e-19 | sf process, 1.62 V, 125 C | at most 1e-6 | met, model |
-| standby_leakage (stretch) | leakage.standby_ua | 32.7 uA | ff process at 125 C, 1.98 V | reported | extracted bank |
+| standby_leakage (stretch) | leakage.standby_ua | 42.3 uA | ff process at 125 C, 1.98 V | reported | extracted blocks |
 | column_area (stretch) | area of the drawn column | 245.1 um2 (15.3 um2 a bit) | bounding box | reported | drawn |
-| bist_bench | bist.failures | 0 of 49 tests failed, 40 of 45 faults detected, 5 listed misses that March C- does not guarantee | Icarus | 0 | met, RTL |
+| bist_bench | bist.failures | 0 of 67 tests failed, 59 of 63 faults detected, 4 listed misses that March C- does not guarantee | Icarus | 0 | met, RTL |
 | bist_reset | reset.unknown_outputs | 0 | Icarus | 0 | met, RTL |
 | flow_violations | flow.violations | 0 | routed sequencer | 0 | met |
 | slow_setup, slow_hold | flow slacks, 5% derate, worse of ss_100C_1v60 and ss_n40C_1v60 | 0.253 and 0.688 ns | ss_n40C_1v60 setup, ss_100C_1v60 hold | at least 0 | met, routed sequencer |
 | fast_setup, fast_hold | flow slacks, 5% derate | 1.033 and 0.111 ns | ff_n40C_1v95 | at least 0 | met, routed sequencer |
-| wordline_far_end (own) | read.wl_far_ns, wl_en to bit 15's wordline | 0.427 ns | ss_cold | at most 0.6 ns | met, extracted bank |
-| wordline_at_kickback (own) | read.wl_kick_pct, read wordline when the high bitline has fallen 20 mV after se | 0.14% of vdd | fs_hot | at most 10% | met, extracted bank |
-| write_after_precharge (own) | read.wen_margin_ps, wen at half supply after pch_b at 90% | 97.5 ps | ff_cold | at least 0 ps | met, extracted bank |
-| window_split (own) | window.split_mv, rows 8 and 7 of the drawn column on the control, chain and decoder | 471.1 mV | ss_cold | at least 100 mV | met, extracted column |
-| model_offset (own) | model.offset_sigma_mv | 9.83 mV | tt | at most 15 mV | met, model |
-| column_offset (own, drawn column) | offset.offset_mv, mean -+ 3 sigma of 40 | -26.9 to 27.0 mV | tt | within -45 and 45 mV | met, extracted column |
+| wordline_far_end (own) | read.wl_far_ns, wl_en to bit 15's wordline | 0.522 ns | ss_cold | at most 0.6 ns | met, extracted blocks |
+| wordline_at_kickback (own) | read.wl_kick_pct, read wordline when the high bitline has fallen 20 mV after se | -0.03% of vdd | fs_hot | at most 10% | met, extracted blocks |
+| se_after_wordline (own) | read.wl_se_ps, se at half supply after the far-end wordline at 10% of vdd | 122.8 ps | ff_cold | at least 50 ps | met, extracted blocks |
+| write_after_precharge (own) | read.wen_margin_ps, wen at half supply after pch_b at 90% | 89.3 ps | ff_cold | at least 0 ps | met, extracted blocks |
+| window_split (own) | window.split_mv, rows 8 and 7 of the drawn column on the control, chain and decoder | 474.6 mV | ss_cold | at least 100 mV | met, extracted column, decoder and data path |
+| model_offset (own) | model.offset_sigma_mv | 9.91 mV | tt | at most 15 mV | met, model |
+| column_offset (own, drawn column) | offset.offset_mv, mean -+ 3 sigma of 40 | -27.2 to 27.2 mV | tt | within -45 and 45 mV | met, extracted column |
 | bank_coupling (own, drawn bank) | bank.coupling_ratio, worse over better split of an inner column | 0.962 | ff_cold | at least 0.35 | met, extracted bank at nominal wire capacitance |
+| decoder_far_end (own, drawn decoder) | row_decoder.far_end_ns, wl_en to the far end of a ladder of the bank's extracted wordline | 0.499 ns | ss_cold | at most 0.6 ns | met, extracted decoder at nominal wire capacitance |
+| data_out (own, drawn data path) | data_io.data_out_ns, outp or outn falling to q at half supply into 20 fF and a flop | 0.563 ns | ss_cold | at most 0.6 ns | met, extracted data path at nominal wire capacitance |
 
-The four planted faults (tests/faults/), held by five fault entries, were caught in the same run. The timing fault, the wordline cut gate fed from the delay chain's input, closes the read rows before the cells have discharged. It is judged on the block-sized window bench, where it took the split to 19.9 mV at ss_cold, with 3 of the 5 corners below 100 mV. The sizes fault, the input pair's width overwritten with 0.42 um in circuits/rowsieve_sizes.sp, raised the extracted Monte Carlo offset sigma to 54.0 mV and the model's to 53.8 mV. The logic fault, down(r0,w1) run upward, failed 5 of the bist bench's tests. The layout fault, a metal-3 spur on one amplifier output, moved the column's offset to -47.6 to 7.6 mV, 2.6 mV past the limit.
+The five planted faults (tests/faults/), held by six fault entries, were caught in the same run. The timing fault, the wordline cut gate fed from the delay chain's input, closes the read rows before they open. It is judged on the block-sized window bench, where it took the split to between -0.08 and 0.02 mV at every corner. The sizes fault, the input pair's width overwritten with 0.42 um in circuits/rowsieve_sizes.sp, raised the extracted Monte Carlo offset sigma to 55.0 mV and the model's to 53.9 mV. The logic fault, down(r0,w1) run upward, failed 5 of the bist bench's tests. The layout fault, a metal-3 spur on one amplifier output, moved the column's offset to -47.5 to 7.8 mV, 2.5 mV past the limit. The decoder's fault, row 7's strap left off its driver's pfets, left that row's far end without a rise at every corner.
 
-The bank's shields and the read bench's word were chosen by simulation. The read bench's word holds alternating data in bits 0 to 7 and alike data in bits 8 to 15, because every read must move every bit of q, and its worst split at ss_cold, 279.6 mV, lies on row 8 in columns 10 to 14 with their neighbours alike, against 285.8 mV for the worst alternating column. On the nominal extraction the bank gives 528.4 mV at ss_cold where the column alone gave 547 mV in the clean-clone run of commit f095dbf, and 523.6 mV without its shields (signoff sim at ss_cold). The sign-off rows at ss_cold now see the kit's high wire capacitance, which is why the worst split there fell to 279.6 mV and the far-end wordline rose to 0.427 ns.
+The read path was reworked with the drawn decoder and data path (datasheet, section 4, before and after from one signoff sim run each). se now fires 123 to 226 ps after the far-end wordline is below 10% of vdd, where it waited 176 to 374 ps, and access fell by 30 to 110 ps. The copy of the wordline's fall path is half size with the decoder's drawn wire, wd and wdb stay low in a read, and the read window is set by a cell 4 sigma weak in read current (`make wirecap_chains`, runs/crossings/wirecap/, 123.1 mV for the weak cell and 276.7 mV for a nominal one at ss_cold with the kit's high wire capacitance). The costliest read rose from 7.00 to 7.69 pJ at tt and from 8.14 to 8.89 pJ at ff_cold, because the drawn decoder and the routes between the blocks add about 0.6 pJ, so the aim of 5.5 pJ at tt and 7 pJ at ff_cold was not reached.
 
-The standby current at 125 C was 3.88 uA at tt, 0.67 uA at ss_cold, 1.15 uA at sf_cold and 10.00 uA at fs_hot. The pattern printed an unselected-wordline peak of 18.5 to 53.9 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles. The model's access agreed with the two-cycle transistor read within 1.13% at every corner, and its noise figure, 404 to 670 uV rms input-referred, is an estimate from .noise with the latch held open. The model's block runs take the column alone, so its split reads 15 to 38% above the transistor read's (datasheet, section 7). The costliest read at ff_cold took 8.14 pJ, above the 8 pJ that the specification sets at tt only. A 200-sample run of the offset bench at tt on the column before its dummies gave 11.27 mV of offset sigma against 8.76 mV for its first 40 samples (datasheet, section 7, scratch run), so the row's 40 samples, 8.97 mV on the column as drawn now, may again be a low draw, and the limit is held with less margin than the row shows.
+The standby current at 125 C was 5.85 uA at tt, 1.18 uA at ss_cold, 1.53 uA at sf_cold and 15.41 uA at fs_hot. The pattern printed an unselected-wordline peak of 18.5 to 46.1 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles. The model's access agreed with the two-cycle transistor read within 1.31% at every corner, and its noise figure is an estimate from .noise with the latch held open. The model's block runs take the column alone, so its split reads above the transistor read's (datasheet, section 7). A 200-sample run of the offset bench at tt on the column before its dummies gave 11.27 mV of offset sigma against 8.76 mV for its first 40 samples (datasheet, section 7, scratch run), so the row's 40 samples, 8.93 mV on the column as drawn now, may again be a low draw, and the limit is held with less margin than the row shows.
 
-The column's and the bank's read with their wire capacitance scaled to the kit's high and low capacitance corners (`make wirecap`, runs/crossings/wirecap/, drawn bank, present control and read bench) kept every figure within its limit, with a smallest split of 237.5 mV at ss_cold with high capacitance. The pattern at ss_cold gave the same 512 bits and an unselected-wordline peak within 0.03 mV at trtol=1 as at the default tolerance (`make pattern_tolerance`, runs/pattern_tolerance/, run on the column alone before the bank was drawn).
+The column's and the bank's read with their wire capacitance scaled to the kit's high and low capacitance corners at the crossings (`make wirecap`, runs/crossings/wirecap/) was last run before the decoder and data path were drawn and kept every figure within its limit, with a smallest split of 237.5 mV at ss_cold with high capacitance. The pattern at ss_cold gave the same 512 bits and an unselected-wordline peak within 0.03 mV at trtol=1 as at the default tolerance (`make pattern_tolerance`, runs/pattern_tolerance/, run on the column alone before the bank was drawn).
 
 The mixed-signal March C- (`make bist_cosim`, runs/bist_cosim/) drove the transistor macro with the extracted column from the sequencer in Icarus through d_cosim, with one data background, and passed at ss_cold and ff_cold with bist_done high and bist_fail low after 161 cycles (run on commit f095dbf, before the bank was drawn, and not rerun since).
 
