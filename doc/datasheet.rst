@@ -16,11 +16,11 @@ second set of inputs (the test port) is selected inside the input latches
 and is driven by the self-test sequencer rowsieve_bist, which is
 synthesisable SystemVerilog hardened on sky130hd.
 
-The column and the bank of 16 columns side by side, with a vss shield
-along every column edge, are drawn, and the macro is simulated with the
-bank's capacitance-only extraction at each corner's wire capacitance. The
-decoder, control, delay chain and data path are simulated from their
-schematics with estimated wire loads. A Python model (rowsieve.model) gives
+The column, the bank of 16 columns side by side with a vss shield along
+every column edge, the row decoder and the data path are drawn, and the
+macro is simulated with their capacitance-only extractions at each
+corner's wire capacitance. The control and delay chain are simulated from
+their schematics, and the routes between the blocks from estimates. A Python model (rowsieve.model) gives
 the access time, the bitline split, the offset, a noise estimate and the
 bit-failure probability from block runs at each corner.
 
