@@ -378,7 +378,10 @@ that the control holds for the whole cycle, so they stay low in a read.
 Read bench, energy by block. The blocks' figures were taken from the read
 whose total equalled the costliest, found by (a + b + |a - b|)/2, which can
 round its last digit, so no read matched at tt and ff_cold and the deck
-divided by zero. The match now allows a millionth.
+divided by zero. The match now allows a millionth. In the same change the
+window bench's route lines ran a ten-character name into its net
+(cr_dly_outdly_out), which ngspice ignored with a warning and signoff
+refused as no figure. The columns were widened.
 
 29. Write data falling inside the read after a write
 =====================================================

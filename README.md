@@ -61,6 +61,8 @@ The figures of the table below come from the sign-off run of `make test` in a ru
 | decoder_far_end (own, drawn decoder) | row_decoder.far_end_ns, wl_en to the far end of a ladder of the bank's extracted wordline | 0.499 ns | ss_cold | at most 0.6 ns | met, extracted decoder at nominal wire capacitance |
 | data_out (own, drawn data path) | data_io.data_out_ns, outp or outn falling to q at half supply into 20 fF and a flop | 0.563 ns | ss_cold | at most 0.6 ns | met, extracted data path at nominal wire capacitance |
 
+The drawn blocks measure 4.60 by 53.29 um for the column (245.1 um2), 73.86 by 53.29 um for the bank (3935.6 um2), 15.03 by 53.22 um for the row decoder (799.8 um2) and 4.60 by 27.80 um for one data path (127.9 um2, 2046 um2 for 16), the bounding boxes that their configurations report in the same run (datasheet, section 8).
+
 The five planted faults (tests/faults/), held by six fault entries, were caught in the same run. The timing fault, the wordline cut gate fed from the delay chain's input, closes the read rows before they open. It is judged on the block-sized window bench, where it took the split to between -0.08 and 0.02 mV at every corner. The sizes fault, the input pair's width overwritten with 0.42 um in circuits/rowsieve_sizes.sp, raised the extracted Monte Carlo offset sigma to 55.0 mV and the model's to 53.9 mV. The logic fault, down(r0,w1) run upward, failed 5 of the bist bench's tests. The layout fault, a metal-3 spur on one amplifier output, moved the column's offset to -47.5 to 7.8 mV, 2.5 mV past the limit. The decoder's fault, row 7's strap left off its driver's pfets, left that row's far end without a rise at every corner.
 
 The read path was reworked with the drawn decoder and data path (datasheet, section 4, before and after from one signoff sim run each). se now fires 123 to 226 ps after the far-end wordline is below 10% of vdd, where it waited 176 to 374 ps, and access fell by 30 to 110 ps. The copy of the wordline's fall path is half size with the decoder's drawn wire, wd and wdb stay low in a read, and the read window is set by a cell 4 sigma weak in read current (`make wirecap_chains`, runs/crossings/wirecap/, 123.1 mV for the weak cell and 276.7 mV for a nominal one at ss_cold with the kit's high wire capacitance). The costliest read rose from 7.00 to 7.69 pJ at tt and from 8.14 to 8.89 pJ at ff_cold, because the drawn decoder and the routes between the blocks add about 0.6 pJ, so the aim of 5.5 pJ at tt and 7 pJ at ff_cold was not reached.
