@@ -35,7 +35,7 @@ xlbn2  din    lt_b   fbn    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1
 xlbn1  fbn    din_b  vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * write data drivers, both held low through a read by rdq
-xwdbn1 wdb    din    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one write driver gate, settles in the low phase
+xwdbn1 wdb    din    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one write driver gate, released at the rising edge of a write
 xwdbn2 wdb    rdq    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwdbp1 wdb    rdq    wdbm   vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ series pair, twice the inverter's 0.84 pfet
 xwdbp2 wdbm   din    vdd    vdd    sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
