@@ -139,9 +139,10 @@ sign-off runs side by side. signoff/rowsieve.toml's spec check took 909 s
 and its faults 173 s. This is within the specification's aim of 30 minutes
 and under the 200 CPU minutes that keep CI within 120 minutes on a 2-core
 machine. The run was not repeated on a 2-core machine, where by the CPU
-figures above it would take about 70 to 80 minutes. Later commits change
-only the layout pictures' shared legend code, which CI does not run, and the
-documents.
+figures above it would take about 70 to 80 minutes. A second clean-clone
+run, of commit 6e94e42 (the window bench's rdq wire taken from the data
+path's extraction, the pictures' shared legend code and documents), took
+1,139 s with the same figures. The one commit after it changes a comment.
 
 4. The pattern at ff_cold
 =========================

@@ -340,7 +340,7 @@ the floating bitlines, which precharge restores in the low phase.
 
 The figures below are the worst over the five sign-off corners (tt 1.80 V
 27 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C, sf_cold 1.62 V -40 C, fs_hot
-1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit bb358c7.
+1.62 V 125 C) of the sign-off run in a clean-clone CI run of commit 6e94e42.
 Every macro run simulates the drawn bank's, decoder's and data paths'
 extractions at the corner's own wire capacitance (Magic's ngspice(hrhc)
 style at ss_cold, ngspice(lrlc) at ff_cold), the control and delay chain as

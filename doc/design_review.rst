@@ -158,7 +158,7 @@ The findings and their coverage are listed below.
      - At 1.62 V the macro is slower cold than hot (in the earlier design's read bench, 209 against 289 mV of split and 1.54 against 1.52 ns of access), but the locked slow corner was hot.
      - Serious
      - The locked slow corner is ss_cold (ss, 1.62 V, -40 C, resistance and capacitance high), and the column's configuration and the mixed-signal run follow it. Rows that need 125 C set it with at.
-     - Every row at ss_cold. In the clean-clone CI run of commit bb358c7 ss_cold, with the bank, decoder and data path at the kit's high wire capacitance, gave the worst split (310.5 mV), access (2.22 ns) and far-end rise (0.522 ns).
+     - Every row at ss_cold. In the clean-clone CI run of commit 6e94e42 ss_cold, with the bank, decoder and data path at the kit's high wire capacitance, gave the worst split (310.5 mV), access (2.22 ns) and far-end rise (0.522 ns).
    * - R22
      - wen reached half supply before pch_b reached 90% of vdd, so the write drivers fought the precharge and equalizer. With the earlier control the read bench measured wen 82 to 107 ps ahead (tt and ss_cold, signoff sim, extracted column).
      - Serious
@@ -188,7 +188,7 @@ The findings and their coverage are listed below.
      - With the bank the CI run cannot reach 25 minutes: the pattern at the fast corner alone takes about 960 s.
      - Serious
      - The configurations run side by side within the machine's memory, the macro's first with the most jobs, and the timing fault is aimed at the block-sized window bench in place of five macro reads. The run is repriced from the clean-clone CI run in doc/ci_budget.rst.
-     - Met since the offset ramp's 98 decisions and the unit tests beside the sign-off. The clean-clone CI run of commit bb358c7 took 18.5 minutes and about 135 CPU minutes, against the aim of 30 minutes and 200 CPU minutes (doc/ci_budget.rst, section 3); the run of commit 26b074d had taken 35 minutes and about 225 CPU minutes.
+     - Met since the offset ramp's 98 decisions and the unit tests beside the sign-off. The clean-clone CI runs of commits bb358c7 and 6e94e42 took 18.5 and 19.0 minutes and about 135 CPU minutes, against the aim of 30 minutes and 200 CPU minutes (doc/ci_budget.rst, section 3); the run of commit 26b074d had taken 35 minutes and about 225 CPU minutes.
    * - R28
      - Closing the wordline before se does not lower the read energy by itself, and se moves later by about the wordline's fall time.
      - Moderate
@@ -239,7 +239,7 @@ The findings and their coverage are listed below.
      - CI could not close within 30 minutes with every block drawn.
      - Serious
      - The read bench keeps 8 cycles, every block row is block-sized, the timing fault is aimed at the window bench, and the offset ramp takes 98 decisions in place of 250 with the same 2 mV steps within 60 mV. The unit tests run beside the sign-off.
-     - doc/ci_budget.rst, from the clean-clone run of commit bb358c7: 18.5 minutes and about 135 CPU minutes.
+     - doc/ci_budget.rst, from the clean-clone runs of commits bb358c7 and 6e94e42: 18.5 and 19.0 minutes and about 135 CPU minutes.
    * - R30 to R32, minor
      - The dummy row was lighter than a real row and fell ahead of it, the unsafe direction, and a window cut for a nominal cell leaves a weak cell short.
      - Minor

@@ -28,7 +28,7 @@ Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of h
 
 ## 2. Results
 
-The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit bb358c7, which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml, signoff/rowsieve_bank.toml, signoff/rowsieve_row_decoder.toml and signoff/rowsieve_data_io.toml. Each is the worst over the corners and samples that its row names. The column, the bank of 16 columns side by side, the row decoder and the data path are drawn. Every macro run simulates the bank's, the decoder's and the data paths' capacitance-only extractions at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The control and the delay chain are simulated from their schematics, the routes between the blocks from the estimates of circuits/rowsieve_routes.sp, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the control and delay chain are schematics, while each run's cells.spice includes the drawn blocks as their Magic extractions.
+The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit 6e94e42 (the same figures as the run of bb358c7), which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml, signoff/rowsieve_bank.toml, signoff/rowsieve_row_decoder.toml and signoff/rowsieve_data_io.toml. Each is the worst over the corners and samples that its row names. The column, the bank of 16 columns side by side, the row decoder and the data path are drawn. Every macro run simulates the bank's, the decoder's and the data paths' capacitance-only extractions at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The control and the delay chain are simulated from their schematics, the routes between the blocks from the estimates of circuits/rowsieve_routes.sp, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the control and delay chain are schematics, while each run's cells.spice includes the drawn blocks as their Magic extractions.
 
 | Row | Figure | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
