@@ -82,8 +82,10 @@ twe and td come from flip-flops of the sequencer.
 3. Timing
 =========
 
-The timing of the pins is listed below. The limits are the specification's
-and the design's budgets. The measured figures are named in section 5.
+The timing of the pins is listed below. Read access, dout hold and read
+energy are given with each dout pin loaded by 20 fF and a flop input stage.
+The limits are the specification's and the design's budgets. The measured
+figures are named in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +419,7 @@ schematic, and the model rows the model.
      - 200 mV
      - schematic
    * - Sense amplifier offset inside the column, sigma of 40
-     - 8.93 mV
+     - 8.93 mV, a low draw of 40 (200 samples of the column before its dummies gave 11.27 mV, section 7)
      - tt
      - 15 mV
      - extracted column

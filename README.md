@@ -28,7 +28,7 @@ Inputs are sampled at the rising clock edge with 1.5 ns of setup and 0.5 ns of h
 
 ## 2. Results
 
-The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit 6e94e42 (the same figures as the run of bb358c7), which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml, signoff/rowsieve_bank.toml, signoff/rowsieve_row_decoder.toml and signoff/rowsieve_data_io.toml. Each is the worst over the corners and samples that its row names. The column, the bank of 16 columns side by side, the row decoder and the data path are drawn. Every macro run simulates the bank's, the decoder's and the data paths' capacitance-only extractions at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The control and the delay chain are simulated from their schematics, the routes between the blocks from the estimates of circuits/rowsieve_routes.sp, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the control and delay chain are schematics, while each run's cells.spice includes the drawn blocks as their Magic extractions.
+The figures of the table below come from the sign-off run of `make test` in a run of `.ci/run` on a clean clone of commit 6e94e42 (the same figures as the run of bb358c7), which ended SIGNOFF PASS for signoff/rowsieve.toml, signoff/rowsieve_column.toml, signoff/rowsieve_bank.toml, signoff/rowsieve_row_decoder.toml and signoff/rowsieve_data_io.toml. Each is the worst over the corners and samples that its row names, with each dout pin loaded by 20 fF and a flop input stage. The column, the bank of 16 columns side by side, the row decoder and the data path are drawn. Every macro run simulates the bank's, the decoder's and the data paths' capacitance-only extractions at the corner's own wire capacitance (Magic's ngspice(hrhc) style at ss_cold, ngspice(lrlc) at ff_cold and ngspice() elsewhere, written by layout/extract_corners.py), and the offset bench and the model's column runs the column's. The control and the delay chain are simulated from their schematics, the routes between the blocks from the estimates of circuits/rowsieve_routes.sp, and the bitcell benches from the bitcell's schematic. signoff's own table calls the macro and offset rows "met on the schematic" because the control and delay chain are schematics, while each run's cells.spice includes the drawn blocks as their Magic extractions.
 
 | Row | Figure | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures of the table below come from the sign-off run of `make test` in a ru
 | read_energy | read.energy_pj, costliest of four reads | 7.69 pJ | tt | at most 8.0 pJ | met, extracted blocks |
 | read_snm | butterfly.snm_mv, mean - 3 sigma of 30 | 173.7 mV | sf process, 125 C, 1.62 V | at least 80 mV | met, schematic |
 | write_margin | write_margin.margin_mv, mean - 3 sigma of 30 | 366.6 mV | fs process, 125 C, 1.62 V | at least 200 mV | met, schematic |
-| sense_offset | offset.offset_mv, sigma of 40 | 8.93 mV | tt | at most 15 mV | met, extracted column and data path |
+| sense_offset | offset.offset_mv, sigma of 40 | 8.93 mV, a low draw of 40 (200 samples of the column before its dummies gave 11.27 mV, datasheet, section 7) | tt | at most 15 mV | met, extracted column and data path |
 | model_access | model.access_error_pct | 1.31% | ff_cold | at most 10% | met, model against the extracted blocks |
 | access_tt (stretch) | read.access_ns | 1.47 ns | tt | at most 3.0 ns | met, extracted blocks |
 | bit_fail (stretch) | failure.bit_fail_probability | 5.0e-19 | sf process, 1.62 V, 125 C | at most 1e-6 | met, model |
@@ -67,7 +67,7 @@ The five planted faults (tests/faults/), held by six fault entries, were caught 
 
 The read path was reworked with the drawn decoder and data path (datasheet, section 4, before and after from one signoff sim run each). se now fires 123 to 226 ps after the far-end wordline is below 10% of vdd, where it waited 176 to 374 ps, and access fell by 30 to 110 ps. The copy of the wordline's fall path is half size with the decoder's drawn wire, wd and wdb stay low in a read, and the read window is set by a cell 4 sigma weak in read current (`make wirecap_chains`, runs/crossings/wirecap/, 123.1 mV for the weak cell and 276.7 mV for a nominal one at ss_cold with the kit's high wire capacitance). The costliest read rose from 7.00 to 7.69 pJ at tt and from 8.14 to 8.89 pJ at ff_cold, because the drawn decoder and the routes between the blocks add about 0.6 pJ, so the aim of 5.5 pJ at tt and 7 pJ at ff_cold was not reached.
 
-The standby current at 125 C was 5.85 uA at tt, 1.18 uA at ss_cold, 1.53 uA at sf_cold and 15.41 uA at fs_hot. The pattern printed an unselected-wordline peak of 18.5 to 46.1 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles. The model's access agreed with the two-cycle transistor read within 1.31% at every corner, and its noise figure is an estimate from .noise with the latch held open. The model's block runs take the column alone, so its split reads above the transistor read's (datasheet, section 7). A 200-sample run of the offset bench at tt on the column before its dummies gave 11.27 mV of offset sigma against 8.76 mV for its first 40 samples (datasheet, section 7, scratch run), so the row's 40 samples, 8.93 mV on the column as drawn now, may again be a low draw, and the limit is held with less margin than the row shows.
+The standby current at 125 C was 5.85 uA at tt, 1.18 uA at ss_cold, 1.53 uA at sf_cold and 15.41 uA at fs_hot. The pattern printed an unselected-wordline peak of 18.5 to 46.1 mV over the corners, and every word's own wordline was the only one above half supply in its write and read cycles. The model's access agreed with the two-cycle transistor read within 1.31% at every corner, and its noise figure is an estimate from .noise with the latch held open. The model's block runs take the column alone, so its split reads above the transistor read's (datasheet, section 7).
 
 The column's and the bank's read with their wire capacitance scaled to the kit's high and low capacitance corners at the crossings (`make wirecap`, runs/crossings/wirecap/) was last run before the decoder and data path were drawn and kept every figure within its limit, with a smallest split of 237.5 mV at ss_cold with high capacitance. The pattern at ss_cold gave the same 512 bits and an unselected-wordline peak within 0.03 mV at trtol=1 as at the default tolerance (`make pattern_tolerance`, runs/pattern_tolerance/, run on the column alone before the bank was drawn).
 
