@@ -405,3 +405,18 @@ it gave 93 mV, because the pa lines and wl_en carry 15.7 and 7.2 fF of
 drawn wire and the row rises later. The first nfet is 0.33 um (123 mV,
 277 mV for a nominal cell). The record now takes the decoder and the data
 path from their extractions.
+
+31. nsdm 0.12 um below the decoder's NAND nfets
+================================================
+
+Row decoder, nsd.5a (nsdm must enclose diffusion by 0.125 um), in a
+KLayout run outside the project's configurations: 16 errors, one in each
+driver row. The nsdm of the NAND2's n diffusion met the p-tap's psdm 0.12 um
+below the diffusion. The decoder's configuration had passed DRC with it
+(the kit's KLayout deck, which has no rule on implant enclosure of
+diffusion, and Magic's full rules). The boundary now lies 0.125 um below
+the diffusion and 0.145 um above the tap. A KLayout check of nsdm and psdm
+enclosure of diffusion and tap at 0.125 um, written for this look and run
+by hand on the four drawn blocks, then found none below 0.125 um except
+where tap and diffusion are butted at the implant edge, in the column and
+the bank.

@@ -70,6 +70,7 @@ INV_PAD_Y = 1.68
 WLB_ROUTE = (1.575, 1.745)
 NTAP = (-3.63, -2.60)
 PTAP = (-8.62, -8.17)
+IMPLANT_Y = NAND_N_Y[0] - 0.125
 
 
 def row_frame(word):
@@ -204,9 +205,11 @@ def draw_row(shapes, word):
     for x in INV_P["wl"] + (INV_N["wl"],):
         frame.cut(MCON, x, (STRAP[0] + STRAP[1]) / 2)
 
-    # implants and well
-    frame.add(NSDM, PTAP[0] - 0.125, 0.28, ROW_WELL[0], HEIGHT)
-    frame.add(PSDM, PTAP[0] - 0.125, -0.28, ROW_WELL[0], 0.28)
+    # implants and well; the NAND's nsdm meets the p-tap's psdm at IMPLANT_Y,
+    # which leaves 0.125 of nsdm below its n diffusion (nsd.5a) and 0.145 of
+    # psdm above the tap
+    frame.add(NSDM, PTAP[0] - 0.125, IMPLANT_Y, ROW_WELL[0], HEIGHT)
+    frame.add(PSDM, PTAP[0] - 0.125, -IMPLANT_Y, ROW_WELL[0], IMPLANT_Y)
     frame.add(PSDM, ROW_WELL[0], 0.34, ROW_WELL[1], HEIGHT)
     frame.add(PSDM, ROW_WELL[0], -0.34, NTAP[0] - 0.125, 0.34)
     frame.add(NSDM, NTAP[0] - 0.125, -0.34, ROW_WELL[1], 0.34)
