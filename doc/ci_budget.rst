@@ -142,7 +142,18 @@ machine. The run was not repeated on a 2-core machine, where by the CPU
 figures above it would take about 70 to 80 minutes. A second clean-clone
 run, of commit 6e94e42 (the window bench's rdq wire taken from the data
 path's extraction, the pictures' shared legend code and documents), took
-1,139 s with the same figures. The one commit after it changes a comment.
+1,139 s with the same figures.
+
+Later clean-clone runs on the same kind of machine were slower. Commit
+ba81b87 took 2,687 s and passed with the same figures, with every
+simulation about 2.3 times as long (the pattern at ff_cold 2,119 s). Commit
+d502211 stopped with SIGNOFF FAIL for the macro after 3,209 s, because the
+read and the pattern at ff_cold had not finished within their time-outs of
+15 and 45 minutes; its other four configurations passed. The read at
+ff_cold alone then took 575 s in signoff sim, against 129 to 301 s in the
+table above. signoff/rowsieve.toml therefore sets patience = 3, which
+triples every bench's time-out and changes no figure or limit. Both runs
+are over the specification's aim of 30 minutes.
 
 4. The pattern at ff_cold
 =========================
