@@ -152,8 +152,15 @@ read and the pattern at ff_cold had not finished within their time-outs of
 15 and 45 minutes; its other four configurations passed. The read at
 ff_cold alone then took 575 s in signoff sim, against 129 to 301 s in the
 table above. signoff/rowsieve.toml therefore sets patience = 3, which
-triples every bench's time-out and changes no figure or limit. Both runs
-are over the specification's aim of 30 minutes.
+triples every bench's time-out and changes no figure or limit. Commit
+383d6cb, which sets it, took 2,517 s on a clean clone and passed with the
+same figures (the macro's spec check 2,114 s, its faults 353 s); the commit
+after it changes only this document. All three runs are over the
+specification's aim of 30 minutes. What stands in the way is the pattern
+at ff_cold, one 64-cycle deck on one ngspice thread: in the 383d6cb run it
+took about 35 minutes by its files' times (about 10 of them to the
+operating point), more than the whole aim, so no division of the cores
+brings the run within 30 minutes on this machine.
 
 4. The pattern at ff_cold
 =========================
